@@ -1,0 +1,83 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO iso_and_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN iso_and_x1 0 0 ;
+  SIZE 1.92 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteDH ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.36 1.6 0.67 1.9 ;
+    END
+  END A
+  PIN EN
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.87 1.6 1.18 1.9 ;
+    END
+  END EN
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.945 4.35 1.105 5.08 ;
+        RECT 0.945 5.08 1.28 5.29 ;
+        RECT 1.12 5.29 1.28 6.41 ;
+        RECT 0.945 6.41 1.28 6.68 ;
+        RECT 0.945 6.68 1.105 7.01 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.92 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0 7.34 1.92 7.78 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.2 0.22 1.36 1.1 ;
+      RECT 0.18 0.5 0.34 0.815 ;
+      RECT 0.69 0.5 0.85 1.1 ;
+      RECT 0.115 0.815 0.405 1.105 ;
+      RECT 0.18 2.58 0.34 3.56 ;
+      RECT 0.69 2.58 0.85 2.615 ;
+      RECT 1.2 2.58 1.36 3.56 ;
+      RECT 0.625 2.615 0.915 2.905 ;
+      RECT 0.69 2.905 0.85 3.18 ;
+      RECT 0.435 4 0.595 5.29 ;
+      RECT 0.615 5.66 0.925 5.96 ;
+      RECT 0.435 6.41 0.595 7.34 ;
+    LAYER Metal2 ;
+      RECT 0.115 0.815 0.405 1.105 ;
+      RECT 0.16 1.105 0.36 2.66 ;
+      RECT 0.625 2.615 0.915 2.905 ;
+      RECT 0.16 2.66 0.625 2.86 ;
+      RECT 0.67 2.905 0.87 5.665 ;
+      RECT 0.625 5.665 0.915 5.955 ;
+  END
+END iso_and_x1
+
+END LIBRARY

@@ -1,0 +1,277 @@
+"""Builds a cell's GDS from its CDL, its placement hint and the rule table."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from stilt import template
+from stilt.layers import LAYERS, layer_index
+from stilt.netlist import NetlistError, read_cdl
+from stilt.pcells.geometry import Shape, via_stack
+from stilt.pcells.library import LIBRARY_NAME, register
+from stilt.place import PlaceError, place, read_hint
+from stilt.route import RouteError, route
+from stilt.rules import RuleError, load_rules
+
+ROOT = Path(__file__).resolve().parent.parent
+SUPPLIES = ("VSS", "VDD", "VDDH")
+CUTS = ({"Via1", "Metal1"}, {"Via1", "Metal2"}, {"Via2", "Metal2"}, {"Via2", "Metal3"})
+
+
+class BuildError(Exception):
+    pass
+
+
+def terminal_shapes(placement):
+    """Each Metal1, Metal2 and Metal3 shape with the net it belongs to."""
+    owned = []
+    for shape in placement.shapes:
+        if shape.role.startswith("rail:"):
+            owned.append((shape, shape.role[5:], "rail"))
+        elif shape.role == "island_tap":
+            owned.append((shape, "VDDH", "tap"))
+    for segment in placement.segments:
+        x, y = segment.origin
+        for shape in segment.chain.shapes:
+            if shape.role not in ("sd", "gate"):
+                continue
+            net = segment.sd_nets[shape.index] if shape.role == "sd" else segment.gate_nets[shape.index]
+            box = shape.box
+            if segment.downward:
+                box = db.Box(x + box.left, y - box.top, x + box.right, y - box.bottom)
+            else:
+                box = box.moved(x, y)
+            owned.append((Shape(shape.layer, box, shape.role), net, shape.role))
+    return owned
+
+
+def supply_ties(rules, placement, owned):
+    """Straight Metal1 from each source or drain to the supply beside its row, and VDDH via stacks."""
+    ties = []
+    for segment in placement.segments:
+        if segment.supply is None:
+            continue
+        net, level = segment.supply
+        x, y = segment.origin
+        for shape in segment.chain.shapes:
+            if shape.role != "sd" or segment.sd_nets[shape.index] != net:
+                continue
+            box = shape.box
+            box = (db.Box(x + box.left, y - box.top, x + box.right, y - box.bottom)
+                   if segment.downward else box.moved(x, y))
+            low, high = min(box.bottom, level), max(box.top, level)
+            if net == "VDDH" and placement.strap_y is not None:
+                # each VDDH source reaches up to the strap as well as down to the island tap
+                centre = (box.left + box.right) // 2
+                ties += [(piece, net, "strap")
+                         for piece in via_stack(rules, centre, placement.strap_y, "Metal3")]
+                high = max(high, placement.strap_y)
+            ties.append((Shape("Metal1", db.Box(box.left, low, box.right, high)), net, "tie"))
+    if placement.strap_y is not None:
+        # the island tap reaches the strap through the nearest VDDH diffusion
+        if not any(role == "strap" for _, _, role in ties):
+            raise BuildError("no VDDH source or drain reaches the Metal3 strap")
+    return ties
+
+
+def components(items):
+    """Groups of (layer, box) that touch on one layer, or through a via stack's pads."""
+    parent = list(range(len(items)))
+
+    def find(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    for i, (layer_i, box_i) in enumerate(items):
+        for j in range(i + 1, len(items)):
+            layer_j, box_j = items[j]
+            if not box_i.touches(box_j):
+                continue
+            if layer_i == layer_j or {layer_i, layer_j} in CUTS:
+                parent[find(j)] = find(i)
+    groups = {}
+    for k in range(len(items)):
+        groups.setdefault(find(k), []).append(items[k])
+    return [groups[key] for key in sorted(groups)]
+
+
+def close_gaps(rules, shapes_by_net):
+    """Fills gaps and notches narrower than the spacing between shapes of one net."""
+    extra = []
+    for net in sorted(shapes_by_net):
+        for layer, space in (("Metal1", rules.nm("M1_b")), ("Metal2", rules.nm("Mn_b"))):
+            region = db.Region()
+            for shape_layer, box in shapes_by_net[net]:
+                if shape_layer == layer:
+                    region.insert(box)
+            if region.is_empty():
+                continue
+            region.merge()
+            half = (space + 1) // 2
+            closed = region.sized(half).sized(-half)
+            added = closed - region
+            for polygon in added.each():
+                extra.append((layer, polygon, net))
+    return extra
+
+
+def build(cell, rules, root=ROOT):
+    subckt = read_cdl(root / "cells" / f"{cell}.cdl", cell)
+    hint = read_hint(root / "cells" / f"{cell}.toml")
+    placement = place(rules, subckt, hint)
+
+    owned = terminal_shapes(placement)
+    owned += supply_ties(rules, placement, owned)
+
+    by_net = {}
+    for shape, net, role in owned:
+        if shape.layer in ("Metal1", "Metal2", "Metal3", "Via1", "Via2"):
+            by_net.setdefault(net, []).append((shape.layer, shape.box))
+    obstacles = [(layer, box, net) for net, items in by_net.items() for layer, box in items]
+
+    nets = {}
+    for net in sorted(by_net):
+        groups = components(by_net[net])
+        if net in SUPPLIES:
+            rails = [g for g in groups if any(layer == "Metal1" and box.width() == placement.width
+                                              for layer, box in g)]
+            others = [g for g in groups if g not in rails]
+            if net == "VDDH":
+                rails = [g for g in groups if any(layer == "Metal3" for layer, _ in g)]
+                others = [g for g in groups if g not in rails]
+            if others:
+                merged = [item for g in rails for item in g]
+                groups = [merged] + others if merged else others
+            else:
+                groups = [groups[0]] if groups else []
+        nets[net] = [[(layer, box) for layer, box in g if layer in ("Metal1", "Metal2")]
+                     for g in groups]
+    routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets)
+
+    for shape in routed:
+        net = shape.role[6:]
+        by_net.setdefault(net, []).append((shape.layer, shape.box))
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(cell)
+
+    def insert(layer, item):
+        top.shapes(layer_index(layout, layer)).insert(item)
+
+    for shape in placement.shapes:
+        insert(shape.layer, shape.box)
+    instance_chains(layout, top, placement)
+    for shape, net, role in owned:
+        insert(shape.layer, shape.box)
+    for shape in routed:
+        insert(shape.layer, shape.box)
+    for layer, polygon, net in close_gaps(rules, by_net):
+        insert(layer, polygon)
+        by_net[net].append((layer, polygon))
+
+    check_areas(rules, cell, by_net)
+
+    # pins: the whole metal of each port on its pin layer, rails and strap for supplies
+    for port in subckt.ports:
+        if port in SUPPLIES:
+            layer = "Metal3" if port == "VDDH" else "Metal1"
+            pieces = [db.Region(box) for shape_layer, box in by_net.get(port, [])
+                      if shape_layer == layer and isinstance(box, db.Box) and box.width() == placement.width]
+        else:
+            layer = "Metal1"
+            region = db.Region()
+            for shape_layer, item in by_net.get(port, []):
+                if shape_layer == layer:
+                    region.insert(item)
+            pieces = [region.merged()] if not region.is_empty() else []
+        if not pieces:
+            raise BuildError(f"{cell}: port {port} has no metal to carry its pin")
+        for piece in pieces:
+            for polygon in piece.each():
+                insert(layer + ".pin", polygon)
+            anchor = max(piece.each(), key=lambda p: (p.area(), p.bbox().left, p.bbox().bottom))
+            label = label_point(anchor)
+            insert(layer + ".text", db.Text(port, db.Trans(label.x, label.y)))
+    return layout, placement
+
+
+def check_areas(rules, cell, by_net):
+    """Every piece of Metal1 and Metal2 must meet its minimum area (M1.d, M2.d)."""
+    for net in sorted(by_net):
+        for layer, entry in (("Metal1", "M1_d"), ("Metal2", "Mn_d")):
+            region = db.Region()
+            for shape_layer, item in by_net[net]:
+                if shape_layer == layer:
+                    region.insert(item)
+            for polygon in region.merged().each():
+                if polygon.area() < rules[entry] * 1e6:
+                    raise BuildError(f"{cell}: {layer} of net {net} at {polygon.bbox()} has "
+                                     f"{polygon.area() / 1e6:.4f} um2, under {entry}")
+
+
+def label_point(polygon):
+    """A point well inside the polygon: the centre of its widest horizontal or vertical piece."""
+    region = db.Region(polygon)
+    best = None
+    for trapezoid in region.decompose_trapezoids_to_region().each():
+        box = trapezoid.bbox()
+        key = (min(box.width(), box.height()), box.area(), -box.left, -box.bottom)
+        if best is None or key > best[0]:
+            best = (key, box)
+    return best[1].center()
+
+
+def instance_chains(layout, top, placement):
+    """Each diffusion as an instance of the library's MOSChain, flattened into the cell."""
+    register()
+    for segment in placement.segments:
+        chain = segment.chain
+        parameters = {
+            "polarity": chain.polarity, "thick": chain.thick,
+            "widths": ",".join(f"{w / 1000:g}" for w in chain.widths),
+            "lengths": ",".join(f"{l / 1000:g}" for l in chain.lengths),
+            "contact_y": chain.contact_y / 1000, "psd": chain.psd}
+        variant = layout.create_cell("MOSChain", LIBRARY_NAME, parameters)
+        if variant is None:
+            raise BuildError("the STILT library has no MOSChain")
+        x, y = segment.origin
+        transform = db.Trans(db.Trans.M0, x, y) if segment.downward else db.Trans(x, y)
+        top.insert(db.CellInstArray(variant.cell_index(), transform))
+    top.flatten(-1, True)
+
+
+def write(layout, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    temporary = path.with_suffix(".tmp")
+    layout.write(str(temporary), options)
+    temporary.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="build STILT cells")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--deck")
+    parser.add_argument("--margins")
+    arguments = parser.parse_args(argv)
+    try:
+        rules = load_rules(deck=arguments.deck, margins=arguments.margins)
+        for cell in arguments.cells:
+            layout, placement = build(cell, rules)
+            write(layout, Path(arguments.out) / f"{cell}.gds")
+            print(f"{cell}: {placement.width / template.SITE_WIDTH:.0f} sites")
+    except (RuleError, NetlistError, PlaceError, RouteError, BuildError) as error:
+        print(f"stilt: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

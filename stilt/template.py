@@ -1,0 +1,128 @@
+"""The double-height frame: rails, tap strips, the VDD band, the VDDH island and the thick-oxide column.
+
+Fixed numbers are those of the template table (site, height, rails, the kit's band); every other edge
+is derived here from the rule table.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from stilt.pcells.geometry import Shape, pad_size, tap_strip
+
+SITE_WIDTH = 480
+CELL_HEIGHT = 7560
+ROW_HEIGHT = 3780
+RAIL_WIDTH = 440
+BAND = (1750, 5810)
+BAND_OVERHANG = 240
+STRAP_WIDTH = 440
+STRAP_PITCH = 420
+
+
+@dataclass
+class Edges:
+    """Derived edges of the frame, in nm; each comment names the entries that set it."""
+    tap_half: int            # Cnt.a, Cnt.c
+    ptap_psd_top: int        # pSD.c1
+    ntap_low: int            # tap height about the VDD rail
+    band_psd: tuple          # NW.c, pSD.i below; pSD.d1 above
+    lv_n_base: int           # pSD.j
+    lv_n_top: int            # NW.d
+    lv_p_base: int           # pSD.i, pSD.d1 (a top edge in the lower row)
+    lv_p_low: int            # NW.c
+    lv_contact: int          # gate contact centre between the lv rows
+    oxide_inset: int         # TGO.e / 2, TGO.b
+    hv_n_base: int           # TGO.c, pSD.j1
+    hv_pad_top: int          # M1.b under the VDD rail
+    island_top: int          # NW.f
+    hv_p_top: int            # NW.c1
+    island_side: int         # NW.b1 + the band's overhang (no NWell at the edge)
+    island_band: int         # NW.b1 (own band)
+    neighbour_n: int         # NW.d1 + the band's overhang
+
+
+def derive(rules):
+    tap_half = (rules.nm("Cnt_a") + 2 * rules.nm("Cnt_c")) // 2
+    ptap_psd_top = tap_half + rules.nm("pSD_c1")
+    ntap_low = ROW_HEIGHT - tap_half
+    band_psd_high = ntap_low - rules.nm("pSD_d1")
+    lv_p_low = BAND[0] + rules.nm("NW_c")
+    band_psd_low = lv_p_low - rules.nm("pSD_i")
+    lv_n_top = min(BAND[0] - rules.nm("NW_d"), band_psd_low - rules.nm("pSD_j"))
+    lv_p_base = band_psd_high - rules.nm("pSD_i")
+    pad_width, pad_height = pad_size(rules)
+    strip_excess = rules.nm("M1_c1") - rules.nm("Cnt_c")
+    lv_contact = (lv_n_top + lv_p_low) // 2
+    lv_contact -= lv_contact % 5
+    least = lv_n_top + strip_excess + rules.nm("M1_b") + pad_height // 2
+    if lv_contact < least or lv_contact > lv_p_low - strip_excess - rules.nm("M1_b") - pad_height // 2:
+        raise ValueError("the lv gate contacts do not fit between the NMOS and PMOS rows")
+    oxide_inset = max((rules.nm("TGO_e") + 1) // 2, tap_half + rules.nm("TGO_b"))
+    oxide_inset += (-oxide_inset) % 5
+    hv_n_base = max(oxide_inset + rules.nm("TGO_c"), ptap_psd_top + rules.nm("pSD_j1"))
+    hv_pad_top = ROW_HEIGHT - RAIL_WIDTH // 2 - rules.nm("M1_b")
+    island_top = CELL_HEIGHT - tap_half - rules.nm("NW_f")
+    hv_p_top = island_top - rules.nm("NW_c1")
+    return Edges(
+        tap_half=tap_half, ptap_psd_top=ptap_psd_top, ntap_low=ntap_low,
+        band_psd=(band_psd_low, band_psd_high), lv_n_base=ptap_psd_top + rules.nm("pSD_j"),
+        lv_n_top=lv_n_top, lv_p_base=lv_p_base, lv_p_low=lv_p_low, lv_contact=lv_contact,
+        oxide_inset=oxide_inset, hv_n_base=hv_n_base, hv_pad_top=hv_pad_top,
+        island_top=island_top, hv_p_top=hv_p_top,
+        island_side=rules.nm("NW_b1") + BAND_OVERHANG, island_band=rules.nm("NW_b1"),
+        neighbour_n=rules.nm("NW_d1") + BAND_OVERHANG)
+
+
+def mirror(box):
+    """The same box in the upper row, mirrored about the VDD rail."""
+    return db.Box(box.left, CELL_HEIGHT - box.top, box.right, CELL_HEIGHT - box.bottom)
+
+
+def psd_overhang(rules, activ_margin):
+    """pSD past a side edge, enough to enclose a PMOS or tap at the cell's own margin."""
+    return max(rules.nm("pSD_c1"), rules.nm("pSD_c") - activ_margin)
+
+
+def frame_shapes(rules, edges, width, band_x, island=None, oxide_x=None, strap_y=None,
+                 activ_margin=0):
+    """Rails, taps, band, pSD and optional island, oxide and strap of a cell `width` nm wide.
+
+    band_x is (left, right) of the VDD band inside the cell, or None; an edge of the band at a
+    side edge of the cell reaches the kit's overhang past it.
+    """
+    shapes = []
+    half = RAIL_WIDTH // 2
+    for y, net in ((0, "VSS"), (ROW_HEIGHT, "VDD"), (CELL_HEIGHT, "VSS")):
+        shapes.append(Shape("Metal1", db.Box(0, y - half, width, y + half), "rail:" + net))
+    pitch = SITE_WIDTH
+    overhang = psd_overhang(rules, activ_margin)
+    for y in (0, CELL_HEIGHT):
+        for shape in tap_strip(rules, 0, width, y, pitch, True):
+            if shape.layer == "pSD":
+                shape = Shape("pSD", db.Box(-overhang, shape.box.bottom, width + overhang, shape.box.top))
+            shapes.append(shape)
+
+    if band_x is not None:
+        left, right = band_x
+        well_left = -BAND_OVERHANG if left == 0 else left
+        well_right = width + BAND_OVERHANG if right == width else right
+        shapes.append(Shape("NWell", db.Box(well_left, BAND[0], well_right, BAND[1])))
+        tap_right = right if right == width else right - rules.nm("NW_e")
+        shapes += [s for s in tap_strip(rules, 0, tap_right, ROW_HEIGHT, pitch, False)]
+        psd_left = -overhang if left == 0 else left
+        psd_right = width + overhang if right == width else right - rules.nm("NW_c") + rules.nm("pSD_c")
+        low, high = edges.band_psd
+        shapes.append(Shape("pSD", db.Box(psd_left, low, psd_right, high)))
+        shapes.append(Shape("pSD", mirror(db.Box(psd_left, low, psd_right, high))))
+
+    if island is not None:
+        shapes.append(Shape("NWell", island))
+    if oxide_x is not None:
+        shapes.append(Shape("ThickGateOx", db.Box(oxide_x[0], edges.oxide_inset,
+                                                  oxide_x[1], CELL_HEIGHT - edges.oxide_inset)))
+    if strap_y is not None:
+        shapes.append(Shape("Metal3", db.Box(0, strap_y - STRAP_WIDTH // 2, width,
+                                             strap_y + STRAP_WIDTH // 2), "rail:VDDH"))
+    shapes.append(Shape("prBoundary", db.Box(0, 0, width, CELL_HEIGHT)))
+    return shapes

@@ -1,0 +1,2 @@
+[margin]
+Cnt_a = 0.165

@@ -1,0 +1,3 @@
+[margin]
+Gat_b = 0.20
+NW_b1 =

@@ -1,0 +1,2 @@
+[margin]
+Gat_b = 0.20

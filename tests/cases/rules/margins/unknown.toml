@@ -1,0 +1,2 @@
+[margin]
+Gat_e = 0.10

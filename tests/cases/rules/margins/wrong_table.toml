@@ -1,0 +1,2 @@
+[margins]
+Gat_b = 0.20

@@ -1,0 +1,11 @@
+# frozen_string_literal: true
+
+require 'json'
+
+def get_drc_values(logger)
+  script_dir = File.expand_path(File.dirname(__FILE__))
+  default_drc_data = JSON.parse(File.read($drc_json_default))
+  default_drc_data['drc_rules'] || {}
+end
+
+drc_rules = get_drc_values(logger)

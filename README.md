@@ -1,0 +1,46 @@
+# STILT
+
+STILT generates double-height level-shifter and isolation cells for the IHP SG13G2 process. Each cell
+starts as a hand-written CDL subcircuit in `cells/`. The generator reads the rule table out of the
+kit's KLayout DRC deck, places the devices into the double-height template with its own PCells
+(library `STILT`), routes them on Metal1 and Metal2, and writes the GDS and LEF. The cells abut
+sg13g2_stdcell and sit on two of its rows.
+
+## Set-up
+
+Two commands set up a fresh machine from a clone:
+
+    make install library
+    make test
+
+`make library` builds every cell that the generator knows into `build/gds/` and its LEF into
+`build/lef/`. `make test` runs the unit tests, the corner test of the extracted cells and then the
+sign-off, `signoff run signoff/stilt.toml`.
+
+## Required tools
+
+| tool | used for |
+|---|---|
+| the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`) | rule deck, models, standard cells |
+| Python 3.11 with the `klayout` module | the generator and the view writers |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and the model checks |
+| ngspice, Magic, Netgen, KLayout | used by the benches and by `signoff` |
+
+Only a run of `signoff run signoff/stilt.toml` whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `stilt/` | rule reader, CDL reader, PCells, template, placement, router, view writers, characterisation |
+| `cells/` | CDL of each cell and its placement hint |
+| `rules/` | project margins on the rule table |
+| `benches/` | ngspice decks |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `lef/` | committed LEF, compared with the rebuilt LEF by `signoff` |
+| `doc/` | template, datasheets and the design review |
+| `klayout/` | a script that registers the STILT PCell library in the KLayout GUI |
+| `tests/` | unit tests, the inputs written for them (`cases/`) and files taken from elsewhere (`fixtures/`) |
+
+To use the PCells in the KLayout GUI, start it with `klayout -rm klayout/stilt_library.py`.
