@@ -59,16 +59,16 @@ MACRO iso_and_x1
   OBS
     LAYER Metal1 ;
       RECT 1.2 0.22 1.36 1.1 ;
-      RECT 0.18 0.5 0.34 0.815 ;
+      RECT 0.18 0.5 0.34 0.805 ;
       RECT 0.69 0.5 0.85 1.1 ;
-      RECT 0.115 0.815 0.405 1.105 ;
+      RECT 0.105 0.805 0.415 1.115 ;
       RECT 0.18 2.58 0.34 3.56 ;
-      RECT 0.69 2.58 0.85 2.615 ;
+      RECT 0.69 2.58 0.85 2.605 ;
       RECT 1.2 2.58 1.36 3.56 ;
-      RECT 0.625 2.615 0.915 2.905 ;
-      RECT 0.69 2.905 0.85 3.18 ;
+      RECT 0.615 2.605 0.925 2.915 ;
+      RECT 0.69 2.915 0.85 3.18 ;
       RECT 0.435 4 0.595 5.29 ;
-      RECT 0.615 5.66 0.925 5.96 ;
+      RECT 0.615 5.655 0.925 5.965 ;
       RECT 0.435 6.41 0.595 7.34 ;
     LAYER Metal2 ;
       RECT 0.115 0.815 0.405 1.105 ;

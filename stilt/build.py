@@ -188,7 +188,7 @@ def build(cell, rules, root=ROOT):
             for shape_layer, item in by_net.get(port, []):
                 if shape_layer == layer:
                     region.insert(item)
-            pieces = [region.merged()] if not region.is_empty() else []
+            pieces = [db.Region(polygon) for polygon in region.merged().each()]
         if not pieces:
             raise BuildError(f"{cell}: port {port} has no metal to carry its pin")
         for piece in pieces:

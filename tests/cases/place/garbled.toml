@@ -1,0 +1,2 @@
+[[column]
+kind = "lv"
