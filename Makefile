@@ -4,17 +4,22 @@ export PDK ?= ihp-sg13g2
 
 # cells that the generator builds so far; the rest of the library is listed in signoff/pending
 CELLS := iso_and_x1 lsup_xc_x1
-CORNER_CELLS := $(CELLS)
 
-GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/stilt_site.lef
+
+# runs a recipe and prints its time, which the CI log collects per stage
+timed = s=$$(date +%s); $(2); r=$$?; echo "== stage $(1) took $$(( $$(date +%s) - s )) s"; exit $$r
 
 .PHONY: library gds lef install unit extract corners signoff test clean
 
-library: gds lef
+library: install
+	@$(MAKE) --no-print-directory gds lef
+
+install:
+	@$(call timed,install,$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout pytest)
 
 gds:
-	$(PYTHON) -m stilt.build $(CELLS) --out build/gds
+	@$(call timed,generate,$(PYTHON) -m stilt.build $(CELLS) --out build/gds)
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl
 	$(PYTHON) -m stilt.views.lef $< --cdl cells/$*.cdl -o $@
@@ -24,27 +29,24 @@ build/lef/stilt_site.lef:
 
 lef: gds
 	@mkdir -p build/lef
-	$(MAKE) --no-print-directory $(LEF)
-
-install:
-	$(PYTHON) -m pip install --quiet klayout pytest
+	@$(call timed,lef,$(MAKE) --no-print-directory $(LEF))
 
 unit:
-	$(PYTHON) -m pytest tests -q
+	@$(call timed,unit,$(PYTHON) -m pytest tests -q)
 
-extract: library
-	signoff extract signoff/stilt.toml $(CORNER_CELLS)
+extract:
+	@$(call timed,extract,signoff extract signoff/stilt.toml $(CELLS))
 
 corners: extract
-	@for cell in $(CORNER_CELLS); do \
+	@$(call timed,corners,for cell in $(CELLS); do \
 	  $(PYTHON) -m stilt.char.corners build/extracted/$$cell.spice --cell $$cell \
-	    --run-dir build/corners/$$cell || exit 1; \
-	done
+	    --run-dir build/corners/$$cell || exit 1; done)
 
-signoff: library
-	signoff run signoff/stilt.toml
+signoff:
+	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
-test: library unit corners signoff
+test: library
+	@$(MAKE) --no-print-directory unit corners signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,148 @@
+Double-height template
+======================
+
+Every STILT cell is two rows of sg13g2_stdcell high and a whole number of 0.48 um sites wide
+(site ``CoreSiteDH``, 0.48 by 7.56 um, symmetric in X and Y). The lower row is drawn as a kit row,
+and the upper row is its mirror image about the VDD rail at y = 3.78 um, so a flipped cell keeps its
+rails. A cell must start on a row whose bottom rail is VSS.
+
+The fixed numbers below come from the kit's rows. Every other edge is computed by
+``stilt/template.py`` and ``stilt/place.py`` from the rule table that ``stilt/rules.py`` reads out
+of the kit's DRC deck, so a margin in ``rules/margins.toml`` moves it. The values in the tables are
+those of the installed deck with no margins.
+
+Fixed frame
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - VSS rails
+     - Metal1, 0.44 um wide, centred on y = 0 and y = 7.56 um, full width
+   * - VDD rail
+     - Metal1, 0.44 um wide, centred on y = 3.78 um, full width
+   * - VDD band
+     - NWell from y = 1.75 to 5.81 um, reaching 0.24 um past a side edge that it meets
+   * - p-tap strips
+     - Activ 0.30 um high under each VSS rail, full width, in pSD, one contact per site
+   * - n-tap strip
+     - Activ 0.30 um high under the VDD rail over the LV column, one contact per site
+   * - VDDH strap
+     - Metal3, 0.44 um wide, full width, centred on a multiple of 0.42 um over the island
+
+Derived vertical edges
+----------------------
+
+Heights are given for the lower row; the upper row mirrors them about y = 3.78 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - value (um)
+     - set by
+   * - tap strip half height
+     - 0.15
+     - Cnt.a, Cnt.c
+   * - pSD over the p-tap strip
+     - 0.18
+     - pSD.c1
+   * - lowest lv NMOS diffusion
+     - 0.48
+     - pSD.j from the p-tap's pSD
+   * - highest lv NMOS diffusion
+     - 1.44
+     - NW.d from the band
+   * - lowest lv PMOS diffusion
+     - 2.06
+     - NW.c inside the band
+   * - highest lv PMOS diffusion
+     - 3.30
+     - pSD.i below the pSD edge, which keeps pSD.d1 from the n-tap
+   * - pSD of the PMOS rows
+     - 1.76 to 3.60
+     - pSD.i, pSD.d1
+   * - centre of the shared lv gate contacts
+     - 1.75
+     - midway between the lv rows; Cnt.e and M1.b to the source and drain strips hold
+   * - ThickGateOx inset from the top and bottom edges
+     - 0.43
+     - TGO.e / 2 (design review D14), and TGO.b from the p-tap strips
+   * - lowest hv NMOS diffusion
+     - 0.77
+     - TGO.c inside the oxide, pSD.j1 from the p-tap's pSD
+   * - highest hv NMOS gate pad
+     - 3.38
+     - M1.b below the VDD rail
+   * - top of a VDDH island
+     - 7.17
+     - NW.f from the upper p-tap strip
+   * - highest hv PMOS diffusion
+     - 6.55
+     - NW.c1 inside the island
+   * - island n-tap strip
+     - bottom at least 4.16
+     - its Metal1 keeps M1.b from the VDD rail, NW.d1 + NW.e1 from the hv NMOS below
+   * - lowest hv PMOS diffusion
+     - n-tap top + 0.43
+     - pSD.d1 to the n-tap, pSD.i1 around the gates
+
+Derived horizontal edges
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - value (um)
+     - set by
+   * - diffusion from a side edge
+     - 0.11
+     - Act.b / 2, rounded up to 10 nm
+   * - pSD past a side edge
+     - 0.07
+     - pSD.c less the diffusion margin, and at least pSD.c1
+   * - VDD band past the last lv PMOS
+     - 0.31
+     - NW.c
+   * - island from the cell's own band
+     - 1.80
+     - NW.b1
+   * - island from a side edge with no NWell
+     - 2.04
+     - NW.b1 plus the kit's 0.24 um band overhang (design review D9)
+   * - island from a side edge that carries its own band
+     - 2.18
+     - NW.b1 from a band of NW.a (design review D9); no cell uses this yet
+   * - hv PMOS diffusion inside the island
+     - 0.62
+     - NW.c1
+   * - hv NMOS diffusion from the cell's own band
+     - 0.62
+     - NW.d1
+   * - hv NMOS diffusion from a side edge with no NWell
+     - 0.86
+     - NW.d1 plus the kit's band overhang
+   * - ThickGateOx past the hv diffusions
+     - 0.27
+     - TGO.a; it keeps TGO.b from thin-oxide Activ
+   * - ThickGateOx from a side edge
+     - 0.43
+     - TGO.e / 2, because a mirrored neighbour brings its own oxide that close
+
+Devices
+-------
+
+A device row is a chain of gates on one diffusion, drawn by the ``MOSChain`` PCell of the STILT
+library. Source and drain regions are Cnt.c + Cnt.a + Cnt.f wide at the ends and Cnt.f + Cnt.a +
+Cnt.f between gates, so every region has a contact column. Where neighbouring gates differ in width
+the diffusion steps Act.c away from the wider gate. Each gate has its own contact on the side away
+from the row's base edge, placed so that its Metal1 pad keeps M1.b from the source and drain strips.
+In an lv column the NMOS and PMOS rows of one row share a gate where the hint puts the same gate net
+above and below, and both rows then use the contact at y = 1.75 um.
+
+Sources on the supply beside a row (VSS for NMOS rows, VDD for lv PMOS rows, VDDH for the island)
+are tied to it by straight Metal1. VDDH sources also reach the strap through Via1 and Via2 stacks.
+All other nets are routed by ``stilt/route.py`` on Metal1 and Metal2.
