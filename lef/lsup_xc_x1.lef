@@ -23,8 +23,9 @@ MACRO lsup_xc_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.92 0.87 5.08 1.165 ;
-        RECT 4.845 1.165 5.155 1.475 ;
+        RECT 4.92 0.87 5.08 1.11 ;
+        RECT 4.845 1.11 5.155 1.42 ;
+        RECT 4.92 1.42 5.08 1.47 ;
         RECT 6.67 5.105 6.83 5.125 ;
         RECT 6.595 5.125 6.905 5.435 ;
         RECT 6.67 5.435 6.83 5.705 ;
@@ -99,10 +100,10 @@ MACRO lsup_xc_x1
       RECT 5.38 6.04 6.205 6.2 ;
       RECT 6.205 6.04 6.515 6.34 ;
     LAYER Metal2 ;
-      RECT 4.855 1.175 5.145 1.42 ;
-      RECT 5.145 1.22 6.85 1.42 ;
-      RECT 4.855 1.42 5.145 1.465 ;
-      RECT 6.65 1.42 6.85 5.135 ;
+      RECT 4.855 1.12 5.145 1.365 ;
+      RECT 5.145 1.165 6.85 1.365 ;
+      RECT 4.855 1.365 5.145 1.41 ;
+      RECT 6.65 1.365 6.85 5.135 ;
       RECT 0.37 1.605 0.66 1.85 ;
       RECT 0.66 1.65 3.145 1.85 ;
       RECT 3.145 1.65 3.345 2.835 ;

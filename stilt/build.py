@@ -7,11 +7,11 @@ from pathlib import Path
 import klayout.db as db
 
 from stilt import template
-from stilt.layers import LAYERS, layer_index
+from stilt.layers import layer_index
 from stilt.netlist import NetlistError, read_cdl
 from stilt.pcells.geometry import Shape, via_stack
 from stilt.pcells.library import LIBRARY_NAME, register
-from stilt.place import PlaceError, place, read_hint
+from stilt.place import PlaceError, absolute, place, read_hint
 from stilt.route import RouteError, route
 from stilt.rules import RuleError, load_rules
 
@@ -33,17 +33,11 @@ def terminal_shapes(placement):
         elif shape.role == "island_tap":
             owned.append((shape, "VDDH", "tap"))
     for segment in placement.segments:
-        x, y = segment.origin
         for shape in segment.chain.shapes:
             if shape.role not in ("sd", "gate"):
                 continue
             net = segment.sd_nets[shape.index] if shape.role == "sd" else segment.gate_nets[shape.index]
-            box = shape.box
-            if segment.downward:
-                box = db.Box(x + box.left, y - box.top, x + box.right, y - box.bottom)
-            else:
-                box = box.moved(x, y)
-            owned.append((Shape(shape.layer, box, shape.role), net, shape.role))
+            owned.append((Shape(shape.layer, absolute(segment, shape.box), shape.role), net, shape.role))
     return owned
 
 
@@ -54,13 +48,10 @@ def supply_ties(rules, placement, owned):
         if segment.supply is None:
             continue
         net, level = segment.supply
-        x, y = segment.origin
         for shape in segment.chain.shapes:
             if shape.role != "sd" or segment.sd_nets[shape.index] != net:
                 continue
-            box = shape.box
-            box = (db.Box(x + box.left, y - box.top, x + box.right, y - box.bottom)
-                   if segment.downward else box.moved(x, y))
+            box = absolute(segment, shape.box)
             low, high = min(box.bottom, level), max(box.top, level)
             if net == "VDDH" and placement.strap_y is not None:
                 # each VDDH source reaches up to the strap as well as down to the island tap
@@ -97,6 +88,21 @@ def components(items):
     for k in range(len(items)):
         groups.setdefault(find(k), []).append(items[k])
     return [groups[key] for key in sorted(groups)]
+
+
+def is_rail(net, group, width):
+    if net == "VDDH":
+        return any(layer == "Metal3" for layer, _ in group)
+    return any(layer == "Metal1" and box.width() == width for layer, box in group)
+
+
+def supply_groups(cell, net, groups, width):
+    """A supply's rails count as one group, so pieces are joined to a rail and never rail to rail."""
+    rails = [g for g in groups if is_rail(net, g, width)]
+    others = [g for g in groups if not is_rail(net, g, width)]
+    if not rails:
+        raise BuildError(f"{cell}: supply {net} has no rail or strap")
+    return [[item for g in rails for item in g]] + others
 
 
 def close_gaps(rules, shapes_by_net):
@@ -137,17 +143,7 @@ def build(cell, rules, root=ROOT):
     for net in sorted(by_net):
         groups = components(by_net[net])
         if net in SUPPLIES:
-            rails = [g for g in groups if any(layer == "Metal1" and box.width() == placement.width
-                                              for layer, box in g)]
-            others = [g for g in groups if g not in rails]
-            if net == "VDDH":
-                rails = [g for g in groups if any(layer == "Metal3" for layer, _ in g)]
-                others = [g for g in groups if g not in rails]
-            if others:
-                merged = [item for g in rails for item in g]
-                groups = [merged] + others if merged else others
-            else:
-                groups = [groups[0]] if groups else []
+            groups = supply_groups(cell, net, groups, placement.width)
         nets[net] = [[(layer, box) for layer, box in g if layer in ("Metal1", "Metal2")]
                      for g in groups]
     routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets)
@@ -167,7 +163,8 @@ def build(cell, rules, root=ROOT):
         insert(shape.layer, shape.box)
     instance_chains(layout, top, placement)
     for shape, net, role in owned:
-        insert(shape.layer, shape.box)
+        if role in ("tie", "strap"):
+            insert(shape.layer, shape.box)
     for shape in routed:
         insert(shape.layer, shape.box)
     for layer, polygon, net in close_gaps(rules, by_net):

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from stilt import template
-from stilt.pcells.geometry import Chain, Shape, build_chain, pad_size
+from stilt.pcells.geometry import Chain, Shape, build_chain, pad_size, tap_strip, via_pad_half
 
 LV_SLOTS = ("lower_n", "lower_p", "upper_p", "upper_n")
 HV_SLOTS = ("n", "p")
@@ -164,6 +164,10 @@ def place(rules, subckt, hint):
     width_needs = []
     lv_right = 0
 
+    kinds = [column.get("kind") for column in columns]
+    if kinds not in (["lv"], ["hv"], ["lv", "hv"]):
+        raise PlaceError(f"columns {kinds}: the template places an lv column, an hv column, "
+                         "or an lv column left of an hv column")
     for column in columns:
         kind = column.get("kind")
         if kind == "lv":
@@ -207,7 +211,7 @@ def place(rules, subckt, hint):
             x = band_x[1]
             width_needs.append(lv_right + margin)
 
-        elif kind == "hv":
+        else:
             n_devices = [named[name] for name in column.get("n", [])]
             p_devices = [named[name] for name in column.get("p", [])]
             expect(n_devices, "n", True, "n")
@@ -216,8 +220,9 @@ def place(rules, subckt, hint):
             p_row = chain_devices(p_devices, "p", True)
             build_segments(rules, n_row)
             n_top = edges.hv_n_base + max((max(s.widths) for s in n_row), default=0)
+            pad_half = pad_size(rules)[1] // 2
             for segment in n_row:
-                pad_top = edges.hv_n_base + segment.chain.contact_y + rules.nm("Cnt_a") // 2 + 150
+                pad_top = edges.hv_n_base + segment.chain.contact_y + rules.nm("Cnt_a") // 2 + pad_half
                 if pad_top > edges.hv_pad_top:
                     raise PlaceError(f"{segment.devices[0]} is too wide for the hv NMOS row")
 
@@ -250,24 +255,21 @@ def place(rules, subckt, hint):
             island = db.Box(island_left, island_low, island_right, edges.island_top)
             tap_left = island_left + rules.nm("NW_e1")
             tap_right = island_right - rules.nm("NW_e1")
-            extra += [s for s in template_tap(rules, tap_left, tap_right, tap_y)]
+            extra += island_tap(rules, tap_left, tap_right, tap_y)
             oxide_left = min(n_left, p_left) - rules.nm("TGO_a")
             oxide_x = [oxide_left, None]
             width_needs += [island_right + edges.island_side,
                             n_left + n_length + edges.neighbour_n]
 
             # strap over the island, low enough to keep its via pads clear of the gate pads
-            pad_half = rules.nm("V1_a") // 2 + rules.nm("V1_c1")
-            gate_pad_half = pad_size(rules)[1] // 2
-            lowest_pad = min(p_base + s.chain.contact_y + rules.nm("Cnt_a") // 2 - gate_pad_half
+            via_half = via_pad_half(rules, "Metal1")
+            lowest_pad = min(p_base + s.chain.contact_y + rules.nm("Cnt_a") // 2 - pad_half
                              for s in p_row if "VDDH" in s.sd_nets)
-            high = lowest_pad - rules.nm("M1_b") - pad_half
+            high = lowest_pad - rules.nm("M1_b") - via_half
             strap_y = (high // template.STRAP_PITCH) * template.STRAP_PITCH
-            if strap_y - pad_half < tap_high:
+            if strap_y - via_half < tap_high:
                 raise PlaceError("no Metal3 track over the island clears the hv PMOS gate pads")
             x = island_right
-        else:
-            raise PlaceError(f"unknown column kind {kind!r}")
 
     sites = -(-max(width_needs) // template.SITE_WIDTH)
     width = sites * template.SITE_WIDTH
@@ -283,8 +285,8 @@ def place(rules, subckt, hint):
     return placement
 
 
-def template_tap(rules, left, right, y_centre):
-    from stilt.pcells.geometry import tap_strip
+def island_tap(rules, left, right, y_centre):
+    """The island's n-tap strip with Metal1 along its contacts."""
     shapes = tap_strip(rules, left, right, y_centre, template.SITE_WIDTH, False)
     contact = rules.nm("Cnt_a")
     endcap = rules.nm("M1_c1")

@@ -53,6 +53,13 @@ def test_bad_hint_stops(rules, case, words):
         place(rules, subckt, read_hint(CASES / f"{case}.toml"))
 
 
+@pytest.mark.parametrize("case, cell", [("hv_before_lv", "lsup_xc_x1"), ("unknown_kind", "iso_and_x1")])
+def test_unsupported_columns_stop(rules, case, cell):
+    subckt = read_cdl(ROOT / "cells" / f"{cell}.cdl")
+    with pytest.raises(PlaceError, match="the template places"):
+        place(rules, subckt, read_hint(CASES / f"{case}.toml"))
+
+
 def test_garbled_hint_stops():
     with pytest.raises(PlaceError, match="garbled.toml"):
         read_hint(CASES / "garbled.toml")
