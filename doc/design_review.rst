@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work (findings D1 to D14), and a second reading of the plan
-and the specification added R2-1 and R2-2. Each row gives the failing case, its severity, the fix or
+Findings D1 to D14 come from the plan's design review, held before any design work, and R2-1 and
+R2-2 from a second reading of the plan and the specification. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
