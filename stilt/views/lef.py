@@ -9,10 +9,9 @@ import klayout.db as db
 
 from stilt.layers import layer_index
 from stilt.netlist import NetlistError, read_cdl
+from stilt.template import CELL_HEIGHT, SITE_WIDTH
 
 SITE = "CoreSiteDH"
-SITE_WIDTH = 480
-CELL_HEIGHT = 7560
 DBU = 0.001
 METALS = ("Metal1", "Metal2", "Metal3")
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
