@@ -125,10 +125,53 @@ def close_gaps(rules, shapes_by_net):
     return extra
 
 
+def fill_necks(rules, shapes_by_net):
+    """Fills one outer corner of each concave jog where a net's metal is narrower than its width rule."""
+    extra = []
+    for net in sorted(shapes_by_net):
+        for layer, entry in (("Metal1", "M1_a"), ("Metal2", "Mn_a")):
+            width = rules.nm(entry)
+            region = db.Region()
+            for shape_layer, item in shapes_by_net[net]:
+                if shape_layer == layer:
+                    region.insert(item)
+            for _ in range(4):
+                region.merge()
+                fills = db.Region()
+                for pair in region.width_check(width).each():
+                    ends = {pair.first.p1, pair.first.p2, pair.second.p1, pair.second.p2}
+                    boxes = list(corner_fills(region, ends, width))
+                    if boxes:
+                        fills.insert(min(boxes, key=lambda box: (box.area(), box.left, box.bottom)))
+                fills -= region
+                if fills.is_empty():
+                    break
+                for polygon in fills.merged().each():
+                    extra.append((layer, polygon, net))
+                region += fills
+    return extra
+
+
+def corner_fills(region, points, width):
+    """For each concave hull corner among `points`, the box that squares it off, at most `width` deep."""
+    for polygon in region.each():
+        hull = list(polygon.each_point_hull())
+        for k, corner in enumerate(hull):
+            if corner not in points:
+                continue
+            before, after = hull[k - 1], hull[(k + 1) % len(hull)]
+            turn = (corner.x - before.x) * (after.y - corner.y) - (corner.y - before.y) * (after.x - corner.x)
+            if turn <= 0:
+                continue
+            xs = [corner.x] + [corner.x + max(-width, min(width, p.x - corner.x)) for p in (before, after)]
+            ys = [corner.y] + [corner.y + max(-width, min(width, p.y - corner.y)) for p in (before, after)]
+            yield db.Box(min(xs), min(ys), max(xs), max(ys))
+
+
 def build(cell, rules, root=ROOT):
     subckt = read_cdl(root / "cells" / f"{cell}.cdl", cell)
-    hint = read_hint(root / "cells" / f"{cell}.toml")
-    placement = place(rules, subckt, hint)
+    hint_path = root / "cells" / f"{cell}.toml"
+    placement = place(rules, subckt, read_hint(hint_path), hint_path)
 
     owned = terminal_shapes(placement)
     owned += supply_ties(rules, placement, owned)
@@ -168,6 +211,9 @@ def build(cell, rules, root=ROOT):
     for shape in routed:
         insert(shape.layer, shape.box)
     for layer, polygon, net in close_gaps(rules, by_net):
+        insert(layer, polygon)
+        by_net[net].append((layer, polygon))
+    for layer, polygon, net in fill_necks(rules, by_net):
         insert(layer, polygon)
         by_net[net].append((layer, polygon))
 
