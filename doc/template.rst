@@ -88,6 +88,12 @@ Heights are given for the lower row; the upper row mirrors them about y = 3.78 u
    * - lowest hv PMOS diffusion
      - n-tap top + 0.43
      - pSD.d1 to the n-tap, pSD.i1 around the gates
+   * - highest hv PMOS diffusion in an HV-in band
+     - 3.20
+     - pSD.i1 below the band's pSD edge (3.60); M1.b from the drain strips to the VDD rail allows 3.40
+   * - lowest hv PMOS diffusion in an HV-in band
+     - 2.37
+     - NW.c1 inside the band
 
 Derived horizontal edges
 ------------------------
@@ -131,6 +137,31 @@ Derived horizontal edges
    * - ThickGateOx from a side edge
      - 0.43
      - TGO.e / 2, because a mirrored neighbour brings its own oxide that close
+   * - ThickGateOx of an HV-in column from the LV column's diffusion and n-tap strip
+     - 0.27
+     - TGO.b
+   * - VDD band past the hv PMOS of an HV-in column
+     - 0.62
+     - NW.c1
+
+HV-in column
+------------
+
+An HV-in column holds the input stage of a level-down shifter and is placed to the right of an LV
+column. Its left part continues the LV column's VDD band under ThickGateOx, with the hv PMOS
+hanging from the band's pSD edge below the VDD rail like an lv PMOS of the lower row. The n-tap
+strip ends at the LV column, so the band is tapped there, and the band's pSD in both rows ends
+pSD.c past the hv PMOS diffusion. To the right of the band the
+column is free of NWell at full height, and the hv NMOS sits there on the lower row's hv NMOS
+edges (0.77 um base, gate pad at most 3.38 um). The oxide covers the whole column from TGO.b past
+the LV column to 0.43 um from the right edge. The right side edge carries no NWell, so the hv
+NMOS keeps NW.d1 plus the band overhang (0.86 um) from it, and this edge sets the cell's width.
+At the deck's values the hv PMOS slot is 0.83 um high, and the widest hv NMOS finger is 2.15 um.
+
+A placement hint names the column ``kind = "hv_in"`` with the slots ``p`` (hv PMOS, bulk on VDD)
+and ``n`` (hv NMOS, bulk on VSS). The build stops, naming the hint or CDL file and the device, on
+an unknown slot, a device of the wrong model for its slot, a finger wider than its slot, or a bulk
+other than the supply of the well or substrate under the slot.
 
 Devices
 -------

@@ -11,6 +11,12 @@ from stilt.pcells.geometry import Chain, Shape, build_chain, pad_size, tap_strip
 
 LV_SLOTS = ("lower_n", "lower_p", "upper_p", "upper_n")
 HV_SLOTS = ("n", "p")
+SLOTS = {"lv": LV_SLOTS, "hv": HV_SLOTS, "hv_in": HV_SLOTS}
+COLUMN_ORDERS = (["lv"], ["hv"], ["lv", "hv"], ["lv", "hv_in"])
+
+# supply of the well or substrate under each slot: (kind, polarity) -> bulk net
+BULKS = {("lv", "n"): "VSS", ("lv", "p"): "VDD", ("hv", "n"): "VSS", ("hv", "p"): "VDDH",
+         ("hv_in", "n"): "VSS", ("hv_in", "p"): "VDD"}
 
 
 class PlaceError(Exception):
@@ -93,35 +99,57 @@ def chain_devices(devices, polarity, thick):
     return segments
 
 
-def check_devices(subckt, columns):
+def check_devices(subckt, columns, source):
     named = {device.name: device for device in subckt.devices}
     seen = set()
-    for column in columns:
+    for number, column in enumerate(columns, 1):
+        kind = column["kind"]
         for slot, names in column.items():
             if slot == "kind":
                 continue
+            if slot not in SLOTS[kind]:
+                raise PlaceError(f"{source}: column {number} ({kind}) has no slot {slot}; "
+                                 f"its slots are {', '.join(SLOTS[kind])}")
             for name in names:
                 if name not in named:
-                    raise PlaceError(f"hint names {name}, which is not a device of {subckt.name}")
+                    raise PlaceError(f"{source}: hint names {name}, which is not a device of {subckt.name}")
                 if name in seen:
-                    raise PlaceError(f"hint places {name} twice")
+                    raise PlaceError(f"{source}: hint places {name} twice")
                 seen.add(name)
     missing = sorted(set(named) - seen)
     if missing:
-        raise PlaceError(f"hint leaves out {', '.join(missing)} of {subckt.name}")
+        raise PlaceError(f"{source}: hint leaves out {', '.join(missing)} of {subckt.name}")
     return named
 
 
-def expect(devices, polarity, thick, slot):
+def expect(devices, polarity, thick, kind, slot, subckt, source):
+    """Each device must suit its slot, and its bulk must be the supply of the well under it."""
     for device in devices:
         if device.polarity != polarity or device.thick != thick:
-            raise PlaceError(f"{device.name} ({device.model}) does not belong in slot {slot}")
+            raise PlaceError(f"{source}: {device.name} ({device.model}) does not belong in slot "
+                             f"{slot} of the {kind} column")
+        bulk = BULKS[(kind, polarity)]
+        if device.bulk != bulk:
+            raise PlaceError(f"{subckt.path}:{device.line}: {device.name} has its bulk on "
+                             f"{device.bulk}, but slot {slot} of the {kind} column sits on {bulk}")
+
+
+def too_wide(segments, limit, slot, source):
+    for segment in segments:
+        widest = max(segment.widths)
+        if widest > limit:
+            device = segment.devices[segment.widths.index(widest)]
+            raise PlaceError(f"{source}: {device} finger of {widest} nm exceeds the {limit} nm "
+                             f"of slot {slot}")
 
 
 def build_segments(rules, segments, contact_y=0, psd=False):
     for segment in segments:
-        segment.chain = build_chain(rules, Chain(segment.polarity, segment.thick, segment.widths,
-                                                 segment.lengths, contact_y, psd))
+        try:
+            segment.chain = build_chain(rules, Chain(segment.polarity, segment.thick, segment.widths,
+                                                     segment.lengths, contact_y, psd))
+        except ValueError as error:
+            raise PlaceError(f"{', '.join(dict.fromkeys(segment.devices))} cannot be drawn: {error}") from None
 
 
 def row_length(rules, segments):
@@ -145,12 +173,16 @@ def absolute(segment, box):
     return box.moved(x, y)
 
 
-def place(rules, subckt, hint):
+def place(rules, subckt, hint, source="placement hint"):
     edges = template.derive(rules)
     columns = (hint or {}).get("column")
     if not columns:
         raise PlaceError(f"{subckt.name} has no placement hint with columns")
-    named = check_devices(subckt, columns)
+    kinds = [column.get("kind") for column in columns]
+    if kinds not in COLUMN_ORDERS:
+        raise PlaceError(f"{source}: columns {kinds}: the template places an lv column, an hv "
+                         "column, or an lv column left of an hv or hv_in column")
+    named = check_devices(subckt, columns, source)
     margin = (rules.nm("Act_b") + 1) // 2
     margin += (-margin) % 10
 
@@ -163,18 +195,16 @@ def place(rules, subckt, hint):
     extra = []
     width_needs = []
     lv_right = 0
+    ntap_right = None
+    band_psd_right = None
 
-    kinds = [column.get("kind") for column in columns]
-    if kinds not in (["lv"], ["hv"], ["lv", "hv"]):
-        raise PlaceError(f"columns {kinds}: the template places an lv column, an hv column, "
-                         "or an lv column left of an hv column")
     for column in columns:
         kind = column.get("kind")
         if kind == "lv":
             rows = {}
             for slot in LV_SLOTS:
                 devices = [named[name] for name in column.get(slot, [])]
-                expect(devices, "n" if slot.endswith("_n") else "p", False, slot)
+                expect(devices, "n" if slot.endswith("_n") else "p", False, kind, slot, subckt, source)
                 rows[slot] = chain_devices(devices, "n" if slot.endswith("_n") else "p", False)
             lower_n = edges.lv_contact - rules.nm("Cnt_a") // 2 - edges.lv_n_base
             lower_p = edges.lv_p_base - (edges.lv_contact + rules.nm("Cnt_a") // 2)
@@ -185,10 +215,7 @@ def place(rules, subckt, hint):
                                 ("upper_n", edges.lv_n_top - edges.lv_n_base),
                                 ("lower_p", edges.lv_p_base - edges.lv_p_low),
                                 ("upper_p", edges.lv_p_base - edges.lv_p_low)):
-                for segment in rows[slot]:
-                    if max(segment.widths) > limit:
-                        raise PlaceError(f"{segment.devices[0]} finger of {max(segment.widths)} nm "
-                                         f"exceeds the {limit} nm of slot {slot}")
+                too_wide(rows[slot], limit, slot, source)
             length = max(row_length(rules, rows[slot]) for slot in LV_SLOTS)
             left = x + margin
             for slot in LV_SLOTS:
@@ -214,8 +241,8 @@ def place(rules, subckt, hint):
         else:
             n_devices = [named[name] for name in column.get("n", [])]
             p_devices = [named[name] for name in column.get("p", [])]
-            expect(n_devices, "n", True, "n")
-            expect(p_devices, "p", True, "p")
+            expect(n_devices, "n", True, kind, "n", subckt, source)
+            expect(p_devices, "p", True, kind, "p", subckt, source)
             n_row = chain_devices(n_devices, "n", True)
             p_row = chain_devices(p_devices, "p", True)
             build_segments(rules, n_row)
@@ -224,8 +251,33 @@ def place(rules, subckt, hint):
             for segment in n_row:
                 pad_top = edges.hv_n_base + segment.chain.contact_y + rules.nm("Cnt_a") // 2 + pad_half
                 if pad_top > edges.hv_pad_top:
-                    raise PlaceError(f"{segment.devices[0]} is too wide for the hv NMOS row")
+                    raise PlaceError(f"{source}: {segment.devices[0]} is too wide for the hv NMOS "
+                                     f"row (gate pad top {pad_top} nm, above {edges.hv_pad_top} nm)")
 
+        if kind == "hv_in":
+            # hv PMOS hangs below the VDD rail; the band is tapped in the LV column
+            build_segments(rules, p_row)
+            too_wide(p_row, edges.hv_in_p_top - edges.hv_in_p_low, "p", source)
+            oxide_left = lv_right + rules.nm("TGO_b")
+            p_left = oxide_left + rules.nm("TGO_a")
+            lay_row(rules, p_row, p_left, edges.hv_in_p_top, True, ("VDD", template.ROW_HEIGHT))
+            band_right = band_x[1]
+            if p_row:
+                p_right = p_left + row_length(rules, p_row)
+                band_right = max(band_right, p_right + rules.nm("NW_c1"))
+                band_psd_right = p_right + rules.nm("pSD_c")
+            n_left = max(band_right + rules.nm("NW_d1"), oxide_left + rules.nm("TGO_a"))
+            lay_row(rules, n_row, n_left, edges.hv_n_base, False, ("VSS", 0))
+            n_right = n_left + row_length(rules, n_row)
+            placement_segments += p_row + n_row
+            ntap_right = lv_right
+            band_x = (band_x[0], band_right)
+            oxide_x = [oxide_left, None]
+            width_needs += [n_right + edges.neighbour_n,
+                            n_right + rules.nm("TGO_a") + edges.oxide_inset]
+            x = n_right
+
+        elif kind == "hv":
             # island: n-tap strip along its bottom, above the VDD rail
             rail_clear = template.ROW_HEIGHT + template.RAIL_WIDTH // 2 + rules.nm("M1_b")
             tap_low = rail_clear - (rules.nm("M1_c1") - rules.nm("Cnt_c"))
@@ -235,8 +287,8 @@ def place(rules, subckt, hint):
             build_segments(rules, p_row, psd=True)
             for segment in p_row:
                 if p_base + max(segment.widths) > edges.hv_p_top:
-                    raise PlaceError(f"{segment.devices[0]} finger of {max(segment.widths)} nm is too "
-                                     f"wide for the island ({edges.hv_p_top - p_base} nm)")
+                    raise PlaceError(f"{source}: {segment.devices[0]} finger of {max(segment.widths)} nm "
+                                     f"is too wide for the island ({edges.hv_p_top - p_base} nm)")
 
             n_length = row_length(rules, n_row)
             p_length = row_length(rules, p_row)
@@ -280,7 +332,7 @@ def place(rules, subckt, hint):
 
     placement = Placement(width=width, segments=placement_segments, strap_y=strap_y)
     placement.shapes = template.frame_shapes(rules, edges, width, band_x, island, oxide_x, strap_y,
-                                              margin)
+                                              margin, ntap_right, band_psd_right)
     placement.shapes += extra
     return placement
 

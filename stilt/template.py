@@ -40,6 +40,8 @@ class Edges:
     island_side: int         # NW.b1 + the band's overhang (no NWell at the edge)
     island_band: int         # NW.b1 (own band)
     neighbour_n: int         # NW.d1 + the band's overhang
+    hv_in_p_top: int         # pSD.i1 below the band's pSD edge, M1.b under the VDD rail
+    hv_in_p_low: int         # NW.c1 inside the band
 
 
 def derive(rules):
@@ -63,6 +65,9 @@ def derive(rules):
     hv_n_base = max(oxide_inset + rules.nm("TGO_c"), ptap_psd_top + rules.nm("pSD_j1"))
     hv_pad_top = ROW_HEIGHT - RAIL_WIDTH // 2 - rules.nm("M1_b")
     island_top = CELL_HEIGHT - tap_half - rules.nm("NW_f")
+    hv_in_p_top = min(band_psd_high - rules.nm("pSD_i1"),
+                      hv_pad_top + rules.nm("Cnt_c") - rules.nm("M1_c1"))
+    hv_in_p_top -= hv_in_p_top % 5
     hv_p_top = island_top - rules.nm("NW_c1")
     return Edges(
         tap_half=tap_half, ptap_psd_top=ptap_psd_top, ntap_low=ntap_low,
@@ -71,7 +76,8 @@ def derive(rules):
         oxide_inset=oxide_inset, hv_n_base=hv_n_base, hv_pad_top=hv_pad_top,
         island_top=island_top, hv_p_top=hv_p_top,
         island_side=rules.nm("NW_b1") + BAND_OVERHANG, island_band=rules.nm("NW_b1"),
-        neighbour_n=rules.nm("NW_d1") + BAND_OVERHANG)
+        neighbour_n=rules.nm("NW_d1") + BAND_OVERHANG,
+        hv_in_p_top=hv_in_p_top, hv_in_p_low=BAND[0] + rules.nm("NW_c1"))
 
 
 def mirror(box):
@@ -85,11 +91,12 @@ def psd_overhang(rules, activ_margin):
 
 
 def frame_shapes(rules, edges, width, band_x, island=None, oxide_x=None, strap_y=None,
-                 activ_margin=0):
+                 activ_margin=0, ntap_right=None, band_psd_right=None):
     """Rails, taps, band, pSD and optional island, oxide and strap of a cell `width` nm wide.
 
     band_x is (left, right) of the VDD band inside the cell, or None; an edge of the band at a
-    side edge of the cell reaches the kit's overhang past it.
+    side edge of the cell reaches the kit's overhang past it. ntap_right and band_psd_right end the
+    n-tap strip and the band's pSD short of the band's right edge (an HV-in column).
     """
     shapes = []
     half = RAIL_WIDTH // 2
@@ -109,9 +116,13 @@ def frame_shapes(rules, edges, width, band_x, island=None, oxide_x=None, strap_y
         well_right = width + BAND_OVERHANG if right == width else right
         shapes.append(Shape("NWell", db.Box(well_left, BAND[0], well_right, BAND[1])))
         tap_right = right if right == width else right - rules.nm("NW_e")
+        if ntap_right is not None:
+            tap_right = ntap_right
         shapes += [s for s in tap_strip(rules, 0, tap_right, ROW_HEIGHT, pitch, False)]
         psd_left = -overhang if left == 0 else left
         psd_right = width + overhang if right == width else right - rules.nm("NW_c") + rules.nm("pSD_c")
+        if band_psd_right is not None:
+            psd_right = band_psd_right
         low, high = edges.band_psd
         shapes.append(Shape("pSD", db.Box(psd_left, low, psd_right, high)))
         shapes.append(Shape("pSD", mirror(db.Box(psd_left, low, psd_right, high))))

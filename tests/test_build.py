@@ -6,6 +6,7 @@ import pytest
 
 from stilt import template
 from stilt.build import ROOT, build, write
+from stilt.layers import layer_index
 from stilt.netlist import read_cdl
 from stilt.place import PlaceError, place, read_hint
 from stilt.rules import load_rules
@@ -79,3 +80,89 @@ def test_failed_build_leaves_no_gds(rules, tmp_path):
     with pytest.raises(PlaceError):
         build("iso_and_x1", rules, root=tmp_path)
     assert not list(tmp_path.rglob("*.gds"))
+
+
+# hv_in column
+
+def lsdn_case(rules, cdl, hint="cells/lsdn_x1.toml"):
+    hint_path = ROOT / hint if hint.startswith("cells/") else CASES / hint
+    return place(rules, read_cdl(CASES / cdl if not cdl.startswith("cells/") else ROOT / cdl),
+                 read_hint(hint_path), hint_path)
+
+
+def boxes(layout, layer):
+    region = db.Region(layout.top_cell().begin_shapes_rec(layer_index(layout, layer)))
+    return [polygon.bbox() for polygon in region.merged().each()]
+
+
+def test_hv_in_column_width_and_edges(rules):
+    edges = template.derive(rules)
+    layout, placement = build("lsdn_x1", rules)
+    width = placement.width
+    assert width == 13 * template.SITE_WIDTH
+
+    oxide = boxes(layout, "ThickGateOx")
+    wells = boxes(layout, "NWell")
+    assert len(oxide) == 1 and len(wells) == 1
+    oxide, band = oxide[0], wells[0]
+    assert (oxide.bottom, oxide.top) == (edges.oxide_inset, template.CELL_HEIGHT - edges.oxide_inset)
+    assert oxide.right == width - edges.oxide_inset
+    assert (band.left, band.bottom, band.top) == (-template.BAND_OVERHANG, *template.BAND)
+
+    activ = boxes(layout, "Activ")
+    thick = [box for box in activ if oxide.contains(box.p1) and oxide.contains(box.p2)]
+    thin = [box for box in activ if not box.overlaps(oxide)]
+    assert len(thick) + len(thin) == len(activ)
+    hv_p = [box for box in thick if box.overlaps(band)]
+    hv_n = [box for box in thick if not box.overlaps(band)]
+    assert len(hv_p) == 1 and len(hv_n) == 1
+    hv_p, hv_n = hv_p[0], hv_n[0]
+
+    # oxide keeps TGO.b from the LV column's diffusion and n-tap, and TGO.a over its own
+    assert oxide.left == max(box.right for box in thin if box.width() < width) + rules.nm("TGO_b")
+    assert hv_p.left - oxide.left == rules.nm("TGO_a")
+    ntap = [box for box in thin if box.bottom < template.ROW_HEIGHT < box.top]
+    assert len(ntap) == 1 and oxide.left - ntap[0].right >= rules.nm("TGO_b")
+
+    # hv PMOS in its band slot, hv NMOS beside the band and clear of a neighbour's band
+    assert hv_p.top == edges.hv_in_p_top and hv_p.bottom >= edges.hv_in_p_low
+    assert band.right - hv_p.right == rules.nm("NW_c1")
+    assert hv_n.left - band.right == rules.nm("NW_d1")
+    assert hv_n.bottom == edges.hv_n_base
+    need = hv_n.right + rules.nm("NW_d1") + template.BAND_OVERHANG
+    assert width == -(-need // template.SITE_WIDTH) * template.SITE_WIDTH
+
+
+def test_hv_in_slot_edges(rules):
+    edges = template.derive(rules)
+    assert edges.hv_in_p_low == template.BAND[0] + rules.nm("NW_c1")
+    assert edges.hv_in_p_top == edges.band_psd[1] - rules.nm("pSD_i1")
+    assert edges.hv_in_p_top - edges.hv_in_p_low == 830
+
+
+def test_hv_in_fingers_at_their_slots_fit(rules):
+    lsdn_case(rules, "lsdn_p_at_slot.cdl")
+    lsdn_case(rules, "lsdn_n_at_slot.cdl")
+
+
+@pytest.mark.parametrize("cdl, words", [
+    ("lsdn_p_past_slot.cdl", r"lsdn_x1.toml: MP0 finger of 835 nm exceeds the 830 nm of slot p"),
+    ("lsdn_n_past_slot.cdl", r"lsdn_x1.toml: MN0 is too wide for the hv NMOS row"),
+    ("lsdn_p_bulk_vddh.cdl", r"lsdn_p_bulk_vddh.cdl:6: MP0 has its bulk on VDDH, .* hv_in column sits on VDD"),
+    ("lsdn_n_bulk_vdd.cdl", r"lsdn_n_bulk_vdd.cdl:5: MN0 has its bulk on VDD, .* hv_in column sits on VSS"),
+    ("lsdn_narrow.cdl", r"MN1 cannot be drawn"),
+])
+def test_bad_hv_in_device_stops(rules, cdl, words):
+    with pytest.raises(PlaceError, match=words):
+        lsdn_case(rules, cdl)
+
+
+@pytest.mark.parametrize("hint, words", [
+    ("hv_in_unknown_slot.toml", r"hv_in_unknown_slot.toml: column 2 \(hv_in\) has no slot upper_p"),
+    ("hv_in_wrong_slot.toml", r"hv_in_wrong_slot.toml: MP0 \(sg13_hv_pmos\) does not belong in slot n"),
+    ("hv_in_lv_device.toml", r"hv_in_lv_device.toml: MN0 \(sg13_hv_nmos\) does not belong in slot lower_n"),
+    ("hv_in_alone.toml", r"hv_in_alone.toml: columns \['hv_in'\]: the template places"),
+])
+def test_bad_hv_in_hint_stops(rules, hint, words):
+    with pytest.raises(PlaceError, match=words):
+        lsdn_case(rules, "cells/lsdn_x1.cdl", hint)

@@ -78,6 +78,20 @@ STIMULI = {
         output_rail="vddh",
         cases=(Case("A"),),
     ),
+    "lsdn_x1": Stimulus(
+        supplies={"VDD": "vdd", "VSS": "0"},
+        input_rail="vddh",
+        output="X",
+        output_rail="vdd",
+        cases=(Case("A"),),
+    ),
+    "lsup_ccm_x1": Stimulus(
+        supplies={"VDD": "vdd", "VDDH": "vddh", "VSS": "0"},
+        input_rail="vdd",
+        output="X",
+        output_rail="vddh",
+        cases=(Case("A"),),
+    ),
     "iso_and_x1": Stimulus(
         supplies={"VDD": "vdd", "VSS": "0"},
         input_rail="vdd",
