@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
 # cells that the generator builds so far; the rest of the library is listed in signoff/pending
-CELLS := iso_and_x1 lsup_xc_x1 lsdn_x1
+CELLS := iso_and_x1 lsup_xc_x1 lsdn_x1 lsup_ccm_x1
 
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/stilt_site.lef
 
@@ -19,6 +19,7 @@ install:
 	@$(call timed,install,$(PYTHON) -m pip install --quiet --disable-pip-version-check klayout pytest)
 
 gds:
+	@rm -f $(CELLS:%=build/lef/%.lef)
 	@$(call timed,generate,$(PYTHON) -m stilt.build $(CELLS) --out build/gds)
 
 build/lef/%.lef: build/gds/%.gds cells/%.cdl

@@ -304,11 +304,15 @@ def main(argv=None):
     parser.add_argument("--deck")
     parser.add_argument("--margins")
     arguments = parser.parse_args(argv)
+    # a failed build must leave no stale layout of any cell it was asked for
+    out = Path(arguments.out)
+    for cell in arguments.cells:
+        (out / f"{cell}.gds").unlink(missing_ok=True)
     try:
         rules = load_rules(deck=arguments.deck, margins=arguments.margins)
         for cell in arguments.cells:
             layout, placement = build(cell, rules)
-            write(layout, Path(arguments.out) / f"{cell}.gds")
+            write(layout, out / f"{cell}.gds")
             print(f"{cell}: {placement.width / template.SITE_WIDTH:.0f} sites")
     except (RuleError, NetlistError, PlaceError, RouteError, BuildError) as error:
         print(f"stilt: {error}", file=sys.stderr)

@@ -59,9 +59,14 @@ def read_hint(path):
             raise PlaceError(f"{path}: {error}") from None
 
 
+def fingers(device):
+    """m copies of ng fingers each, drawn as one row of fingers."""
+    return device.m * device.ng
+
+
 def finger_nets(device, flipped):
     first, second = (device.drain, device.source) if flipped else (device.source, device.drain)
-    return [first if k % 2 == 0 else second for k in range(device.ng + 1)]
+    return [first if k % 2 == 0 else second for k in range(fingers(device) + 1)]
 
 
 def chain_devices(devices, polarity, thick):
@@ -90,7 +95,7 @@ def chain_devices(devices, polarity, thick):
         width = round(device.w * 1000 / device.ng)
         width -= width % 5
         length = round(device.l * 1000)
-        for k in range(device.ng):
+        for k in range(fingers(device)):
             current.sd_nets.append(choice[k + 1])
             current.gate_nets.append(device.gate)
             current.devices.append(device.name)
