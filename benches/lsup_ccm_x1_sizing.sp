@@ -1,6 +1,6 @@
 lsup_ccm_x1 sizing, schematic netlist, one corner per run
 * run from a folder holding the kit's ngspice .spiceinit and lsup_ccm_x1.spice, with PDK=ihp-sg13g2
-* lsup_ccm_x1.spice is cells/lsup_ccm_x1.cdl (or benches/lsup_ccm_x1_one_diode.cdl) with its M lines written as X lines
+* lsup_ccm_x1.spice is cells/lsup_ccm_x1.cdl (or benches/lsup_ccm_x1_two_diode.cdl) with its M lines written as X lines
 * corner: the two .lib sections, vdd, vddh and .temp
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -43,6 +43,11 @@ let delay_rise = tplh*1e9
 let delay_fall = tphl*1e9
 print delay_rise
 print delay_fall
+
+* waveforms of the period for the stress figures
+set wr_singlescale
+set wr_vecnames
+wrdata lsup_ccm_x1_period.txt v(a) v(x) v(x1.n1) v(x1.n2) v(x1.n3) v(x1.n4) v(x1.n5) v(x1.n6)
 
 * energy per cycle in pJ, the window holds one rising and one falling edge
 meas tran qvddh integ i(vddh) from=0.5n to=10.5n

@@ -1,3 +1,5 @@
+* two-diode variant of cells/lsup_ccm_x1.cdl for the ccm-ls study, MN8 below MN7
+* not a cell, its subcircuit keeps the name lsup_ccm_x1 so that benches/lsup_ccm_x1_sizing.sp runs it
 .SUBCKT lsup_ccm_x1 A X VDD VDDH VSS
 *.PININFO A:I X:O VDD:B VDDH:B VSS:B
 MN7 n7 VDDH VDDH VSS sg13_hv_nmos m=1 w=3.0u l=450.00n ng=2

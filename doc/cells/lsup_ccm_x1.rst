@@ -2,86 +2,14 @@ lsup_ccm_x1
 ===========
 
 lsup_ccm_x1 is the bootstrapped level-up shifter ccm-ls, re-sized for SG13G2, with X = A. Input A
-is in the VDD domain (1.2 V) and output X swings between VSS and VDDH (3.3 V). The schematic in
-``cells/lsup_ccm_x1.cdl`` is the two-diode circuit that the plan starts from. X falls past 50 %
-of its swing only at the fast and fs corners, so it is not yet a working cell. The one-diode variant in
-``benches/lsup_ccm_x1_one_diode.cdl`` switches at every corner but draws up to 9.4 uA from VDDH
-with A high. Neither variant meets the delay, energy or toggle-rate targets. The figures and the
-reasons are given below.
-
-Circuit
--------
-
-Every device is an hv device, because every internal node can reach 2.3 V or more at some corner.
-VDD is a port and a rail of the cell, but no device connects to it.
-
-A diode stack from VDDH (MN7 on top, diode-connected, and MN8 below it) makes a lowered supply
-``n6``. Three inverters run from ``n6``. MP1 and MN1 invert A to ``n1``, MP2 and MN2 invert ``n1``
-to ``n2``, and MP3 and MN3 invert ``n2`` to ``n3``. Pass device MN6 (gate on VDDH) copies ``n3`` to
-``n4``, the gate of the output pull-down MN4. MNC is an NMOS capacitor from ``n4`` to ``n5``, the
-gate of the output pull-up MP4. MN5 (gate ``n2``) pulls ``n5`` low, and MP5 (gate X) pulls it up
-to VDDH once X has fallen.
-
-With A low, ``n1`` and ``n3`` are at ``n6``, ``n2`` is low, ``n4`` follows ``n3`` and holds MN4
-on, X is low, MP5 holds ``n5`` at VDDH, and MP4 and MN5 are off. With A high, ``n1``, ``n3`` and
-``n4`` are low, ``n2`` is at ``n6``, MN5 holds ``n5`` low, MP4 holds X at VDDH, and MP5 and MN4 are
-off. Neither state has a conducting path from VDDH to VSS, apart from MP1, whose gate is at VDD
-and whose source is at ``n6``. That is the static-current question of the plan. With two diodes
-``n6`` sits about 2 V below VDDH, so MP1 is off. With one diode MP1 keeps about 1 V of gate drive
-and conducts.
-
-When A falls, ``n3`` and ``n4`` rise and MN4 starts to pull X down against MP4. The rise of
-``n4`` also lifts ``n5`` through MNC, which weakens MP4. Once X has fallen below VDDH by a PMOS
-threshold, MP5 pulls ``n5`` to VDDH, and that edge couples back through MNC into ``n4``, where
-MN6 returns the charge to ``n3``. When A rises, ``n2`` rises, MN5
-pulls ``n5`` down against MP5, and the fall of ``n5`` pushes ``n4`` down through MNC, which turns
-MN4 off ahead of MP4 turning on.
-
-Reconstruction from the paper
------------------------------
-
-The paper ("High Performance CMOS Level up Conversion for Systems with Low-Voltage Power Supply",
-J.-C. García, J. A. Montiel-Nelson and S. Nooshabadi) is available as text without its figures.
-The connection of every device was therefore reconstructed from the text and is not taken from
-its schematic. The sentences it rests on are these.
-
-- Section II: "we propose a 6-stage circuit ... The first inverter has a diode-connected
-  transistor (MN7) for reducing the voltage at node 6 to Vddh-0.3V, and for minimizing the static
-  power consumption when node in is in high logic level, where MN1 is on."
-- Section II: "The principal stage is the fourth, which consists of MN6 and MNC. If node in is
-  low, node 3 is high, and MNC is charged through MN6, MN4 is also turned on and the output, node
-  out, is set to low."
-- Section II: "In addition, in that case, node 2 is low, MP3, and MP5 conduct, whereas MN5 and
-  MP4 are turned off. If a high logic level is applied at node in, node 1 and 3 are low, MN5
-  conducts, and MP4 quickly turns on, so that output is pulled up."
-- Tables I and III list MP1 to MP5, MN1 to MN7 and MNC, and no other device.
-
-The reconstruction reads them as follows. MP1 and MN1 form the first inverter, with MP1's source
-on node 6 below the diode MN7. Nodes 1, 2 and 3 are the outputs of three inverters in a chain
-(MP1/MN1, MP2/MN2, MP3/MN3), which gives node 1 and node 3 the same sense and node 2 the
-opposite, as the text states. MN6 and MNC make up the fourth stage, node 3 charges MNC through
-MN6, and the charged node turns MN4 on. MN5 pulls down the gate of the pull-up MP4, and MP5 pulls
-it up, which gives the six stages.
-
-Four connections had to be chosen, because the text does not fix them.
-
-- MP2 and MP3 run from ``n6`` like MP1. With a source on VDDH, MP2 would see ``n1`` at only ``n6``
-  with A low and conduct about as much as MP1 does with one diode, so the static target could not
-  be met. This choice is the main departure from a literal reading, in which only the first
-  inverter is named as lowered.
-- MN6 is a pass device with its gate on VDDH, and MNC connects ``n4`` to ``n5``. A gate on ``n6``
-  was also simulated in the two-diode sweep. It passed a lower level to MN4, and X rose 0.55 ns
-  later at typ (X did not fall with either gate).
-- MN5's gate is ``n2``. The text allows A as well. In one sizing run of the one-diode variant A
-  made the rising edge 0.14 ns faster at typ and 0.26 ns faster at slow, but 0.17 ns slower at
-  sf, and left the fall alone, so the stage order of the text was kept.
-- MP5's gate is X, not ``n2`` as a literal reading of "node 2 is low, MP3, and MP5 conduct" would
-  suggest. With ``n2`` only at ``n6`` when A is high, an MP5 gated by ``n2`` would conduct
-  against MN5 in that state. X is low whenever ``n2`` is low, so MP5 still conducts in the state
-  the text describes.
-
-The second diode MN8 is the plan's addition, placed below MN7 so that MN7 stays the upper,
-diode-connected device.
+is in the VDD domain (1.2 V) and output X swings between VSS and VDDH (3.3 V). The cell uses one
+diode (MN7) to lower the supply of its inverter chain. It switches both ways at every corner, but
+it misses five targets of the library. With A high it draws 1.81 uA from VDDH at typ and up to
+9.35 uA at the skew corners, against a limit of 1 nA. Its delay is 1.034 ns at typ and 1.869 ns
+at slow, against 0.75 ns and 1.50 ns. It takes 1.524 pJ per cycle at typ, against 1.13 pJ, and at
+400 MHz it follows A only at the fast corner. A variant with a second diode meets the static limit
+but does not switch X low at typ or slow. The study below gives the bound behind this and the
+figures of both variants.
 
 Pins
 ----
@@ -114,12 +42,36 @@ Pins
      -
      - common ground
 
+Circuit
+-------
+
+Every device is an hv device, because every internal node can reach 2.3 V or more at some corner.
+VDD is a port and a rail of the cell, but no device connects to it.
+
+MN7, diode-connected from VDDH, makes a lowered supply ``n6``. Three inverters run from ``n6``.
+MP1 and MN1 invert A to ``n1``, MP2 and MN2 invert ``n1`` to ``n2``, and MP3 and MN3 invert ``n2``
+to ``n3``. Pass device MN6 (gate on VDDH) copies ``n3`` to ``n4``, the gate of the output
+pull-down MN4. MNC is an NMOS capacitor from ``n4`` to ``n5``, the gate of the output pull-up MP4.
+MN5 (gate ``n2``) pulls ``n5`` low, and MP5 (gate X) pulls it up to VDDH once X has fallen.
+
+With A low, ``n1`` and ``n3`` are at ``n6``, ``n2`` is low, ``n4`` follows ``n3`` and holds MN4
+on, X is low, MP5 holds ``n5`` at VDDH, and MP4 and MN5 are off. With A high, ``n1``, ``n3`` and
+``n4`` are low, ``n2`` is at ``n6``, MN5 holds ``n5`` low, MP4 holds X at VDDH, and MP5 and MN4 are
+off. The only conducting path from VDDH to VSS in either state is MP1 with A high. Its gate is at
+VDD and its source at ``n6``, which one diode holds at 2.31 V at typ, so MP1 keeps 1.11 V of gate
+drive and conducts the static current given below.
+
+When A falls, ``n3`` and ``n4`` rise and MN4 starts to pull X down against MP4. The rise of
+``n4`` also lifts ``n5`` through MNC, which weakens MP4. Once X has fallen below VDDH by a PMOS
+threshold, MP5 pulls ``n5`` to VDDH, and that edge couples back through MNC into ``n4``, where
+MN6 returns the charge to ``n3``. When A rises, ``n2`` rises, MN5 pulls ``n5`` down against MP5,
+and the fall of ``n5`` pushes ``n4`` down through MNC, which turns MN4 off ahead of MP4 turning on.
+
 Devices
 -------
 
-Widths are totals over the fingers. Every hv PMOS has its bulk on VDDH and every NMOS on VSS, as
-the template draws them. The one-diode variant is the same list without MN8, with MN7's source on
-``n6``.
+The devices are those of ``cells/lsup_ccm_x1.cdl``. Widths are totals over the fingers. Every hv
+PMOS has its bulk on VDDH and every NMOS on VSS, as the template draws them.
 
 .. list-table::
    :header-rows: 1
@@ -132,13 +84,7 @@ the template draws them. The one-diode variant is the same list without MN8, wit
      - fingers
    * - MN7
      - sg13_hv_nmos
-     - n7, VDDH, VDDH, VSS
-     - 3.00
-     - 0.45
-     - 2
-   * - MN8
-     - sg13_hv_nmos
-     - n6, n7, n7, VSS
+     - n6, VDDH, VDDH, VSS
      - 3.00
      - 0.45
      - 2
@@ -215,48 +161,66 @@ the template draws them. The one-diode variant is the same list without MN8, wit
      - 0.40
      - 1
 
-The NMOS row holds 12 fingers (10 in the one-diode variant), each at most 1.5 um wide, and the
-PMOS row 5 fingers of at most 1.2 um.
+The NMOS row holds 10 fingers, each at most 1.5 um wide, and the PMOS row 5 fingers of at most
+1.2 um.
 
-Sizing
-------
+Reconstruction from the paper
+-----------------------------
 
-The sizes come from random sweeps of scratch copies of the circuit at typ, 60 to 90 points a
-sweep, over the ranges of the template (hv NMOS fingers up to 2.4 um, hv PMOS fingers up to
-1.8 um). The sweeps are not kept.
+The paper ("High Performance CMOS Level up Conversion for Systems with Low-Voltage Power Supply",
+J.-C. García, J. A. Montiel-Nelson and S. Nooshabadi) is available as text without its figures.
+The connection of every device was therefore reconstructed from the text and is not taken from
+its schematic. The sentences it rests on are these.
 
-No size in the sweeps makes the two-diode circuit switch X low at typ within 5 ns. With the
-bulk of every hv PMOS on VDDH, MP1, MP2 and MP3 run with their sources 1.7 to 2 V below their
-bulk. Under that body bias a 1 um hv PMOS with its gate at 0 V and its source at 1.4 V gives
-about 2 uA (29 uA with its bulk on its source), against 40 uA with its source at 2.0 V (DC
-operating points of one device at tt and 27 °C). The two diodes drop about 1 V each at the current the three
-inverters draw while switching, so ``n6`` falls from its static level of 2.0 to 2.3 V to 1.4 V
-at typ and 1.25 V at slow once the cell has switched, and the chain from MP1 to MP3 no longer
-raises ``n3`` within the half period. Diodes of 6 um instead of 3 um raised ``n6`` by about
-0.05 V, and no point of the sweep with diodes up to 12 um each switched. One sweep point with the
-bulks of MP1 to MP3 on ``n6``, which the template cannot draw, switched at typ (fall delay
-3.39 ns) but still not at slow.
+- Section II: "we propose a 6-stage circuit ... The first inverter has a diode-connected
+  transistor (MN7) for reducing the voltage at node 6 to Vddh-0.3V, and for minimizing the static
+  power consumption when node in is in high logic level, where MN1 is on."
+- Section II: "The principal stage is the fourth, which consists of MN6 and MNC. If node in is
+  low, node 3 is high, and MNC is charged through MN6, MN4 is also turned on and the output, node
+  out, is set to low."
+- Section II: "In addition, in that case, node 2 is low, MP3, and MP5 conduct, whereas MN5 and
+  MP4 are turned off. If a high logic level is applied at node in, node 1 and 3 are low, MN5
+  conducts, and MP4 quickly turns on, so that output is pulled up."
+- Tables I and III list MP1 to MP5, MN1 to MN7 and MNC, and no other device.
 
-The one-diode variant switches at every corner, and its sizes were taken as the best of its
-sweep for the larger of the two delays at typ (1.05 ns in the sweep), among the points whose
-PMOS each fit in one finger. The best point of that sweep was 0.96 ns
-with a larger MP3, MP4, MNC and MN7 and 1.83 pJ, so no size in the sweep reaches the 0.75 ns
-limit or the 0.675 ns allowance that the extraction needs. The two-diode circuit keeps the same
-sizes with MN8 equal to MN7.
+The reconstruction reads them as follows. MP1 and MN1 form the first inverter, with MP1's source
+on node 6 below the diode MN7. Nodes 1, 2 and 3 are the outputs of three inverters in a chain
+(MP1/MN1, MP2/MN2, MP3/MN3), which gives node 1 and node 3 the same sense and node 2 the
+opposite, as the text states. MN6 and MNC make up the fourth stage, node 3 charges MNC through
+MN6, and the charged node turns MN4 on. MN5 pulls down the gate of the pull-up MP4, and MP5 pulls
+it up, which gives the six stages. The cell has exactly the devices of the paper's tables.
+
+Four connections had to be chosen, because the text does not fix them.
+
+- MP2 and MP3 run from ``n6`` like MP1. In a literal reading only the first inverter is lowered
+  and MP2 has its source on VDDH. Such an MP2 sees ``n1`` at only ``n6`` with A low, and the bound
+  in the study below shows that no level of ``n6`` turns both it and MP1 off. This choice is the
+  main departure from the text.
+- MN6 is a pass device with its gate on VDDH, and MNC connects ``n4`` to ``n5``. A gate on ``n6``
+  was also tried in the sizing sweeps of the two-diode variant. It passed a lower level to MN4, and
+  X rose 0.55 ns later at typ (X did not fall with either gate).
+- MN5's gate is ``n2``. The text allows A as well. In one sizing sweep point of the cell, A made
+  the rising edge 0.14 ns faster at typ and 0.26 ns faster at slow, but 0.17 ns slower at sf, and
+  left the fall alone, so the stage order of the text was kept.
+- MP5's gate is X, not ``n2`` as a literal reading of "node 2 is low, MP3, and MP5 conduct" would
+  suggest. With ``n2`` only at ``n6`` when A is high, an MP5 gated by ``n2`` would conduct
+  against MN5 in that state. X is low whenever ``n2`` is low, so MP5 still conducts in the state
+  the text describes.
+
+The plan started from a second diode MN8 below MN7 (STILT architecture, section Circuits, and
+Design review of the architecture, finding D3). That variant is kept for the study in
+``benches/lsup_ccm_x1_two_diode.cdl``, with the same sizes and MN8 equal to MN7.
 
 Figures
 -------
 
 These are schematic figures with no parasitics. They were printed by the testbench
-``benches/lsup_ccm_x1_sizing.sp`` on 2026-12-20 (ngspice-45), one run per corner and variant.
-Delay is measured from 50 % of A's swing to 50 % of X's swing with 100 ps input ramps, a 50 fF
-load and a maximum time step of 10 ps. Energy is the charge drawn from VDDH from 0.5 ns to
+``benches/lsup_ccm_x1_sizing.sp`` on ``cells/lsup_ccm_x1.cdl`` on 2026-12-20 (ngspice-45), one run
+per corner. Delay is measured from 50 % of A's swing to 50 % of X's swing with 100 ps input ramps,
+a 50 fF load and a maximum time step of 10 ps. Energy is the charge drawn from VDDH from 0.5 ns to
 10.5 ns (one rising and one falling edge of A) times VDDH. The static currents are DC operating
-points. VDD supplies no device, so its static current and energy print as zero at every corner
-and are left out of the tables. A dash marks an edge that did not reach 50 % of the swing
-within its 5 ns half period.
-
-Two-diode circuit (``cells/lsup_ccm_x1.cdl``):
+points. VDD supplies no device, so its static current and energy print as zero at every corner and
+are left out of the table.
 
 .. list-table::
    :header-rows: 1
@@ -268,110 +232,20 @@ Two-diode circuit (``cells/lsup_ccm_x1.cdl``):
      - energy per cycle (pJ)
      - VDDH current, A low (A)
      - VDDH current, A high (A)
-     - X at the end of the A-low half (V)
    * - typ_1p2V_3p3V_25C
      - tt
-     - 1.797
-     - \-
-     - 1.067
-     - 5.64e-13
-     - 7.91e-11
-     - 3.28
-   * - slow_1p08V_3p0V_125C
-     - ss
-     - 4.338
-     - \-
-     - 0.867
-     - 5.16e-11
-     - 2.94e-10
-     - 3.00
-   * - fast_1p32V_3p6V_m40C
-     - ff
-     - 0.881
-     - 2.581
-     - 2.757
-     - 2.40e-12
-     - 2.08e-10
-     - 0.00
-   * - skew_1p08V_3p6V_m40C
-     - sf
-     - 1.472
-     - \-
-     - 1.668
-     - 4.49e-13
-     - 1.04e-10
-     - 2.91
-   * - skew_1p08V_3p6V_m40C
-     - fs
-     - 1.370
-     - 4.526
-     - 2.443
-     - 2.63e-14
-     - 2.85e-10
-     - 0.80
-
-The energy of a corner where X did not fall is not an energy per cycle and is listed only as
-printed. At slow, X also reached only 2.50 V by the end of the A-high half.
-
-Both variants at typ and slow, from the same runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - variant
-     - corner
-     - VDDH current, A low (A)
-     - VDDH current, A high (A)
-     - rise delay (ns)
-     - fall delay (ns)
-     - energy per cycle (pJ)
-     - ``n6`` while switching (V)
-   * - two diodes
-     - typ
-     - 5.64e-13
-     - 7.91e-11
-     - 1.797
-     - \-
-     - 1.067
-     - 1.44 to 1.56
-   * - one diode
-     - typ
-     - 6.19e-13
-     - 1.81e-06
      - 1.034
      - 0.966
      - 1.524
-     - 2.31 to 2.38
-   * - two diodes
-     - slow
-     - 5.16e-11
-     - 2.94e-10
-     - 4.338
-     - \-
-     - 0.867
-     - 1.26
-   * - one diode
-     - slow
-     - 5.19e-11
-     - 5.36e-07
+     - 6.19e-13
+     - 1.81e-06
+   * - slow_1p08V_3p0V_125C
+     - ss
      - 1.869
      - 1.829
      - 1.287
-     - 2.07 to 2.08
-
-The ``n6`` column gives its level 0.1 ns before the end of each half period. The one-diode
-variant at the other corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - process
-     - rise delay (ns)
-     - fall delay (ns)
-     - energy per cycle (pJ)
-     - VDDH current, A low (A)
-     - VDDH current, A high (A)
+     - 5.19e-11
+     - 5.36e-07
    * - fast_1p32V_3p6V_m40C
      - ff
      - 0.658
@@ -394,10 +268,80 @@ variant at the other corners:
      - 2.83e-14
      - 9.30e-06
 
-The testbench also drives A at 400 MHz for 20 cycles and prints the worst high and low level of
-X over the half periods, as fractions of VDDH. The two-diode circuit fails at every corner. The
-one-diode variant reaches 0.76 and 0.09 at typ and 0.04 and 0.61 at slow, so it fails there as
-well, and passes only at fast (0.99 and 0.00).
+The same runs drive A at 400 MHz for 20 cycles and print the lowest high level and the highest low
+level of X over the half periods, as fractions of VDDH. X must pass 90 % and 10 % in every half
+period (STILT architecture, section Views and characterisation).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - lowest high level
+     - highest low level
+     - 400 MHz
+   * - typ_1p2V_3p3V_25C
+     - tt
+     - 0.763
+     - 0.086
+     - fails
+   * - slow_1p08V_3p0V_125C
+     - ss
+     - 0.039
+     - 0.610
+     - fails
+   * - fast_1p32V_3p6V_m40C
+     - ff
+     - 0.992
+     - 0.000
+     - passes
+   * - skew_1p08V_3p6V_m40C
+     - sf
+     - 0.611
+     - 0.000
+     - fails
+   * - skew_1p08V_3p6V_m40C
+     - fs
+     - 0.789
+     - 0.000
+     - fails
+
+Corner test
+-----------
+
+The gating corner test holds every output edge to reaching 90 % (rising) or 10 % (falling) of the
+VDDH swing within 3.0 ns of A's 50 % crossing, and to staying there to the end of its half period.
+It was run on 2026-12-20 as
+
+.. code-block:: sh
+
+   python3 -m stilt.char.corners cells/lsup_ccm_x1.cdl --cell lsup_ccm_x1 --run-dir /tmp/ccmdoc/corners
+
+and passed all 6 edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - X rising to 90 % (ns)
+     - X falling to 10 % (ns)
+     - result
+   * - fast_1p32V_3p6V_m40C
+     - ff
+     - 0.926
+     - 0.735
+     - pass
+   * - skew_1p08V_3p6V_m40C
+     - sf
+     - 1.481
+     - 0.921
+     - pass
+   * - skew_1p08V_3p6V_m40C
+     - fs
+     - 1.399
+     - 0.829
+     - pass
 
 Targets
 -------
@@ -407,131 +351,333 @@ Targets
 
    * - target
      - limit
-     - two diodes
-     - one diode
+     - lsup_ccm_x1
    * - delay at typ, both edges
      - 0.75 ns
-     - fall fails
      - 1.034 ns, not met
    * - delay at slow, both edges
      - 1.50 ns
-     - fall fails
      - 1.869 ns, not met
    * - energy per cycle at typ
      - 1.13 pJ
-     - no full cycle
      - 1.524 pJ, not met
    * - static VDDH current, both states
      - 1 nA
-     - 0.29 nA at slow, met
-     - 9.35 uA at sf, not met
+     - 1.81 uA at typ and 9.35 uA at sf, not met
    * - toggle rate at 50 fF
      - 400 MHz
-     - not met
-     - not met at typ and slow
+     - met at fast only
    * - switches both ways at every corner
      -
-     - not at typ, slow and sf
      - met
 
-The delays miss for the same reason as the two-diode fall. Every path from A to X passes through
-at least one PMOS whose source is on ``n6`` and whose bulk is on VDDH, and the falling path
-passes through two (MP1 and MP3), each under about 0.9 V of body bias even with one diode. The
-energy misses because MN4 pulls X down against MP4 until X has fallen far enough for MP5 to
-turn MP4 off. No swept size met these three limits, so they remain open for both variants.
+The static current is the subject of the study below. The delays miss because every path from A
+to X passes through at least one PMOS whose source is on ``n6`` and whose bulk is on VDDH, and the
+falling path passes through two (MP1 and MP3), each with its source about 1 V below its bulk. The
+energy misses because MN4 pulls X down against MP4 until X has fallen far enough for MP5 to turn
+MP4 off. No point of the sizing sweeps met the delay and energy limits. The delay targets apply to
+the extracted cell, so the schematic figures are a lower bound.
 
 Stress
 ------
 
 The ratings are 3.6 V across any two terminals of an hv device, which is every device here. The
-figures were taken from the waveforms of the same runs (the testbench's first transient,
-written out in a scratch copy), at every time step. A half period counts as settled from the last
-moment any internal node or X was more than 5 % of VDDH away from its level at the end of that
-half period. Internal node ``n7`` of the two-diode stack was not written out. It lies between
-``n6`` and VDDH, so neither MN7 nor MN8 can see more than VDDH.
+figures below were taken from the waveforms that the same runs write for one period
+(``lsup_ccm_x1_period.txt``, one sample per time step), with the bulk counted as a terminal. The
+project's stress check is not built yet, so they come from a scratch script and not from that
+check. A half period counts as settled from the last moment any internal node or X was more than
+5 % of VDDH away from its level at the end of that half period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - highest settled voltage (V)
+     - peak excursion (V)
+     - time above 3.6 V per period (ns)
+   * - typ
+     - 3.30 (MNC)
+     - 3.47 (MP5)
+     - 0
+   * - slow
+     - 3.00 (MNC)
+     - 3.16 (MP5)
+     - 0
+   * - fast
+     - 3.60 (MNC)
+     - 3.77 (MP5)
+     - 6.15 (MP4 and MP5)
+   * - sf
+     - 3.60 (MNC)
+     - 3.77 (MP5)
+     - 5.81 (MP4 and MP5)
+   * - fs
+     - 3.60 (MNC)
+     - 3.78 (MP5)
+     - 5.83 (MP4 and MP5)
+
+Settled voltages stay at or below VDDH. The excursions come from ``n5``, which dips to -0.18 V when
+A falls (MN5's gate falls while ``n5`` floats until X has fallen) and rises up to 62 mV above VDDH
+when MP5 pulls it up and MNC couples the rise of ``n4`` into it. Both decay slowly because ``n5``
+is held only by the small MP5 or by MN5, so at the 3.6 V corners MP4 and MP5 spend more than half
+of each period slightly above 3.6 V, although ``n5`` stays within the 5 % band of its final level.
+At those corners seven more devices (MP2, MP3, MN4, MN5, MN6, MNC, and MP1 at fast) pass 3.6 V for
+shorter times, by at most 0.10 V. The bootstrap node ``n4`` never rises above its static level
+(2.77 V at typ), so it passes no rail, and its largest rise above ``n3`` comes after A rises,
+while ``n4`` lags ``n3`` through MN6. The bootstrap adds little in this reconstruction.
+
+Study of the two variants
+-------------------------
+
+Both variants were run with the same testbench on 2026-12-20, the cell as above and the two-diode
+variant on ``benches/lsup_ccm_x1_two_diode.cdl``, at typ and slow.
 
 .. list-table::
    :header-rows: 1
 
    * - variant
      - corner
-     - highest settled voltage (V)
-     - peak excursion (V)
-     - time above 3.6 V per period (ns)
+     - VDDH current, A low (A)
+     - VDDH current, A high (A)
+     - rise delay (ns)
+     - fall delay (ns)
+     - energy per cycle (pJ)
+     - ``n6`` static, A low and high (V)
+     - ``n6`` while switching (V)
+     - lowest ``n6`` (V)
+   * - one diode (cell)
+     - typ
+     - 6.19e-13
+     - 1.81e-06
+     - 1.034
+     - 0.966
+     - 1.524
+     - 2.77, 2.31
+     - 2.31 to 2.38
+     - 2.08
    * - two diodes
      - typ
-     - 3.37 (MP5, X not switched)
-     - none
-     - 0
+     - 5.64e-13
+     - 7.91e-11
+     - 1.797
+     - \-
+     - 1.067
+     - 2.31, 1.97
+     - 1.44 to 1.56
+     - 1.41
+   * - one diode (cell)
+     - slow
+     - 5.19e-11
+     - 5.36e-07
+     - 1.869
+     - 1.829
+     - 1.287
+     - 2.51, 2.07
+     - 2.07 to 2.08
+     - 1.82
    * - two diodes
      - slow
-     - 3.00 (MP5)
-     - none
-     - 0
-   * - two diodes
-     - fast
-     - 3.60 (MNC)
-     - 3.81 (MP1)
-     - 0.30 (MP1), 4.15 (MP5 at up to 3.75 V)
-   * - two diodes
-     - sf
-     - 3.70 (MP5, X not switched)
-     - 3.81 (MP1)
-     - 0.49 (MP1), 5.26 (MP5)
-   * - two diodes
-     - fs
-     - 3.60 (MP1)
-     - 3.80 (MP1)
-     - 0.43 (MP1), 4.69 (MP5)
-   * - one diode
-     - typ
-     - 3.30 (MNC)
-     - none
-     - 0
-   * - one diode
-     - slow
-     - 3.00 (MNC)
-     - none
-     - 0
-   * - one diode
-     - fast
-     - 3.60 (MNC)
-     - 3.77 (MP5)
-     - 6.15 (MP5)
-   * - one diode
-     - sf
-     - 3.60 (MNC)
-     - 3.77 (MP5)
-     - 5.81 (MP5)
-   * - one diode
-     - fs
-     - 3.60 (MNC)
-     - 3.78 (MP5)
-     - 5.83 (MP5)
+     - 5.16e-11
+     - 2.94e-10
+     - 4.338
+     - \-
+     - 0.867
+     - 2.36, 1.76
+     - 1.26
+     - 1.16
 
-Where the circuit switches, the settled voltages stay at or below VDDH. The excursions come from
-``n5``, which dips to -0.18 V when A falls (MN5's gate falls while ``n5`` floats until X has
-fallen) and rises up to 62 mV above VDDH when MP5 pulls it up and MNC couples the rise of ``n4``
-into it. Both decay slowly because ``n5`` is held only by the small MP5 or by MN5, so at the 3.6 V
-corners MP5 spends more than half of each period slightly above 3.6 V, although ``n5`` stays
-within the 5 % band of its final level. MP1 sees its 3.81 V between its bulk on VDDH and its drain
-``n1``, which dips to -0.21 V just after A falls, for less than 0.5 ns. The bootstrap node ``n4``
-never rises above its static level (2.77 V at typ in the one-diode variant), so it passes no
-rail. In the typ, slow and fast runs of both variants, the largest rise of ``n4`` above ``n3``
-(at most 0.80 V) came after A rose, while ``n4`` lagged ``n3`` through MN6, and never on the
-falling edge, so the bootstrap adds little in this reconstruction.
+A dash marks an edge that did not reach 50 % of the swing within its 5 ns half period. The ``n6``
+level while switching is taken 0.1 ns before the end of each half period, and the lowest level is
+the minimum over the period. With two diodes X stays at 3.28 V (typ) and 3.00 V (slow) through the
+A-low half, and at slow it reaches only 2.50 V by the end of the A-high half. The two-diode energy
+is therefore not an energy per cycle and is listed only as printed. The two-diode variant fails
+the 400 MHz check at both corners.
+
+Threshold bound
+~~~~~~~~~~~~~~~
+
+A static circuit of this kind needs two PMOS to be off at once. The first inverter's MP1, with its
+gate at VDD and its source on ``n6`` (A high), is off only while ``n6 - VDD`` stays below its
+threshold magnitude. A PMOS with its source on VDDH and its gate driven from ``n6`` (MP2 of a
+literal reading, with A low) is off only while ``VDDH - n6`` stays below its threshold magnitude.
+Adding the two conditions gives ``VDDH - VDD < |VT1| + |VT2|``, where ``|VT1|`` is taken with the
+source on ``n6`` and the bulk on VDDH, and ``|VT2|`` with source and bulk on VDDH.
+
+The threshold magnitude was measured on 2026-12-20 (ngspice-45) with a DC sweep of one
+sg13_hv_pmos (W = 1.0 um, L = 0.40 um, one finger, the size of MP1) in a scratch deck. The bulk is
+on VDDH, the drain at 0 V (as for MP1 and MP2 in the states above), the source at a fixed voltage
+from 1.3 V to 2.6 V in steps of 0.1 V and at VDDH, and the gate is swept in 1 mV steps. The
+threshold is the source-gate voltage at a drain current of 250 nA, that is 100 nA times W/L.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDH - VDD (V)
+     - ``|VT|``, source on VDDH (V)
+     - ``|VT|``, source at 2.0 V (V)
+     - ``|VT|``, source at 2.4 V (V)
+     - highest ``n6`` with MP1 off (V)
+     - sum of the two thresholds (V)
+     - lowest ``n6`` with MP2 off (V)
+   * - typ
+     - 2.10
+     - 0.594
+     - 1.054
+     - 0.926
+     - 2.19
+     - 1.59
+     - 2.71
+   * - slow
+     - 1.92
+     - 0.547
+     - 0.949
+     - 0.803
+     - 2.02
+     - 1.49
+     - 2.45
+   * - fast
+     - 2.28
+     - 0.580
+     - 1.095
+     - 0.979
+     - 2.32
+     - 1.58
+     - 3.02
+   * - sf
+     - 2.52
+     - 0.618
+     - 1.140
+     - 1.023
+     - 2.17
+     - 1.71
+     - 2.98
+   * - fs
+     - 2.52
+     - 0.693
+     - 1.231
+     - 1.110
+     - 2.24
+     - 1.85
+     - 2.91
+
+The highest ``n6`` with MP1 off is where ``n6 - VDD`` meets ``|VT1|`` (interpolated between the
+0.1 V steps), and the sum uses ``|VT1|`` at that level. The sum falls short of ``VDDH - VDD`` by
+0.51 V at typ, 0.43 V at slow, 0.70 V at fast, 0.81 V at sf and 0.67 V at fs. Equivalently, the
+lowest ``n6`` that keeps MP2 off lies 0.43 V to 0.81 V above the highest that keeps MP1 off. Even
+the largest threshold in the sweep (1.263 V at typ, source at 1.3 V) gives a sum of 1.86 V. The
+threshold at 250 nA is a generous reading of "off". Taken at 1 nA of drain current instead, the
+sums are 1.19 V (typ), 0.96 V (slow), 1.26 V (fast), 1.39 V (sf) and 1.53 V (fs). The supplies
+are fixed, and lowering ``n6`` raises ``|VT1|`` by only about 0.03 V per 0.1 V, so no number of
+diodes closes the gap. Longer devices raise the threshold at a given current density. The same
+sweep at typ with L from 0.4 um to 10 um (100 nA times W/L) raised ``|VT1|`` at 2.0 V from
+1.054 V to 1.217 V and ``|VT2|`` from 0.594 V to 0.695 V, a sum of 1.91 V against 2.10 V. The
+length sweep was run at typ only.
+
+The reconstruction escapes this bound by running MP2 and MP3 from ``n6``, so that no PMOS on VDDH
+is driven from an ``n6`` level (MP4 is driven from ``n5``, which swings to VDDH, and MP5 from X).
+MP1's condition remains, and it now bears on the diode stack. For MP1 to pass at most 1 nA the
+static ``n6`` must stay at or below 2.03 V at typ and 1.81 V at slow. The stack has to hold that
+level while only leakage flows through it, and to recharge ``n6`` quickly while the inverters
+switch. A DC sweep of both stacks from VDDH into a source on ``n6`` (same date and simulator, MN7
+and MN8 at their sizes in the CDL) gives the currents they can deliver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stack
+     - ``n6`` at 1 nA (V)
+     - ``n6`` at 1 uA (V)
+     - current at ``n6`` = 2.0 V (A)
+     - current at the lowest ``n6`` of the run (A)
+   * - typ
+     - one diode
+     - 2.53
+     - 2.33
+     - 7.9e-05
+     - 4.7e-05 (2.08 V)
+   * - typ
+     - two diodes
+     - 1.84
+     - 1.48
+     - 4.0e-11
+     - 2.6e-06 (1.41 V)
+   * - slow
+     - one diode
+     - 2.29
+     - 2.04
+     - 2.3e-06
+     - 2.1e-05 (1.82 V)
+   * - slow
+     - two diodes
+     - 1.67
+     - 1.20
+     - 6.6e-12
+     - 1.5e-06 (1.16 V)
+
+One diode holds ``n6`` at 2.53 V with 1 nA flowing at typ, 0.5 V above what MP1 allows, and at
+2.03 V it passes 66 uA. If its current scales with its width, it would have to be about 66,000
+times narrower to hold that level at 1 nA. MP1 therefore settles where its own current equals the
+diode's, at 2.31 V and 1.81 uA, which is the static current of the cell. Two diodes hold ``n6``
+low enough, but at 2.0 V they deliver 40 pA, so they would have to be about 25,000 times wider to
+deliver even 1 uA there.
+
+Collapse of the two-diode stack
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``n6`` is fed only by the diodes. Its own capacitance is small, so the charge that the inverters
+draw on each edge, to charge ``n1`` to ``n3`` and the gate of MN4 and through each stage while its
+input passes mid-level, comes out of ``n6`` far faster than the stack can return it. In the
+two-diode run at typ, ``n6`` falls from 2.31 V to 1.42 V within 1.2 ns of A rising. There the
+stack delivers about 2 uA, against 79 pA at its static level of 1.97 V, and its current falls by a
+decade for every 0.12 V that ``n6`` recovers. ``n6`` recovers only from 1.42 V to 1.56 V in the
+remaining 3.7 ns of the A-high half and stays between 1.41 V and 1.46 V through the A-low half.
+MP3, with its source at 1.44 V and 1.86 V below its bulk, has a threshold of about 1.22 V (the
+sweep above), so its gate drive exceeds the threshold by only about 0.2 V. It charges ``n3`` and
+``n4`` with the 1.7 uA that the stack delivers at that level, and ``n4`` reaches 0.68 V by the end
+of the half period. That is too little for MN4 to pull X down against MP4, whose gate ``n5``
+floats low. At slow ``n6`` sits at 1.26 V, ``n3`` does not rise at all, and MP3's threshold is
+about 1.2 V. In the cell, one diode delivers 47 uA when ``n6`` dips to 2.08 V at typ, so ``n6`` is
+back to 2.31 V to 2.38 V by the end of each half period.
+
+Sizing
+~~~~~~
+
+The sizes come from random sweeps of scratch copies of the circuit at typ, 60 to 90 points a
+sweep, over the ranges of the template (hv NMOS fingers up to 2.4 um, hv PMOS fingers up to
+1.8 um). They were run for the first study on 2026-12-20, are not kept and were not re-run for
+this datasheet, so their figures below are not from the testbench runs above.
+
+No size in the sweeps made the two-diode variant switch X low at typ within 5 ns. Diodes of 6 um
+instead of 3 um raised ``n6`` by about 0.05 V, and no point with diodes up to 12 um each switched,
+which agrees with the stack currents above. One point with the bulks of MP1 to MP3 on ``n6``,
+which the template cannot draw, switched at typ (fall delay 3.39 ns) but still not at slow.
+
+The cell's sizes were taken as the best of its sweep for the larger of the two delays at typ
+(1.05 ns in the sweep), among the points whose PMOS each fit in one finger. The best point of that
+sweep was 0.96 ns with a larger MP3, MP4, MNC and MN7 and 1.83 pJ, so no size in the sweep reaches
+the 0.75 ns limit or the 0.675 ns allowance that extraction needs. No size clearly better than the
+cell's was found.
 
 Comparison with lsup_xc_x1
 --------------------------
 
-At typ, lsup_xc_x1's schematic measures 0.657 ns (rise) and 0.671 ns (fall) and draws 0.6 pA and
-0.4 pA from VDDH. The two-diode ccm-ls matches it on static current only (0.56 pA and 79 pA) and
-does not switch. The one-diode ccm-ls is about 0.3 to 0.4 ns slower at typ and 0.5 ns slower at
-slow, and draws 1.8 uA with A high. ccm-ls needs no VDD-domain device, so it can be placed without an LV column, but
-it has 14 hv devices against lsup_xc_x1's 6 hv and 2 lv devices. Its NMOS row alone holds 10 to 12
-fingers. ccm-ls wins nowhere in these runs. Its advantage in the paper, a single supply for a
-near-threshold input, does not apply when VDD is a full rail and the supplies differ by 2.1 to
-2.5 V.
+lsup_xc_x1's testbench (``benches/lsup_xc_x1_sizing.sp`` on ``cells/lsup_xc_x1.cdl``, run on
+2026-12-20 at typ and slow) measures 0.657 ns (rise) and 0.671 ns (fall) at typ, 1.330 ns and
+1.276 ns at slow, and 0.61 pA (A low) and 0.44 pA (A high) from VDDH at typ. lsup_ccm_x1 is
+0.38 ns and 0.30 ns slower at typ and 0.54 ns and 0.55 ns slower at slow, and draws 1.81 uA with
+A high at typ. The two-diode variant matches lsup_xc_x1 on static current only (0.56 pA and 79 pA)
+and does not switch. ccm-ls needs no VDD-domain device, so it can be placed without an LV column,
+but it has 13 hv devices against lsup_xc_x1's 6 hv and 2 lv devices, and its NMOS row alone holds
+10 fingers. ccm-ls wins nowhere in these runs. Its advantage in the paper, a single supply for a
+near-threshold input, does not apply when VDD is a full rail and the supplies differ by 1.92 V to
+2.52 V.
+
+Layout
+------
+
+The layout figures follow once the layout drawn from ``cells/lsup_ccm_x1.cdl`` is built.
 
 Running the testbench
 ---------------------
@@ -541,14 +687,15 @@ The testbench prints ``name = value`` lines for one corner: ``ivddh_a_low``, ``i
 ``delay_fall`` in ns, ``energy_vddh`` and ``energy_vdd`` in pJ per cycle, and for each of ``n1``
 to ``n6`` and X its level 0.1 ns before the end of the A-high half (``a_high_*``) and of the
 A-low half (``a_low_*``) with its maximum (``peak_*``) and minimum (``dip_*``). The last line gives
-``toggle_high`` and ``toggle_low``, the worst levels of X at 400 MHz as fractions of VDDH. A delay
+``toggle_high`` and ``toggle_low``, the worst levels of X at 400 MHz as fractions of VDDH. It also
+writes the waveforms of the first period to ``lsup_ccm_x1_period.txt`` in its run folder. A delay
 that cannot be measured is reported by ngspice as a failed ``meas`` and is missing from the
 output. The corner is set by the process section of the two ``.lib`` lines, by ``vdd`` and
 ``vddh`` on the ``.param`` line, and by ``.temp``. The deck is set for typ.
 
-The testbench includes ``lsup_ccm_x1.spice``, a copy of either variant's CDL with its M lines
-written as X lines. Both files name their subcircuit ``lsup_ccm_x1``, so the same deck runs
-either. Each corner was run from a scratch folder as follows, here for slow.
+The testbench includes ``lsup_ccm_x1.spice``, a copy of the CDL with its M lines written as X
+lines. ``benches/lsup_ccm_x1_two_diode.cdl`` names its subcircuit ``lsup_ccm_x1`` as well, so the
+same deck runs either. Each corner was run from a scratch folder as follows, here for slow.
 
 .. code-block:: sh
 
@@ -561,46 +708,28 @@ either. Each corner was run from a scratch folder as follows, here for slow.
        benches/lsup_ccm_x1_sizing.sp > $run/lsup_ccm_x1_sizing.sp
    cd $run && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b lsup_ccm_x1_sizing.sp
 
-The other corners use the values of the figures table (``mos_ff`` with ``vdd=1.32 vddh=3.60``,
-``mos_sf`` or ``mos_fs`` with ``vdd=1.08 vddh=3.60``, and ``.temp -40``). The one-diode variant
-uses ``benches/lsup_ccm_x1_one_diode.cdl`` in place of the cell's CDL.
+The other corners use ``mos_ff`` with ``vdd=1.32 vddh=3.60``, or ``mos_sf`` or ``mos_fs`` with
+``vdd=1.08 vddh=3.60``, and ``.temp -40``. The two-diode variant uses
+``benches/lsup_ccm_x1_two_diode.cdl`` in place of the cell's CDL.
 
-Corner test
------------
+The threshold sweep of the study is a scratch deck of this form, run once per corner with the
+corner's section, VDDH and temperature, and once per source voltage. The stack currents come from
+the same kind of deck with MN7 (and MN8) from VDDH into a voltage source on ``n6``.
 
-The gating corner test holds every output edge to reaching 90 % (rising) or 10 % (falling) of
-the VDDH swing within 3.0 ns of A's 50 % crossing, and to staying there to the end of its half
-period. On the two-diode schematic it was run on 2026-12-20 as
+.. code-block:: text
 
-.. code-block:: sh
-
-   python3 -m stilt.char.corners cells/lsup_ccm_x1.cdl --cell lsup_ccm_x1 --run-dir /tmp/ccm/corners
-
-and failed, with 4 of 6 edges passing:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - process
-     - X rising to 90 % (ns)
-     - X falling to 10 % (ns)
-     - result
-   * - fast_1p32V_3p6V_m40C
-     - ff
-     - 1.151
-     - 2.911
-     - pass
-   * - skew_1p08V_3p6V_m40C
-     - sf
-     - 1.773
-     - not reached
-     - fail
-   * - skew_1p08V_3p6V_m40C
-     - fs
-     - 1.750
-     - 4.940
-     - fail (fall later than 3.0 ns)
-
-The same command on ``benches/lsup_ccm_x1_one_diode.cdl`` passed all 6 edges, the slowest being
-the rising edge at sf (1.481 ns).
+   hv pmos threshold, typ
+   .lib cornerMOShv.lib mos_tt
+   .temp 25
+   vs s 0 dc 2.0
+   vb b 0 dc 3.3
+   vg g 0 dc 0
+   vd d 0 dc 0
+   xm d g s b sg13_hv_pmos w=1u l=0.4u ng=1
+   .control
+   set num_threads=1
+   dc vg 0 2.01 1m
+   meas dc vg_th when i(vd)=250n
+   meas dc vg_1n when i(vd)=1n
+   .endc
+   .end
