@@ -10,7 +10,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/stilt_site.lef
 # runs a recipe and prints its time, which the CI log collects per stage
 timed = s=$$(date +%s); $(2); r=$$?; echo "== stage $(1) took $$(( $$(date +%s) - s )) s"; exit $$r
 
-.PHONY: library gds lef install unit extract corners signoff test clean
+.PHONY: library gds lef install unit wells extract corners signoff test clean
 
 library: install
 	@$(MAKE) --no-print-directory gds lef
@@ -35,6 +35,9 @@ lef: gds
 unit:
 	@$(call timed,unit,$(PYTHON) -m pytest tests -q)
 
+wells:
+	@$(call timed,wells,$(PYTHON) -m stilt.wells $(CELLS:%=build/gds/%.gds))
+
 extract:
 	@$(call timed,extract,signoff extract signoff/stilt.toml $(CELLS))
 
@@ -47,7 +50,7 @@ signoff:
 	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
 test: library
-	@$(MAKE) --no-print-directory unit corners signoff
+	@$(MAKE) --no-print-directory unit wells corners signoff
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 Design review
 =============
 
-Findings D1 to D14 come from the plan's design review, held before any design work, and R2-1 and
-R2-2 from a second reading of the plan and the specification. Each row gives the failing case, its severity, the fix or
+Findings D1 to D19 come from the plan's design review, held before any design work, and R2-1 and
+R2-2 from a second reading of the plan and the specification. R3-1 to R3-7 were found while the
+second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -32,14 +33,19 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - ccm-ls with one hv diode keeps about 1 V of gate drive on the first PMOS with A high, so its
        static VDDH current is far above 1 nA.
      - high
-     - The study starts from a two-diode stack and reports both variants.
-     - Not yet: the ccm-ls study comes with the second part of the central cells.
+     - The study starts from a two-diode stack and reports both variants. The two-diode circuit did
+       not switch (R3-2), so the cell is the one-diode circuit and its static current stays open.
+     - ``doc/cells/lsup_ccm_x1.rst``, section Study of the two variants: both variants at typ and
+       slow from ``benches/lsup_ccm_x1_sizing.sp`` (runs of 2026-12-20). Open in
+       ``plan:spec:static_vddh``.
    * - D4
      - The MN7 fault cannot be caught by the static current, and a floating gate is resolved by gmin
        stepping.
      - high
      - Two faults: the tie left out of the layout (lvs) and the gate moved to the source (logic).
-     - Not yet (``plan:fault:mn7_tie_cut_layout``, ``plan:fault:mn7_tie_cut_circuit``).
+     - Fault ``mn7_tie_cut_layout`` in ``signoff run`` (caught by lvs of lsup_ccm_x1, patch to the
+       generator, see R3-7). The circuit fault waits for the cell's Verilog view
+       (``plan:fault:mn7_tie_cut_circuit``).
    * - D5
      - The reader's 5 nm grid check stops on the untouched deck, because Act_d and Mn_d are areas.
      - high
@@ -65,15 +71,18 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        the row above.
      - medium
      - NWell on VDD never leaves the band's y range.
-     - The template draws VDD NWell only as the band (``doc/template.rst``). The stacked test with
-       lsdn_x1 comes with that cell.
+     - The template draws VDD NWell only as the band (``doc/template.rst``). The kit's NW.b1 cannot
+       see the case (R3-1), so ``tests/test_wells.py`` stacks lsdn_x1, lsup_xc_x1, lsup_ccm_x1 and
+       iso_and_x1 in two rows at every site offset in reach, R0 and MY, and runs the project's well
+       check on each stack.
    * - D9
      - An island 2.04 um from a side edge is only 1.66 um from the cell's own band if that band must
        be NW.a wide.
      - low
      - At a side edge either no NWell (island 2.04 um in) or an own band of NW.a (2.18 um).
-     - ``signoff run``: drc and abutment of lsup_xc_x1, whose island keeps 2.04 um from its right
-       edge, which carries no NWell.
+     - ``make wells`` on every built cell, and ``tests/test_wells.py`` with cells side by side (the
+       kit's NW.b1 does not fire in a drawn cell, R3-1). lsup_xc_x1's island keeps 2.04 um from its
+       right edge, which carries no NWell.
    * - D10
      - A 64.9 um2 target needs 17 sites; a cross-coupled shifter needs about 21.
      - high
@@ -96,14 +105,50 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - Budgets are counts times measured times, measured again once the first central cells pass a
        whole run.
      - ``.ci/run`` prints each stage's time; the first whole ``signoff run`` took 27 s of wall time
-       on 8 cores (drc 22 s, abutment 25 s, lvs 2 s, pex 2 s, run in parallel).
+       on 8 cores (drc 22 s, abutment 25 s, lvs 2 s, pex 2 s, run in parallel). With four cells
+       and four faults, the faults check alone took 81 s on 8 cores (``--only faults``,
+       2026-12-20).
    * - D14
      - ThickGateOx held 0.42 um from each tap-strip side left 0.84 um against a mirrored copy,
        under TGO.e = 0.86 um.
      - medium
      - ThickGateOx keeps TGO.e / 2 (0.43 um) from the top, bottom and side edges.
-     - ``signoff run``: abutment of lsup_xc_x1 in every flip. The stacked test with lsdn_x1 and
-       lsup_ccm_x1 comes with those cells.
+     - ``signoff run``: abutment of every drawn cell, which places cells side by side in every
+       flip and above and below one another (a cell meets itself and a sample of the others).
+   * - D15
+     - At the deck's values the lv gate-contact line has no slack, so M1_b raised to 0.20 um cannot
+       be placed and both central cells stop.
+     - high
+     - The lv rows sit where the kit's do, the strap's via stack lands on the island tap, and the
+       template must derive with each swept entry raised.
+     - Not yet: the rule-table sweep and its template test are not built (``plan:rules:sweep``).
+   * - D16
+     - Exact entries, maxima and the CDL-set gate lengths cannot be raised like spacings.
+     - high
+     - Three lists in ``doc/rules.rst``: swept, CDL-set and not movable entries.
+     - Not yet (``plan:rules:sweep``). The reader's unit tests in ``tests/test_rules.py`` cover
+       the entries that are not movable.
+   * - D17
+     - Cnt_c raised to 0.08 um makes a 0.30 um wide device hold no contact, and the build stopped
+       with a traceback.
+     - medium
+     - The build stops with a message naming the device and the entry.
+     - In part: a device too narrow to draw now stops with ``PlaceError`` naming the device
+       (``tests/test_build.py``, case ``lsdn_narrow.cdl``), but not the file, line or entry. The
+       CDL-set build test waits for the sweep (``plan:rules:sweep``).
+   * - D18
+     - hv NMOS above and below the VDD band in an HV-in column have a 0.36 um slot.
+     - high
+     - The HV-in column keeps the hv PMOS in the band under ThickGateOx and the hv NMOS in a
+       band-free part beside it at full height. The hv PMOS sits in the band's lower half only.
+     - ``signoff run``: drc, lvs, lef and abutment of lsdn_x1; ``tests/test_build.py`` (HV-in
+       edges and slots). lsdn_x1 is 13 sites against its 8-site target
+       (``stilt:goals:lsdn_x1.area_um2``).
+   * - D19
+     - A variant run with ``--only drc,lvs`` reads the committed LEF, so its width never changes.
+     - high
+     - Each variant selects its own GDS and LEF folder and runs ``--only drc,lvs,lef``.
+     - Not yet (``plan:rules:sweep``).
    * - R2-1
      - No pass condition covers the fast and skew corners, where a weak lv-driven NMOS must overpower
        a strong hv PMOS, so a shifter that sticks at skew sf could be released.
@@ -120,3 +165,59 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - An excursion longer than a stated duration (near the kit shifter's 250 ps) counts as settled
        and is held to the rating; bootstrap nodes are not exempt.
      - Not yet: the stress check and lsup_ccm_x1 are not built (``plan:stress:bootstrap``).
+   * - R3-1
+     - The kit's KLayout deck, as ``signoff`` runs it, takes every n-type diffusion with its channel
+       as one conductor, so the transistors join every well of a cell into one net. With
+       lsup_xc_x1's island 1.795 um from its band, drc passed; with the NWell shapes alone, NW.b1
+       fired.
+     - high
+     - The project's well check (``stilt/wells.py``) takes each well's net from its taps and holds
+       wells of different supplies NW.b1 apart. It runs on every built cell (``make wells``) and on
+       stacked rows. The planted fault ``island_below_nw_b1`` is caught by it, and the drc part stays
+       open with a 'tool:' reason.
+     - ``tests/test_wells.py``; fault ``island_below_nw_b1`` in ``signoff run``;
+       ``plan:fault:island_below_nw_b1_drc``.
+   * - R3-2
+     - ccm-ls with two diodes did not switch X low at typ, slow or sf: its inverter chain runs from
+       ``n6``, which only the diodes feed, and ``n6`` fell from 2.31 V to 1.42 V within 1.2 ns of
+       the first edge at typ. With one diode it switches but draws 1.81 uA with A high.
+     - high
+     - The one-diode circuit is the cell and its misses stay open. The datasheet gives the bound
+       behind them: a static circuit of this kind needs VDDH - VDD below the sum of two hv PMOS
+       thresholds, which was short by 0.43 to 0.81 V at every corner.
+     - ``doc/cells/lsup_ccm_x1.rst``; ``make corners`` on the extracted cell; ``plan:spec`` rows.
+   * - R3-3
+     - The router ended a wire on a same-net strip with an offset, which left two concave corners
+       144 nm apart, under M1.a (0.16 um), in an hv-only probe cell.
+     - medium
+     - The build squares off one outer corner of each such neck (``fill_necks``).
+     - ``tests/test_necks.py`` (just under and exactly at the width, other nets left alone); drc of
+       lsup_ccm_x1.
+   * - R3-4
+     - ``python3 -m stilt.build`` left an older GDS in place when a later build of the same cell
+       failed, so ``signoff`` could read a stale layout.
+     - medium
+     - The command removes the GDS of every cell it is asked for before it builds, and ``make gds``
+       removes their LEF.
+     - ``tests/test_build_command.py``.
+   * - R3-5
+     - The placement drew ng fingers and ignored m, although the CDL is taken exactly.
+     - medium
+     - m copies of ng fingers are drawn as m times ng fingers.
+     - ``tests/test_build_command.py`` (m = 2 and ng = 2 placed as one device of four fingers).
+   * - R3-6
+     - ``signoff`` names a drc item CELL while it passes and CELL/RULE once it fails, so while other
+       cells of the library fail drc (not drawn yet) the planted rule fault counts as not caught,
+       also with ``fails = "drc:iso_and_x1"``.
+     - medium
+     - None in the design. The row stays open with a 'tool:' reason. With the library cut to the
+       drawn cells the fault is caught by ``drc:iso_and_x1/Cnt.b``.
+     - ``stilt:faults:rule_entry_lowered`` in ``signoff/pending``.
+   * - R3-7
+     - The plan plants MN7's cut tie in the placement hint, but the generator routes every net of
+       the CDL, so no hint can leave a tie out.
+     - low
+     - The patch drops MN7's gate pads from the VDDH routing in the generator. The MNC contact
+       fault is also a patch to the generator.
+     - Faults ``mn7_tie_cut_layout`` and ``mnc_contact_removed`` in ``signoff run`` (lvs of
+       lsup_ccm_x1).

@@ -677,7 +677,80 @@ near-threshold input, does not apply when VDD is a full rail and the supplies di
 Layout
 ------
 
-The layout figures follow once the layout drawn from ``cells/lsup_ccm_x1.cdl`` is built.
+The cell is 24 sites wide (11.52 by 7.56 um, 87.09 um2), three sites under its area target of 27
+sites. Its hint (``cells/lsup_ccm_x1.toml``) puts every device into one HV-out column. The NMOS
+row holds three diffusions (MN1 and MN2, MN7 alone, MN6 to MNC) and sets the width. MN7 shares no
+net with another NMOS, and the other NMOS leave four nets of odd degree, so no order of the row
+gives fewer diffusions. The PMOS row (MP1, MP2, MP3, MP5, MP4) sits in the VDDH island.
+
+``signoff extract`` gives 16.7 fF of wiring. The testbench was run on 2026-12-20 on
+``build/extracted/lsup_ccm_x1.spice`` in place of the schematic, at typ and slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ, schematic
+     - typ, extracted
+     - slow, schematic
+     - slow, extracted
+   * - rise delay (ns)
+     - 1.034
+     - 1.354
+     - 1.869
+     - 2.545
+   * - fall delay (ns)
+     - 0.966
+     - 1.270
+     - 1.829
+     - 2.440
+   * - energy per cycle from VDDH (pJ)
+     - 1.524
+     - 1.732
+     - 1.287
+     - 1.471
+   * - VDDH current, A low (A)
+     - 6.19e-13
+     - 4.49e-13
+     - 5.19e-11
+     - 5.18e-11
+   * - VDDH current, A high (A)
+     - 1.81e-6
+     - 1.81e-6
+     - 5.36e-7
+     - 5.36e-7
+   * - X at 400 MHz, worst high and low (share of VDDH)
+     - 0.763, 0.086
+     - 0.339, 0.521
+     - 0.039, 0.610
+     - 0.000, 0.112
+
+``make corners`` ran the corner test on the extracted netlist on 2026-12-20, and every edge
+passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - X rising to 90 % (ns)
+     - X falling to 10 % (ns)
+     - result
+   * - fast_1p32V_3p6V_m40C
+     - ff
+     - 1.106
+     - 0.912
+     - pass
+   * - skew_1p08V_3p6V_m40C
+     - sf
+     - 1.923
+     - 1.152
+     - pass
+   * - skew_1p08V_3p6V_m40C
+     - fs
+     - 1.733
+     - 1.050
+     - pass
 
 Running the testbench
 ---------------------

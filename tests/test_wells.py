@@ -1,0 +1,289 @@
+import klayout.db as db
+import pytest
+
+from stacking import Case, case_at, lay_cases, offsets
+from stilt import template
+from stilt.build import build, write
+from stilt.layers import layer_index
+from stilt.rules import load_rules
+from stilt.wells import WellError, check, main
+
+# lower (or left) cell, upper (or right) cell, and how they meet
+STACKS = (
+    ("lsup_xc_x1", "lsup_xc_x1", "above"),
+    ("lsdn_x1", "lsup_xc_x1", "above"),
+    ("lsup_xc_x1", "lsdn_x1", "above"),
+    ("iso_and_x1", "lsup_xc_x1", "above"),
+    ("iso_and_x1", "lsup_xc_x1", "beside"),
+    ("lsup_xc_x1", "iso_and_x1", "beside"),
+    ("lsup_ccm_x1", "lsup_ccm_x1", "above"),
+    ("lsdn_x1", "lsup_ccm_x1", "above"),
+    ("lsup_ccm_x1", "lsdn_x1", "above"),
+    ("lsdn_x1", "lsup_ccm_x1", "beside"),
+    ("lsup_ccm_x1", "lsdn_x1", "beside"),
+)
+CELLS = tuple(dict.fromkeys(name for first, second, _ in STACKS for name in (first, second)))
+
+SIZE = 3000
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return load_rules()
+
+
+@pytest.fixture(scope="module")
+def limit(rules):
+    return rules["NW_b1"]
+
+
+@pytest.fixture(scope="module")
+def spacing(rules):
+    return rules.nm("NW_b1")
+
+
+@pytest.fixture(scope="module")
+def layouts(rules):
+    return {name: build(name, rules)[0] for name in CELLS}
+
+
+# drawn wells
+
+def new_layout(name="wells"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def draw_well(top, box, net="VDD", tapped=True, metal="Metal1"):
+    """An NWell with an n-tap in its middle, contacted up to a labelled Metal1 or Metal3 pad."""
+    layout = top.layout()
+
+    def insert(layer, shape):
+        top.shapes(layer_index(layout, layer)).insert(shape)
+
+    insert("NWell", box)
+    if not tapped:
+        return
+    centre = box.center()
+    insert("Activ", db.Box(centre.x - 200, centre.y - 200, centre.x + 200, centre.y + 200))
+    insert("Cont", db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80))
+    pad = db.Box(centre.x - 300, centre.y - 300, centre.x + 300, centre.y + 300)
+    insert("Metal1", pad)
+    if metal == "Metal3":
+        cut = db.Box(centre.x - 95, centre.y - 95, centre.x + 95, centre.y + 95)
+        for layer, shape in (("Via1", cut), ("Metal2", pad), ("Via2", cut), ("Metal3", pad)):
+            insert(layer, shape)
+    if net is not None:
+        insert(f"{metal}.text", db.Text(net, db.Trans(centre.x, centre.y)))
+
+
+def two_wells(tmp_path, gap, left="VDD", right="VDDH", name="wells", **right_options):
+    layout, top = new_layout()
+    draw_well(top, db.Box(0, 0, SIZE, SIZE), left)
+    draw_well(top, db.Box(SIZE + gap, 0, 2 * SIZE + gap, SIZE), right, **right_options)
+    path = tmp_path / f"{name}.gds"
+    write(layout, path)
+    return path
+
+
+# spacing
+
+def test_wells_at_nw_b1_pass(tmp_path, spacing, limit):
+    result = check(two_wells(tmp_path, spacing), limit)
+    assert [well.net for well in result.wells] == ["VDD", "VDDH"]
+    assert result.violations == []
+    assert result.closest.distance == pytest.approx(limit)
+
+
+def test_wells_5nm_closer_fail(tmp_path, spacing, limit):
+    result = check(two_wells(tmp_path, spacing - 5), limit)
+    assert len(result.violations) == 1
+    pair = result.violations[0]
+    assert (pair.first.net, pair.second.net) == ("VDD", "VDDH")
+    assert pair.distance == pytest.approx(limit - 0.005)
+    assert (pair.first_point.x, pair.second_point.x) == pytest.approx((3.0, 3.0 + limit - 0.005))
+
+
+def test_wells_on_one_net_pass(tmp_path, spacing, limit):
+    assert check(two_wells(tmp_path, spacing - 5, "VDD", "VDD"), limit).violations == []
+
+
+def test_wells_joined_by_metal_share_one_label(tmp_path, spacing, limit):
+    layout, top = new_layout()
+    draw_well(top, db.Box(0, 0, SIZE, SIZE), "VDD")
+    draw_well(top, db.Box(SIZE + 1000, 0, 2 * SIZE + 1000, SIZE), None)
+    draw_well(top, db.Box(0, SIZE + spacing - 5, 2 * SIZE + 1000, 2 * SIZE + spacing), "VDDH")
+    strap = db.Box(SIZE // 2, SIZE // 2 - 100, 3 * SIZE // 2 + 1000, SIZE // 2 + 100)
+    top.shapes(layer_index(layout, "Metal1")).insert(strap)
+    path = tmp_path / "joined.gds"
+    write(layout, path)
+    result = check(path, limit)
+    assert [well.net for well in result.wells] == ["VDD", "VDD", "VDDH"]
+    assert [(pair.first.net, pair.second.net) for pair in result.violations] == [("VDD", "VDDH")] * 2
+
+
+def test_supply_from_metal3_label(tmp_path, spacing, limit):
+    path = two_wells(tmp_path, spacing - 5, "VDD", "VDDH", metal="Metal3")
+    assert [pair.second.net for pair in check(path, limit).violations] == ["VDDH"]
+
+
+@pytest.mark.parametrize("names", [("VDD", "VDDH"), ("VDDH", "VDD")])
+@pytest.mark.parametrize("small_first", [False, True])
+def test_nearest_pair_of_unequal_wells(tmp_path, limit, names, small_first):
+    # a large well and a small one off its corner, so the nearest points are two corners
+    layout, top = new_layout()
+    big = db.Box(0, 0, 2 * SIZE, 2 * SIZE)
+    small = db.Box(2 * SIZE + 1000, 2 * SIZE + 1200, 3 * SIZE + 1000, 3 * SIZE + 1200)
+    boxes = (small, big) if small_first else (big, small)
+    for box, net in zip(boxes, names):
+        draw_well(top, box, net)
+    path = tmp_path / "unequal.gds"
+    write(layout, path)
+
+    result = check(path, limit)
+    assert len(result.violations) == 1
+    pair = result.violations[0]
+    assert pair.distance == pytest.approx((1.0 ** 2 + 1.2 ** 2) ** 0.5)
+    points = {pair.first.net: pair.first_point, pair.second.net: pair.second_point}
+    drawn = dict(zip(names, boxes))
+    for net, point in points.items():
+        expected = db.DPoint(6.0, 6.0) if drawn[net] == big else db.DPoint(7.0, 7.2)
+        assert (point.x, point.y) == pytest.approx((expected.x, expected.y)), net
+
+
+def test_transistor_does_not_join_wells(tmp_path, spacing, limit):
+    # an NMOS between the two taps' metal; joined through its channel, both wells would be one net
+    path = two_wells(tmp_path, spacing - 5)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    left, right = SIZE // 2, SIZE + spacing - 5 + SIZE // 2
+    y = -2000
+    for layer, box in (("Activ", db.Box(left - 200, y - 200, right + 200, y + 200)),
+                       ("GatPoly", db.Box(SIZE + 500, y - 400, SIZE + 630, y + 400)),
+                       ("Cont", db.Box(left - 80, y - 80, left + 80, y + 80)),
+                       ("Cont", db.Box(right - 80, y - 80, right + 80, y + 80)),
+                       ("Metal1", db.Box(left - 300, y - 300, left + 300, SIZE // 2)),
+                       ("Metal1", db.Box(right - 300, y - 300, right + 300, SIZE // 2))):
+        top.shapes(layer_index(layout, layer)).insert(box)
+    write(layout, path)
+    assert [(pair.first.net, pair.second.net) for pair in check(path, limit).violations] == [("VDD", "VDDH")]
+
+
+# wells the check cannot decide
+
+def test_well_without_tap_fails(tmp_path, limit):
+    with pytest.raises(WellError, match=r"NWell at \(4\.800, 0\.000\) um has no n-tap"):
+        check(two_wells(tmp_path, 1800, tapped=False), limit)
+
+
+def test_well_with_unlabelled_tap_fails(tmp_path, limit):
+    with pytest.raises(WellError, match="carries no label"):
+        check(two_wells(tmp_path, 1800, "VDD", None), limit)
+
+
+def test_well_on_two_supplies_fails(tmp_path, limit):
+    layout, top = new_layout()
+    draw_well(top, db.Box(0, 0, 2 * SIZE, SIZE), "VDD")
+    draw_well(top, db.Box(SIZE, 0, 2 * SIZE, SIZE), "VDDH")
+    path = tmp_path / "short.gds"
+    write(layout, path)
+    with pytest.raises(WellError, match=r"on two labelled nets \(VDD, VDDH\)"):
+        check(path, limit)
+
+
+# inputs
+
+def test_missing_file_fails(tmp_path, limit):
+    with pytest.raises(WellError, match="file not found"):
+        check(tmp_path / "nothing.gds", limit)
+
+
+def test_garbled_file_fails(tmp_path, limit):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 20)
+    with pytest.raises(WellError, match="cannot read layout"):
+        check(path, limit)
+
+
+def test_missing_cell_fails(tmp_path, spacing, limit):
+    path = two_wells(tmp_path, spacing)
+    assert check(path, limit, "wells").cell == "wells"
+    with pytest.raises(WellError, match="no cell other"):
+        check(path, limit, "other")
+
+
+def test_file_without_cell_fails(tmp_path, limit):
+    path = tmp_path / "empty.gds"
+    write(db.Layout(), path)
+    with pytest.raises(WellError, match=r"\(top cells: none\)"):
+        check(path, limit)
+
+
+def test_two_top_cells_need_a_name(tmp_path, limit):
+    layout, top = new_layout("first")
+    layout.create_cell("second")
+    draw_well(top, db.Box(0, 0, SIZE, SIZE))
+    path = tmp_path / "two.gds"
+    write(layout, path)
+    with pytest.raises(WellError, match=r"needs exactly one top cell or --cell \(top cells: first, second\)"):
+        check(path, limit)
+    assert check(path, limit, "first").violations == []
+
+
+def test_command_line(tmp_path, spacing, limit, capsys):
+    good = two_wells(tmp_path, spacing)
+    assert main([str(good)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "wells: pass"
+
+    bad = two_wells(tmp_path, spacing - 5, name="bad")
+    assert main([str(good), str(bad), str(tmp_path / "nothing.gds")]) == 1
+    printed = capsys.readouterr()
+    assert f"are {limit - 0.005:.3f} um apart, under NW.b1" in printed.out
+    assert "file not found" in printed.err
+    assert printed.out.splitlines()[-1] == "wells: 2 of 3 files failed"
+
+
+# built cells, alone and stacked
+
+@pytest.mark.parametrize("name", CELLS)
+def test_built_cell_passes(tmp_path, layouts, limit, name):
+    path = tmp_path / f"{name}.gds"
+    write(layouts[name], path)
+    result = check(path, limit)
+    assert result.cell == name
+    assert result.violations == [], "\n".join(map(str, result.violations))
+
+
+def stacked(layouts, first, second, how, reach):
+    if how == "beside":
+        return [Case(first, second, how, mirrored) for mirrored in (False, True)]
+    steps = offsets(layouts[first].top_cell(), layouts[second].top_cell(), reach)
+    return [Case(first, second, how, mirrored, offset) for mirrored in (False, True) for offset in steps]
+
+
+@pytest.mark.parametrize("first, second, how", STACKS)
+def test_stack_passes(tmp_path, layouts, spacing, limit, first, second, how):
+    cases = stacked(layouts, first, second, how, spacing)
+    layout, top, extents = lay_cases(cases, layouts)
+    path = tmp_path / "stacked.gds"
+    write(layout, path)
+    result = check(path, limit)
+    assert len(result.wells) >= len(cases)
+    failed = [f"{case_at(extents, pair.first_point, layout.dbu).name}: {pair}" for pair in result.violations]
+    assert failed == [], "\n".join(failed)
+
+
+def test_stack_too_close_fails(tmp_path, layouts, rules, spacing, limit):
+    # the upper row pulled down until lsdn_x1's band is 5 nm short of NW.b1 above lsup_xc_x1's island
+    island_top = template.derive(rules).island_top
+    drop = template.CELL_HEIGHT + template.BAND[0] - island_top - spacing + 5
+    cases = [Case("lsup_xc_x1", "lsdn_x1", "above", drop=drop)]
+    layout, top, extents = lay_cases(cases, layouts)
+    path = tmp_path / "low.gds"
+    write(layout, path)
+    pairs = check(path, limit).violations
+    assert [(pair.first.net, pair.second.net) for pair in pairs] == [("VDD", "VDDH")]
+    assert pairs[0].distance == pytest.approx(limit - 0.005)
+    assert pairs[0].second_point.y == pytest.approx(island_top / 1000)
