@@ -315,7 +315,7 @@ It was run on 2026-12-20 as
 
 .. code-block:: sh
 
-   python3 -m stilt.char.corners cells/lsup_ccm_x1.cdl --cell lsup_ccm_x1 --run-dir /tmp/ccmdoc/corners
+   python3 -m stilt.char.corners cells/lsup_ccm_x1.cdl --cell lsup_ccm_x1 --run-dir build/lsup_ccm_x1_corners
 
 and passed all 6 edges:
 
@@ -772,7 +772,7 @@ same deck runs either. Each corner was run from a scratch folder as follows, her
 
 .. code-block:: sh
 
-   run=/tmp/lsup_ccm_x1/slow
+   run=build/lsup_ccm_x1_sizing/slow
    mkdir -p $run
    cp /opt/pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit $run/
    python3 -c 'import sys, stilt.char.corners as c; sys.stdout.write(c.spice_from_cdl(sys.stdin.read()))' \
