@@ -14,8 +14,12 @@ Two commands set up a fresh machine from a clone:
     make test
 
 `make library` builds every cell that the generator knows into `build/gds/` and its LEF into
-`build/lef/`. `make test` runs the unit tests, the corner test of the extracted cells and then the
-sign-off, `signoff run signoff/stilt.toml`.
+`build/lef/`. `make test` runs the unit tests, the project's well check on every built cell, the
+corner test of the extracted cells and then the sign-off, `signoff run signoff/stilt.toml`.
+
+The well check (`python3 -m stilt.wells`) holds NWell regions of different supplies NW.b1 apart,
+with each well's supply traced from its taps. It stands in for the kit's NW.b1, which the kit's
+deck never raises in a drawn cell because it joins the wells through the transistors' diffusion.
 
 ## Required tools
 
@@ -41,6 +45,6 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 | `lef/` | committed LEF, compared with the rebuilt LEF by `signoff` |
 | `doc/` | template, datasheets and the design review |
 | `klayout/` | a script that registers the STILT PCell library in the KLayout GUI |
-| `tests/` | unit tests, the inputs written for them (`cases/`) and files taken from elsewhere (`fixtures/`) |
+| `tests/` | unit tests, the inputs written for them (`cases/`), files taken from elsewhere (`fixtures/`) and the planted faults (`faults/`) |
 
 To use the PCells in the KLayout GUI, start it with `klayout -rm klayout/stilt_library.py`.
