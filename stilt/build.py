@@ -126,21 +126,34 @@ def close_gaps(rules, shapes_by_net):
 
 
 def fill_necks(rules, shapes_by_net):
-    """Fills one outer corner of each concave jog where a net's metal is narrower than its width rule."""
+    """Fills one outer corner of each concave jog where a net's metal is narrower than its width rule.
+
+    A fill that would come closer than the spacing rule to another net is not drawn, and the neck is
+    left for the kit's DRC to report.
+    """
     extra = []
-    for net in sorted(shapes_by_net):
-        for layer, entry in (("Metal1", "M1_a"), ("Metal2", "Mn_a")):
-            width = rules.nm(entry)
+    for layer, entry, space_entry in (("Metal1", "M1_a", "M1_b"), ("Metal2", "Mn_a", "Mn_b")):
+        width, space = rules.nm(entry), rules.nm(space_entry)
+        regions = {}
+        for net in sorted(shapes_by_net):
             region = db.Region()
             for shape_layer, item in shapes_by_net[net]:
                 if shape_layer == layer:
                     region.insert(item)
+            regions[net] = region
+        for net in sorted(regions):
+            region = regions[net]
+            others = db.Region()
+            for other in sorted(regions):
+                if other != net:
+                    others += regions[other]
             for _ in range(4):
                 region.merge()
                 fills = db.Region()
                 for pair in region.width_check(width).each():
                     ends = {pair.first.p1, pair.first.p2, pair.second.p1, pair.second.p2}
-                    boxes = list(corner_fills(region, ends, width))
+                    boxes = [box for box in corner_fills(region, ends, width)
+                             if db.Region(box).separation_check(others, space).is_empty()]
                     if boxes:
                         fills.insert(min(boxes, key=lambda box: (box.area(), box.left, box.bottom)))
                 fills -= region

@@ -58,3 +58,18 @@ def test_neck_at_the_width_is_left_alone(rules):
 def test_other_nets_are_not_joined(rules):
     extra = fill_necks(rules, {"a": jog(40, 80)[:1], "b": jog(40, 80)[1:]})
     assert extra == []
+
+
+def test_fill_keeps_clear_of_other_nets(rules):
+    # the smaller corner box would come 163 nm from net b, under M1.b; the other corner is used
+    shapes = jog(40, 80)
+    other = [("Metal1", db.Box(2400, 3900, 2615, 4155))]
+    extra = fill_necks(rules, {"a": shapes, "b": other})
+    assert [box.bbox() for _, box, _ in extra] == [db.Box(2890, 4430, 3050, 4590)]
+    assert width_errors(rules, shapes, extra) == 0
+
+
+def test_no_legal_fill_leaves_the_neck(rules):
+    shapes = jog(40, 80)
+    other = [("Metal1", db.Box(2400, 3900, 2615, 4155)), ("Metal1", db.Box(3150, 4700, 3400, 4900))]
+    assert fill_necks(rules, {"a": shapes, "b": other}) == []
