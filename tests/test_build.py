@@ -166,3 +166,99 @@ def test_bad_hv_in_device_stops(rules, cdl, words):
 def test_bad_hv_in_hint_stops(rules, hint, words):
     with pytest.raises(PlaceError, match=words):
         lsdn_case(rules, "cells/lsdn_x1.cdl", hint)
+
+
+
+# oxide inset
+
+BUILT = tuple(sorted(path.stem for path in (ROOT / "cells").glob("*.cdl")))
+
+
+@pytest.fixture(scope="module")
+def oxide_inset(rules):
+    half = -(-rules.nm("TGO_e") // 2)
+    return -(-half // 5) * 5
+
+
+def oxide_faults(layout, inset):
+    """ThickGateOx within inset of an edge of the boundary, or past it; a side edge may be reached."""
+    top = layout.top_cell()
+    frame = db.Region(top.begin_shapes_rec(layer_index(layout, "prBoundary"))).bbox()
+    if frame.empty():
+        raise ValueError(f"{top.name} has no prBoundary")
+    oxide = db.Region(top.begin_shapes_rec(layer_index(layout, "ThickGateOx"))).merged()
+    faults = [f"{top.name}: ThickGateOx {polygon.bbox()} lies outside the boundary"
+              for polygon in (oxide - db.Region(frame)).each()]
+
+    # oxide that reaches a side edge fills the whole strip there, so a mirrored neighbour's meets it
+    strips = {
+        "bottom": db.Box(frame.left, frame.bottom, frame.right, frame.bottom + inset),
+        "top": db.Box(frame.left, frame.top - inset, frame.right, frame.top),
+        "left": db.Box(frame.left, frame.bottom, frame.left + inset, frame.top),
+        "right": db.Box(frame.right - inset, frame.bottom, frame.right, frame.top),
+    }
+    for edge, strip in strips.items():
+        for polygon in (oxide & db.Region(strip)).each():
+            box = polygon.bbox()
+            if edge in ("left", "right") and polygon.is_box() and box.width() == strip.width():
+                continue
+            faults.append(f"{top.name}: ThickGateOx {box} comes within {inset} nm of the {edge} edge")
+    return faults
+
+
+def test_every_cell_has_its_oxide_checked(oxide_inset):
+    assert {"iso_and_x1", "lsup_xc_x1", "lsdn_x1", "lsup_ccm_x1"} <= set(BUILT)
+    assert oxide_inset == 430
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_oxide_keeps_its_inset(rules, oxide_inset, name):
+    layout = build(name, rules)[0]
+    if name.startswith("ls"):
+        assert boxes(layout, "ThickGateOx"), f"{name} has no ThickGateOx"
+    assert oxide_faults(layout, oxide_inset) == []
+
+
+def oxide_frame(oxide, boundary=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("frame")
+    if boundary:
+        top.shapes(layer_index(layout, "prBoundary")).insert(db.Box(0, 0, 4800, template.CELL_HEIGHT))
+    for box in oxide:
+        top.shapes(layer_index(layout, "ThickGateOx")).insert(box)
+    return layout
+
+
+@pytest.mark.parametrize("edge, gap, fault", [
+    ("top", lambda inset: inset, None),
+    ("top", lambda inset: inset - 5, "top edge"),
+    ("bottom", lambda inset: inset - 5, "bottom edge"),
+    ("left", lambda inset: inset - 5, "left edge"),
+    ("right", lambda inset: inset - 5, "right edge"),
+    ("top", lambda inset: 0, "top edge"),
+    ("left", lambda inset: 0, None),
+    ("right", lambda inset: 0, None),
+    ("left", lambda inset: -5, "outside"),
+], ids=["top at inset", "top 5 nm in", "bottom 5 nm in", "left 5 nm in", "right 5 nm in",
+        "top reached", "left reached", "right reached", "past left"])
+def test_oxide_near_an_edge(oxide_inset, edge, gap, fault):
+    gaps = dict.fromkeys(("left", "bottom", "right", "top"), oxide_inset)
+    gaps[edge] = gap(oxide_inset)
+    box = db.Box(gaps["left"], gaps["bottom"], 4800 - gaps["right"], template.CELL_HEIGHT - gaps["top"])
+    faults = oxide_faults(oxide_frame([box]), oxide_inset)
+    assert [fault in found for found in faults] == ([] if fault is None else [True])
+
+
+@pytest.mark.parametrize("short, found", [(0, 0), (5, 1)])
+def test_oxide_reaching_a_side_edge_in_part(oxide_inset, short, found):
+    # a tab reaches the left edge while the rest of that side keeps the inset, or stands 5 nm short of it
+    body = db.Box(oxide_inset - short, oxide_inset, 4800 - oxide_inset, template.CELL_HEIGHT - oxide_inset)
+    tab = db.Box(0, oxide_inset, oxide_inset, 3000)
+    faults = oxide_faults(oxide_frame([body, tab]), oxide_inset)
+    assert ["left edge" in fault for fault in faults] == [True] * found
+
+
+def test_oxide_without_boundary_fails(oxide_inset):
+    with pytest.raises(ValueError, match="frame has no prBoundary"):
+        oxide_faults(oxide_frame([db.Box(500, 500, 1000, 1000)], boundary=False), oxide_inset)

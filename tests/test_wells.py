@@ -1,12 +1,16 @@
+from itertools import product
+
 import klayout.db as db
 import pytest
 
-from stacking import Case, case_at, lay_cases, offsets
+from stacking import KIT_CELLS, Case, case_at, copy_cell, lay_cases, offsets, place_kit, read_kit
 from stilt import template
 from stilt.build import build, write
 from stilt.layers import layer_index
 from stilt.rules import load_rules
 from stilt.wells import WellError, check, main
+
+CELLS = ("iso_and_x1", "lsup_xc_x1", "lsdn_x1", "lsup_ccm_x1")
 
 # lower (or left) cell, upper (or right) cell, and how they meet
 STACKS = (
@@ -14,15 +18,13 @@ STACKS = (
     ("lsdn_x1", "lsup_xc_x1", "above"),
     ("lsup_xc_x1", "lsdn_x1", "above"),
     ("iso_and_x1", "lsup_xc_x1", "above"),
-    ("iso_and_x1", "lsup_xc_x1", "beside"),
-    ("lsup_xc_x1", "iso_and_x1", "beside"),
     ("lsup_ccm_x1", "lsup_ccm_x1", "above"),
     ("lsdn_x1", "lsup_ccm_x1", "above"),
     ("lsup_ccm_x1", "lsdn_x1", "above"),
-    ("lsdn_x1", "lsup_ccm_x1", "beside"),
-    ("lsup_ccm_x1", "lsdn_x1", "beside"),
-)
-CELLS = tuple(dict.fromkeys(name for first, second, _ in STACKS for name in (first, second)))
+) + tuple((left, right, "beside") for left, right in product(CELLS, repeat=2)) + tuple(
+    (cell, kit, "kit") for cell in CELLS for kit in KIT_CELLS)
+
+KIT_ROWS = (("lower",), ("upper",), ("lower", "upper"))
 
 SIZE = 3000
 
@@ -43,8 +45,13 @@ def spacing(rules):
 
 
 @pytest.fixture(scope="module")
-def layouts(rules):
-    return {name: build(name, rules)[0] for name in CELLS}
+def kit():
+    return read_kit()
+
+
+@pytest.fixture(scope="module")
+def layouts(rules, kit):
+    return {**kit, **{name: build(name, rules)[0] for name in CELLS}}
 
 
 # drawn wells
@@ -257,8 +264,12 @@ def test_built_cell_passes(tmp_path, layouts, limit, name):
 
 
 def stacked(layouts, first, second, how, reach):
+    turns = (False, True)
     if how == "beside":
-        return [Case(first, second, how, mirrored) for mirrored in (False, True)]
+        return [Case(first, second, how, mirrored, first_mirrored=turned) for turned in turns for mirrored in turns]
+    if how == "kit":
+        return [Case(first, second, how, mirrored, first_mirrored=turned, side=side, rows=rows)
+                for turned in turns for mirrored in turns for side in ("left", "right") for rows in KIT_ROWS]
     steps = offsets(layouts[first].top_cell(), layouts[second].top_cell(), reach)
     return [Case(first, second, how, mirrored, offset) for mirrored in (False, True) for offset in steps]
 
@@ -287,3 +298,36 @@ def test_stack_too_close_fails(tmp_path, layouts, rules, spacing, limit):
     assert [(pair.first.net, pair.second.net) for pair in pairs] == [("VDD", "VDDH")]
     assert pairs[0].distance == pytest.approx(limit - 0.005)
     assert pairs[0].second_point.y == pytest.approx(island_top / 1000)
+
+
+# kit cells beside ours
+
+# the kit's cells tap their well under the VDD rail and label VDD on Metal1.text (8/25), so the
+# check finds their supply from their own tap and needs no rail of ours to give it
+@pytest.mark.parametrize("name", KIT_CELLS)
+@pytest.mark.parametrize("row", ["lower", "upper"])
+def test_kit_cell_well_is_vdd(tmp_path, kit, limit, name, row):
+    layout, top = new_layout()
+    place_kit(top, copy_cell(layout, kit[name], name), 0, 0, row, False)
+    path = tmp_path / f"{name}.gds"
+    write(layout, path)
+    assert [well.net for well in check(path, limit).wells] == ["VDD"]
+
+
+@pytest.mark.parametrize("shift, found", [(0, 0), (5, 1)])
+def test_island_near_kit_neighbour(tmp_path, rules, kit, limit, shift, found):
+    # an island held island_side from the right edge, or 5 nm closer, with inv_1 MX abutted in the upper row
+    edges = template.derive(rules)
+    edge = 10 * template.SITE_WIDTH
+    island_right = edge - edges.island_side + shift
+    layout, top = new_layout()
+    draw_well(top, db.Box(island_right - SIZE, edges.island_top - SIZE, island_right, edges.island_top), "VDDH")
+    place_kit(top, copy_cell(layout, kit["sg13g2_inv_1"], "sg13g2_inv_1"), edge, 0, "upper", False)
+    path = tmp_path / "island.gds"
+    write(layout, path)
+
+    result = check(path, limit)
+    assert result.closest.distance == pytest.approx(limit - shift / 1000)
+    assert (result.closest.first.net, result.closest.second.net) == ("VDD", "VDDH")
+    assert result.closest.first_point.x == pytest.approx((edge - template.BAND_OVERHANG) / 1000)
+    assert len(result.violations) == found
