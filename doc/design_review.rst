@@ -3,7 +3,9 @@ Design review
 
 Findings D1 to D19 come from the plan's design review, held before any design work, and R2-1 and
 R2-2 from a second reading of the plan and the specification. R3-1 to R3-7 were found while the
-second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Each row gives the failing case, its severity, the fix or
+second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Those changes to the plan were
+then read by one fresh helper who saw only the requirements, the plan and the list of changes, and
+R4-1 to R4-6 are its findings. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -34,8 +36,9 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        static VDDH current is far above 1 nA.
      - high
      - The study starts from a two-diode stack and reports both variants. The two-diode circuit did
-       not switch (R3-2), so the cell is the one-diode circuit and its static current stays open.
-     - ``doc/cells/lsup_ccm_x1.rst``, section Study of the two variants: both variants at typ and
+       not switch without storage on ``n6`` (R3-2), so the cell is the one-diode circuit and its
+       static current stays open. A reservoir variant meets it at a cost (R4-2).
+     - ``doc/cells/lsup_ccm_x1.rst``, section Study of the variants: both variants at typ and
        slow from ``benches/lsup_ccm_x1_sizing.sp`` (runs of 2026-12-20). Open in
        ``plan:spec:static_vddh``.
    * - D4
@@ -164,7 +167,7 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - high
      - An excursion longer than a stated duration (near the kit shifter's 250 ps) counts as settled
        and is held to the rating; bootstrap nodes are not exempt.
-     - Not yet: the stress check and lsup_ccm_x1 are not built (``plan:stress:bootstrap``).
+     - Not yet: the stress check is not built (``plan:stress:bootstrap``).
    * - R3-1
      - The kit's KLayout deck, as ``signoff`` runs it, takes every n-type diffusion with its channel
        as one conductor, so the transistors join every well of a cell into one net. With
@@ -178,13 +181,13 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - ``tests/test_wells.py``; fault ``island_below_nw_b1`` in ``signoff run``;
        ``plan:fault:island_below_nw_b1_drc``.
    * - R3-2
-     - ccm-ls with two diodes did not switch X low at typ, slow or sf: its inverter chain runs from
-       ``n6``, which only the diodes feed, and ``n6`` fell from 2.31 V to 1.42 V within 1.2 ns of
-       the first edge at typ. With one diode it switches but draws 1.81 uA with A high.
+     - ccm-ls with two diodes and no storage on ``n6`` did not switch X low at typ, slow or sf: its
+       inverter chain runs from ``n6``, which only the diodes feed, and ``n6`` fell from 2.31 V to
+       1.42 V within 1.2 ns of the first edge at typ. With one diode it switches but draws 1.81 uA
+       with A high.
      - high
-     - The one-diode circuit is the cell and its misses stay open. The datasheet gives the bound
-       behind them: a static circuit of this kind needs VDDH - VDD below the sum of two hv PMOS
-       thresholds, which was short by 0.43 to 0.81 V at every corner.
+     - The one-diode circuit is the cell and its misses stay open. A bound first given for them was
+       withdrawn after R4-2.
      - ``doc/cells/lsup_ccm_x1.rst``; ``make corners`` on the extracted cell; ``plan:spec`` rows.
    * - R3-3
      - The router ended a wire on a same-net strip with an offset, which left two concave corners
@@ -221,3 +224,56 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        fault is also a patch to the generator.
      - Faults ``mn7_tie_cut_layout`` and ``mnc_contact_removed`` in ``signoff run`` (lvs of
        lsup_ccm_x1).
+   * - R4-1
+     - The kit's deck is blind to NW.b1 across a side edge too: a cell with its island 1.90 um from
+       its edge beside sg13g2_inv_1 (the kit's band 0.24 um inside the edge, 1.66 um from the
+       island) passed the kit's DRC, and the well check ran on single cells and stacks only.
+     - high
+     - The well check runs on every drawn cell beside itself, beside each other drawn cell and beside
+       sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_dfrbpq_1 in both kit rows. The routed block's GDS
+       gets the same check when the block is built.
+     - ``tests/test_wells.py``; ``plan:block:routed``.
+   * - R4-2
+     - The datasheet's bound on ccm-ls was false: its second condition named a PMOS on VDDH driven
+       from ``n6`` that the circuit does not have. The two-diode circuit with a 30 by 2 um hv NMOS
+       reservoir capacitor on ``n6`` switched at every corner and drew at most 0.30 nA with A high
+       in the helper's simulation, and at most 0.29 nA in the committed testbench.
+     - high
+     - The bound is withdrawn, and the reservoir variant is measured with the committed testbench and
+       listed in the study. The choice between it and the one-diode cell is open.
+     - ``doc/cells/lsup_ccm_x1.rst``, section Study of the variants; ``plan:study:ccm_variant``.
+   * - R4-3
+     - A fault patch that stops the build would delete the cell's GDS and LEF, and the check that
+       cannot run would fail, which could be taken for a catch.
+     - medium
+     - None in the design: ``signoff`` counts a crash as no catch. Each layout fault was also planted
+       by hand in a copy, where lvs failed for the planted reason (an extra net holding MNC's
+       source, and MN7's gate off VDDH).
+     - Faults ``mnc_contact_removed`` and ``mn7_tie_cut_layout`` in ``signoff run``.
+   * - R4-4
+     - The lowered-rule fault had no stand-in check, and Cnt_b might be drawn wider than its minimum
+       everywhere.
+     - medium
+     - A test builds the drawn cells from a patched copy and finds 28 contact pairs under Cnt.b,
+       against none in the clean build.
+     - ``tests/test_faults.py``; ``stilt:faults:rule_entry_lowered``.
+   * - R4-5
+     - Squaring off a neck could bring the fill closer than M1.b to another net.
+     - low
+     - A fill that breaks the spacing to another net is not drawn, and the other corner is tried.
+     - ``tests/test_necks.py``.
+   * - R4-6
+     - D8 and D14 named a stacked DRC test that the project no longer runs, and the sign-off's
+       sampled stacking relies on every cell keeping its ThickGateOx TGO.e / 2 from its edges.
+     - low
+     - D8 points at the well check on stacks, and a unit test holds every drawn cell's oxide inset.
+     - ``tests/test_wells.py``; ``tests/test_build.py``.
+   * - R4-7
+     - The sizing testbench starts every run from the A-low operating point and runs one period, so
+       a cell whose state depends on its history looks better than it is: the reservoir variant fell
+       in 0.895 ns at typ in the testbench but in 1.419 ns once A had been high for long, and in
+       3.06 ns when toggled at 1 MHz.
+     - medium
+     - The independent datasheet benches must measure each edge after a long-held state and under
+       repeated toggling as well.
+     - Not yet (``plan:bench:independent``).

@@ -8,8 +8,10 @@ it misses five targets of the library. With A high it draws 1.81 uA from VDDH at
 9.35 uA at the skew corners, against a limit of 1 nA. Its delay is 1.034 ns at typ and 1.869 ns
 at slow, against 0.75 ns and 1.50 ns. It takes 1.524 pJ per cycle at typ, against 1.13 pJ, and at
 400 MHz it follows A only at the fast corner. A variant with a second diode meets the static limit
-but does not switch X low at typ or slow. The study below gives the bound behind this and the
-figures of both variants.
+but does not switch X low at typ or slow, because nothing but the diodes feeds ``n6``. The same
+variant with a reservoir capacitor on ``n6`` meets the static limit (at most 0.29 nA) and switches
+at every corner, but its delay grows with the toggle rate and its capacitor alone needs a longer
+row than the whole cell is allowed. The study below gives the figures of all three variants.
 
 Pins
 ----
@@ -193,9 +195,10 @@ it up, which gives the six stages. The cell has exactly the devices of the paper
 Four connections had to be chosen, because the text does not fix them.
 
 - MP2 and MP3 run from ``n6`` like MP1. In a literal reading only the first inverter is lowered
-  and MP2 has its source on VDDH. Such an MP2 sees ``n1`` at only ``n6`` with A low, and the bound
-  in the study below shows that no level of ``n6`` turns both it and MP1 off. This choice is the
-  main departure from the text.
+  and MP2 has its source on VDDH. Such an MP2 sees ``n1`` at only ``n6`` with A low and is off
+  (250 nA) only for ``n6`` above 2.71 V at typ, while MP1 is off only below 2.19 V (threshold
+  measurements in the study below), so no level of ``n6`` turns both off. This choice is the main
+  departure from the text.
 - MN6 is a pass device with its gate on VDDH, and MNC connects ``n4`` to ``n5``. A gate on ``n6``
   was also tried in the sizing sweeps of the two-diode variant. It passed a lower level to MN4, and
   X rose 0.55 ns later at typ (X did not fall with either gate).
@@ -209,7 +212,8 @@ Four connections had to be chosen, because the text does not fix them.
 
 The plan started from a second diode MN8 below MN7 (STILT architecture, section Circuits, and
 Design review of the architecture, finding D3). That variant is kept for the study in
-``benches/lsup_ccm_x1_two_diode.cdl``, with the same sizes and MN8 equal to MN7.
+``benches/lsup_ccm_x1_two_diode.cdl``, with the same sizes and MN8 equal to MN7. The reservoir
+variant of the study (``benches/lsup_ccm_x1_reservoir.cdl``) is that circuit with MCR added.
 
 Figures
 -------
@@ -426,11 +430,15 @@ shorter times, by at most 0.10 V. The bootstrap node ``n4`` never rises above it
 (2.77 V at typ), so it passes no rail, and its largest rise above ``n3`` comes after A rises,
 while ``n4`` lags ``n3`` through MN6. The bootstrap adds little in this reconstruction.
 
-Study of the two variants
--------------------------
+Study of the variants
+---------------------
 
-Both variants were run with the same testbench on 2026-12-20, the cell as above and the two-diode
-variant on ``benches/lsup_ccm_x1_two_diode.cdl``, at typ and slow.
+Three variants were run with the same testbench on 2026-12-20 (ngspice-45), at typ and slow: the
+cell as above, the two-diode variant (``benches/lsup_ccm_x1_two_diode.cdl``) and the reservoir
+variant (``benches/lsup_ccm_x1_reservoir.cdl``). The reservoir variant is the two-diode variant
+with one more device, MCR, an sg13_hv_nmos with its gate on ``n6`` and its drain, source and bulk
+on VSS, 30 um wide in 13 fingers and 2 um long. Every other device keeps the cell's size, and MN8
+equals MN7.
 
 .. list-table::
    :header-rows: 1
@@ -465,6 +473,16 @@ variant on ``benches/lsup_ccm_x1_two_diode.cdl``, at typ and slow.
      - 2.31, 1.97
      - 1.44 to 1.56
      - 1.41
+   * - reservoir
+     - typ
+     - 5.64e-13
+     - 7.94e-11
+     - 0.798
+     - 0.895
+     - 1.276
+     - 2.31, 1.97
+     - 2.14 to 2.25
+     - 2.14
    * - one diode (cell)
      - slow
      - 5.19e-11
@@ -485,6 +503,16 @@ variant on ``benches/lsup_ccm_x1_two_diode.cdl``, at typ and slow.
      - 2.36, 1.76
      - 1.26
      - 1.16
+   * - reservoir
+     - slow
+     - 5.16e-11
+     - 2.94e-10
+     - 1.703
+     - 1.181
+     - 1.059
+     - 2.36, 1.76
+     - 2.12 to 2.23
+     - 2.12
 
 A dash marks an edge that did not reach 50 % of the swing within its 5 ns half period. The ``n6``
 level while switching is taken 0.1 ns before the end of each half period, and the lowest level is
@@ -493,21 +521,20 @@ A-low half, and at slow it reaches only 2.50 V by the end of the A-high half. Th
 is therefore not an energy per cycle and is listed only as printed. The two-diode variant fails
 the 400 MHz check at both corners.
 
-Threshold bound
-~~~~~~~~~~~~~~~
+The testbench starts each variant at its A-low operating point, where ``n6`` is highest. For the
+reservoir variant that is the most favourable state, and ``n6`` ends the period 0.17 V (typ) and
+0.24 V (slow) below where it started. That charge came out of MCR and not from VDDH, so the
+energy in the table leaves it out. Settled states and sustained toggling are given under
+"Reservoir variant" below.
 
-A static circuit of this kind needs two PMOS to be off at once. The first inverter's MP1, with its
-gate at VDD and its source on ``n6`` (A high), is off only while ``n6 - VDD`` stays below its
-threshold magnitude. A PMOS with its source on VDDH and its gate driven from ``n6`` (MP2 of a
-literal reading, with A low) is off only while ``VDDH - n6`` stays below its threshold magnitude.
-Adding the two conditions gives ``VDDH - VDD < |VT1| + |VT2|``, where ``|VT1|`` is taken with the
-source on ``n6`` and the bulk on VDDH, and ``|VT2|`` with source and bulk on VDDH.
+Threshold measurements
+~~~~~~~~~~~~~~~~~~~~~~
 
-The threshold magnitude was measured on 2026-12-20 (ngspice-45) with a DC sweep of one
-sg13_hv_pmos (W = 1.0 um, L = 0.40 um, one finger, the size of MP1) in a scratch deck. The bulk is
-on VDDH, the drain at 0 V (as for MP1 and MP2 in the states above), the source at a fixed voltage
-from 1.3 V to 2.6 V in steps of 0.1 V and at VDDH, and the gate is swept in 1 mV steps. The
-threshold is the source-gate voltage at a drain current of 250 nA, that is 100 nA times W/L.
+The threshold magnitude of the hv PMOS was measured on 2026-12-20 (ngspice-45) with a DC sweep of
+one sg13_hv_pmos (W = 1.0 um, L = 0.40 um, one finger, the size of MP1) in a scratch deck. The
+bulk is on VDDH, the drain at 0 V, the source at a fixed voltage from 1.3 V to 2.6 V in steps of
+0.1 V and at VDDH, and the gate is swept in 1 mV steps. The threshold is the source-gate voltage at
+a drain current of 250 nA, that is 100 nA times W/L.
 
 .. list-table::
    :header-rows: 1
@@ -518,15 +545,13 @@ threshold is the source-gate voltage at a drain current of 250 nA, that is 100 n
      - ``|VT|``, source at 2.0 V (V)
      - ``|VT|``, source at 2.4 V (V)
      - highest ``n6`` with MP1 off (V)
-     - sum of the two thresholds (V)
-     - lowest ``n6`` with MP2 off (V)
+     - lowest ``n6`` with a literal MP2 off (V)
    * - typ
      - 2.10
      - 0.594
      - 1.054
      - 0.926
      - 2.19
-     - 1.59
      - 2.71
    * - slow
      - 1.92
@@ -534,7 +559,6 @@ threshold is the source-gate voltage at a drain current of 250 nA, that is 100 n
      - 0.949
      - 0.803
      - 2.02
-     - 1.49
      - 2.45
    * - fast
      - 2.28
@@ -542,7 +566,6 @@ threshold is the source-gate voltage at a drain current of 250 nA, that is 100 n
      - 1.095
      - 0.979
      - 2.32
-     - 1.58
      - 3.02
    * - sf
      - 2.52
@@ -550,7 +573,6 @@ threshold is the source-gate voltage at a drain current of 250 nA, that is 100 n
      - 1.140
      - 1.023
      - 2.17
-     - 1.71
      - 2.98
    * - fs
      - 2.52
@@ -558,29 +580,34 @@ threshold is the source-gate voltage at a drain current of 250 nA, that is 100 n
      - 1.231
      - 1.110
      - 2.24
-     - 1.85
      - 2.91
 
-The highest ``n6`` with MP1 off is where ``n6 - VDD`` meets ``|VT1|`` (interpolated between the
-0.1 V steps), and the sum uses ``|VT1|`` at that level. The sum falls short of ``VDDH - VDD`` by
-0.51 V at typ, 0.43 V at slow, 0.70 V at fast, 0.81 V at sf and 0.67 V at fs. Equivalently, the
-lowest ``n6`` that keeps MP2 off lies 0.43 V to 0.81 V above the highest that keeps MP1 off. Even
-the largest threshold in the sweep (1.263 V at typ, source at 1.3 V) gives a sum of 1.86 V. The
-threshold at 250 nA is a generous reading of "off". Taken at 1 nA of drain current instead, the
-sums are 1.19 V (typ), 0.96 V (slow), 1.26 V (fast), 1.39 V (sf) and 1.53 V (fs). The supplies
-are fixed, and lowering ``n6`` raises ``|VT1|`` by only about 0.03 V per 0.1 V, so no number of
-diodes closes the gap. Longer devices raise the threshold at a given current density. The same
-sweep at typ with L from 0.4 um to 10 um (100 nA times W/L) raised ``|VT1|`` at 2.0 V from
-1.054 V to 1.217 V and ``|VT2|`` from 0.594 V to 0.695 V, a sum of 1.91 V against 2.10 V. The
-length sweep was run at typ only.
+The highest ``n6`` with MP1 off (A high, gate at VDD) is where ``n6 - VDD`` meets MP1's threshold
+at that source level, interpolated between the 0.1 V steps. The last column is ``VDDH - |VT|``
+with the source on VDDH, and applies only to an MP2 of the literal reading, with its source on
+VDDH and its gate on ``n1`` at the ``n6`` level (A low). The largest threshold in the sweep is
+1.263 V (typ, source at 1.3 V). Taken at 1 nA of drain current, MP1 is off for ``n6`` up to
+2.03 V at typ and 1.81 V at slow. At typ, the same sweep with L from 0.4 um to 10 um (100 nA times
+W/L) raised the threshold from 1.054 V to 1.217 V with the source at 2.0 V and from 0.594 V to
+0.695 V with the source on VDDH. The length sweep was run at typ only.
 
-The reconstruction escapes this bound by running MP2 and MP3 from ``n6``, so that no PMOS on VDDH
-is driven from an ``n6`` level (MP4 is driven from ``n5``, which swings to VDDH, and MP5 from X).
-MP1's condition remains, and it now bears on the diode stack. For MP1 to pass at most 1 nA the
-static ``n6`` must stay at or below 2.03 V at typ and 1.81 V at slow. The stack has to hold that
-level while only leakage flows through it, and to recharge ``n6`` quickly while the inverters
-switch. A DC sweep of both stacks from VDDH into a source on ``n6`` (same date and simulator, MN7
-and MN8 at their sizes in the CDL) gives the currents they can deliver.
+An earlier edition of this section added MP1's condition (off below the fifth column) to that of a
+PMOS with its source on VDDH and its gate driven from ``n6`` (off above the last column), which
+gave a bound of ``VDDH - VDD`` below the sum of the two thresholds. It concluded that no sizing of
+a static ccm-ls circuit meets the 1 nA limit while switching. That conclusion is withdrawn. The
+second condition applies to no device of the circuit as built,
+because MP2 and MP3 run from ``n6``, MP4 is driven from ``n5``, which swings to VDDH, and MP5 from
+X. Only MP1's condition remains, and with its bulk on VDDH its threshold rises from 0.594 V to
+1.054 V (typ) as its source falls from VDDH to 2.0 V. Two diodes hold ``n6`` at 1.97 V (typ) and
+1.76 V (slow) with A high, below the 1 nA levels above, and the two-diode variant draws 79 pA and
+294 pA from VDDH in that state. A static ccm-ls circuit of this kind therefore can meet the limit,
+and the two-diode variant fails on the charge it needs to switch, not on its static current.
+
+Diode stacks
+~~~~~~~~~~~~
+
+A DC sweep of both stacks from VDDH into a source on ``n6`` (same date and simulator, MN7 and MN8
+at their sizes in the CDL) gives the currents they can deliver.
 
 .. list-table::
    :header-rows: 1
@@ -617,14 +644,12 @@ and MN8 at their sizes in the CDL) gives the currents they can deliver.
      - 1.5e-06 (1.16 V)
 
 One diode holds ``n6`` at 2.53 V with 1 nA flowing at typ, 0.5 V above what MP1 allows, and at
-2.03 V it passes 66 uA. If its current scales with its width, it would have to be about 66,000
-times narrower to hold that level at 1 nA. MP1 therefore settles where its own current equals the
-diode's, at 2.31 V and 1.81 uA, which is the static current of the cell. Two diodes hold ``n6``
-low enough, but at 2.0 V they deliver 40 pA, so they would have to be about 25,000 times wider to
-deliver even 1 uA there.
+2.03 V it passes 66 uA. MP1 therefore settles where its own current equals the diode's, at 2.31 V
+and 1.81 uA, which is the static current of the cell. Two diodes hold ``n6`` low enough, but they
+deliver 40 pA at 2.0 V and reach 1 uA only at 1.48 V (typ).
 
-Collapse of the two-diode stack
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two diodes without storage
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``n6`` is fed only by the diodes. Its own capacitance is small, so the charge that the inverters
 draw on each edge, to charge ``n1`` to ``n3`` and the gate of MN4 and through each stage while its
@@ -640,6 +665,204 @@ of the half period. That is too little for MN4 to pull X down against MP4, whose
 floats low. At slow ``n6`` sits at 1.26 V, ``n3`` does not rise at all, and MP3's threshold is
 about 1.2 V. In the cell, one diode delivers 47 uA when ``n6`` dips to 2.08 V at typ, so ``n6`` is
 back to 2.31 V to 2.38 V by the end of each half period.
+
+Reservoir variant
+~~~~~~~~~~~~~~~~~
+
+MCR supplies the charge of each edge, so ``n6`` no longer depends on the diodes within an edge.
+In the testbench period at typ it falls from 2.31 V to 2.14 V instead of to 1.41 V. The diodes
+return the charge between edges at the currents above, so the level of ``n6`` at an edge, and the
+delay with it, depend on how often A has toggled before. In the testbench runs MCR's gate sees at
+most 2.57 V (peak of ``n6`` at fast), within the 3.6 V rating.
+
+The testbench was run on the reservoir variant at all five corners on 2026-12-20 (ngspice-45).
+Static currents are DC operating points, and the 400 MHz levels are fractions of VDDH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDDH current, A low (A)
+     - VDDH current, A high (A)
+     - rise delay (ns)
+     - fall delay (ns)
+     - energy per cycle (pJ)
+     - lowest high level at 400 MHz
+     - highest low level at 400 MHz
+     - 400 MHz
+   * - typ
+     - 5.64e-13
+     - 7.94e-11
+     - 0.798
+     - 0.895
+     - 1.276
+     - 0.914
+     - 1.000
+     - fails
+   * - slow
+     - 5.16e-11
+     - 2.94e-10
+     - 1.703
+     - 1.181
+     - 1.059
+     - 0.077
+     - 1.000
+     - fails
+   * - fast
+     - 2.40e-12
+     - 2.08e-10
+     - 0.539
+     - 0.596
+     - 1.524
+     - 0.995
+     - 0.987
+     - fails
+   * - sf
+     - 4.49e-13
+     - 1.04e-10
+     - 0.838
+     - 0.841
+     - 1.628
+     - 0.953
+     - 1.000
+     - fails
+   * - fs
+     - 2.62e-14
+     - 2.85e-10
+     - 0.807
+     - 0.736
+     - 1.422
+     - 0.924
+     - 0.999
+     - fails
+
+The static VDDH current is at most 0.29 nA (slow, A high), within the 1 nA limit at every corner.
+At 400 MHz X rises and then stays near VDDH at every corner. The corner test, run on 2026-12-20
+(ngspice-45) as follows, passed all 6 edges.
+
+.. code-block:: sh
+
+   python3 -m stilt.char.corners benches/lsup_ccm_x1_reservoir.cdl --cell lsup_ccm_x1 \
+       --run-dir /tmp/reservoir/corners
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - X rising to 90 % (ns)
+     - X falling to 10 % (ns)
+     - result
+   * - fast_1p32V_3p6V_m40C
+     - ff
+     - 0.807
+     - 0.774
+     - pass
+   * - skew_1p08V_3p6V_m40C
+     - sf
+     - 1.135
+     - 1.088
+     - pass
+   * - skew_1p08V_3p6V_m40C
+     - fs
+     - 1.185
+     - 0.929
+     - pass
+
+The least favourable single edge is the fall after A has been high long enough for ``n6`` to
+settle. A scratch copy of the testbench started from the A-high operating point, with A falling at
+1 ns and rising at 6 ns and the same 10 ps step, gave these delays on 2026-12-20 (ngspice-45).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``n6`` as A falls (V)
+     - fall delay (ns)
+     - rise delay (ns)
+     - lowest ``n6`` (V)
+   * - typ
+     - 1.97
+     - 1.419
+     - 0.910
+     - 1.83
+   * - slow
+     - 1.76
+     - 2.634
+     - 1.580
+     - 1.64
+   * - fast
+     - 2.16
+     - 0.866
+     - 0.589
+     - 2.01
+   * - sf
+     - 1.99
+     - 1.399
+     - 0.885
+     - 1.86
+   * - fs
+     - 2.08
+     - 1.203
+     - 0.870
+     - 1.94
+
+Under sustained toggling ``n6`` settles where the diodes return, on average, the charge drawn per
+cycle. Scratch copies of the testbench drove A for 40 cycles at 10 MHz and at 1 MHz with a 20 ps
+maximum step (2026-12-20, ngspice-45). The figures are those of the 40th cycle, and the 20th
+cycle gave the same lowest ``n6`` and fall delay. The energy is the charge drawn from VDDH over
+that cycle times VDDH, so it includes the recharge of MCR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - rate
+     - ``n6`` over the cycle (V)
+     - rise delay (ns)
+     - fall delay (ns)
+     - energy per cycle (pJ)
+   * - typ
+     - 1 MHz
+     - 1.61 to 1.69
+     - 1.114
+     - 3.061
+     - 2.010
+   * - typ
+     - 10 MHz
+     - 1.51 to 1.57
+     - 1.461
+     - 5.248
+     - 2.543
+   * - slow
+     - 1 MHz
+     - 1.41 to 1.48
+     - 2.302
+     - 8.358
+     - 2.118
+   * - slow
+     - 10 MHz
+     - 1.29 to 1.33
+     - 5.573
+     - 26.901
+     - 4.044
+
+X still switched both ways in every one of these runs, but every delay and energy here is worse
+than the cell's testbench figures.
+The reservoir also costs area. MCR's gate area is 60 um2, 69 % of the cell's 87.09 um2. The hv
+NMOS row takes fingers of at most about 2.4 um, so MCR needs 13 fingers, and at roughly 0.8 um
+plus L per finger it alone makes a row of about 36 um (some 76 sites), nearly three times the
+27-site (12.96 um) target of the whole cell, before MN8 and the cell's own devices are added. A
+longer L puts more gate into each finger, but 60 um2 in a 2.4 um row still needs 25 um. The
+variant has not been drawn. MCR's 30 um was not optimised. With a 10 um MCR (5 fingers) the same
+testbench gave fall delays of 1.169 ns (typ) and 1.571 ns (slow) in scratch runs on 2026-12-20
+(ngspice-45), and the fall from the settled A-high state took 1.811 ns at sf.
+
+The cell stays the one-diode circuit. Whether a reservoir variant should replace it is open: the
+reservoir meets the static limit that the cell misses by three orders of magnitude, but it is
+slower and takes more energy at every sustained rate run here, and its capacitor does not fit the
+cell's target width.
 
 Sizing
 ~~~~~~
@@ -668,9 +891,12 @@ lsup_xc_x1's testbench (``benches/lsup_xc_x1_sizing.sp`` on ``cells/lsup_xc_x1.c
 1.276 ns at slow, and 0.61 pA (A low) and 0.44 pA (A high) from VDDH at typ. lsup_ccm_x1 is
 0.38 ns and 0.30 ns slower at typ and 0.54 ns and 0.55 ns slower at slow, and draws 1.81 uA with
 A high at typ. The two-diode variant matches lsup_xc_x1 on static current only (0.56 pA and 79 pA)
-and does not switch. ccm-ls needs no VDD-domain device, so it can be placed without an LV column,
+and does not switch. The reservoir variant draws the same static currents and switches, but its
+fall after a settled A-high state takes 1.419 ns at typ and 2.634 ns at slow, and longer under
+sustained toggling. ccm-ls needs no VDD-domain device, so it can be placed without an LV column,
 but it has 13 hv devices against lsup_xc_x1's 6 hv and 2 lv devices, and its NMOS row alone holds
-10 fingers. ccm-ls wins nowhere in these runs. Its advantage in the paper, a single supply for a
+10 fingers. No ccm-ls variant is faster than lsup_xc_x1 in these runs, and none draws less static
+current with A high. Its advantage in the paper, a single supply for a
 near-threshold input, does not apply when VDD is a full rail and the supplies differ by 1.92 V to
 2.52 V.
 
@@ -767,8 +993,8 @@ output. The corner is set by the process section of the two ``.lib`` lines, by `
 ``vddh`` on the ``.param`` line, and by ``.temp``. The deck is set for typ.
 
 The testbench includes ``lsup_ccm_x1.spice``, a copy of the CDL with its M lines written as X
-lines. ``benches/lsup_ccm_x1_two_diode.cdl`` names its subcircuit ``lsup_ccm_x1`` as well, so the
-same deck runs either. Each corner was run from a scratch folder as follows, here for slow.
+lines. ``benches/lsup_ccm_x1_two_diode.cdl`` and ``benches/lsup_ccm_x1_reservoir.cdl`` name their
+subcircuits ``lsup_ccm_x1`` as well, so the same deck runs any of the three. Each corner was run from a scratch folder as follows, here for slow.
 
 .. code-block:: sh
 
@@ -782,8 +1008,14 @@ same deck runs either. Each corner was run from a scratch folder as follows, her
    cd $run && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 ngspice -b lsup_ccm_x1_sizing.sp
 
 The other corners use ``mos_ff`` with ``vdd=1.32 vddh=3.60``, or ``mos_sf`` or ``mos_fs`` with
-``vdd=1.08 vddh=3.60``, and ``.temp -40``. The two-diode variant uses
-``benches/lsup_ccm_x1_two_diode.cdl`` in place of the cell's CDL.
+``vdd=1.08 vddh=3.60``, and ``.temp -40``. The two variants use their own CDL in place of the
+cell's. The reservoir variant's runs used folders under ``/tmp/reservoir`` in place of
+``build/lsup_ccm_x1_sizing``.
+
+The settled-state runs of the reservoir variant used a scratch copy of the deck with the source
+``vin a 0 dc {vdd} pulse({vdd} 0 1n 100p 100p 4.9n 10n)`` and only the transient. The sustained
+runs used a pulse of the given period, ``tran 10p`` over 40 periods with a 20 ps maximum step, and
+the delays and the integral of the VDDH current taken over the 40th period.
 
 The threshold sweep of the study is a scratch deck of this form, run once per corner with the
 corner's section, VDDH and temperature, and once per source voltage. The stack currents come from
