@@ -109,8 +109,9 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        whole run.
      - ``.ci/run`` prints each stage's time; the first whole ``signoff run`` took 27 s of wall time
        on 8 cores (drc 22 s, abutment 25 s, lvs 2 s, pex 2 s, run in parallel). With four cells
-       and four faults, the faults check alone took 81 s on 8 cores (``--only faults``,
-       2026-12-20).
+       and four faults, the whole ``signoff run`` of ``.ci/run`` on a clean clone took 59 s of wall
+       time on 8 cores on 2026-12-20 (drc 21 s, abutment 26 s, faults 31 s, lvs 1 s, pex 1 s), and
+       the whole of ``.ci/run`` about 2.5 minutes.
    * - D14
      - ThickGateOx held 0.42 um from each tap-strip side left 0.84 um against a mirrored copy,
        under TGO.e = 0.86 um.
