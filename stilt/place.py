@@ -290,10 +290,7 @@ def place(rules, subckt, hint, source="placement hint"):
             tap_high = tap_low + 2 * edges.tap_half
             p_base = tap_high + rules.nm("pSD_d1") + rules.nm("pSD_i1")
             build_segments(rules, p_row, psd=True)
-            for segment in p_row:
-                if p_base + max(segment.widths) > edges.hv_p_top:
-                    raise PlaceError(f"{source}: {segment.devices[0]} finger of {max(segment.widths)} nm "
-                                     f"is too wide for the island ({edges.hv_p_top - p_base} nm)")
+            too_wide(p_row, edges.hv_p_top - p_base, "p", source)
 
             n_length = row_length(rules, n_row)
             p_length = row_length(rules, p_row)

@@ -4,7 +4,7 @@ import pytest
 
 from stilt.build import main
 from stilt.netlist import read_cdl
-from stilt.place import chain_devices, place, read_hint
+from stilt.place import PlaceError, chain_devices, place, read_hint
 from stilt.rules import load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,3 +40,9 @@ def test_copies_are_placed_like_fingers(rules):
     fingers = place(rules, read_cdl(CASES / "fingers.cdl"), read_hint(CASES / "copies.toml"))
     assert [s.widths for s in copies.segments] == [s.widths for s in fingers.segments]
     assert copies.width == fingers.width
+
+
+def test_finger_wider_than_the_island_stops(rules):
+    subckt = read_cdl(CASES / "xc_wide_island_p.cdl")
+    with pytest.raises(PlaceError, match=r"lsup_xc_x1.toml: MP3 finger of 3000 nm exceeds the \d+ nm of slot p"):
+        place(rules, subckt, read_hint(ROOT / "cells" / "lsup_xc_x1.toml"), ROOT / "cells" / "lsup_xc_x1.toml")

@@ -69,15 +69,17 @@ class Stimulus:
     cases: tuple
 
 
+LEVEL_UP = Stimulus(
+    supplies={"VDD": "vdd", "VDDH": "vddh", "VSS": "0"},
+    input_rail="vdd",
+    output="X",
+    output_rail="vddh",
+    cases=(Case("A"),),
+)
+
 # every cell is non-inverting, so an output edge follows the input edge of the same sense
 STIMULI = {
-    "lsup_xc_x1": Stimulus(
-        supplies={"VDD": "vdd", "VDDH": "vddh", "VSS": "0"},
-        input_rail="vdd",
-        output="X",
-        output_rail="vddh",
-        cases=(Case("A"),),
-    ),
+    "lsup_xc_x1": LEVEL_UP,
     "lsdn_x1": Stimulus(
         supplies={"VDD": "vdd", "VSS": "0"},
         input_rail="vddh",
@@ -85,13 +87,7 @@ STIMULI = {
         output_rail="vdd",
         cases=(Case("A"),),
     ),
-    "lsup_ccm_x1": Stimulus(
-        supplies={"VDD": "vdd", "VDDH": "vddh", "VSS": "0"},
-        input_rail="vdd",
-        output="X",
-        output_rail="vddh",
-        cases=(Case("A"),),
-    ),
+    "lsup_ccm_x1": LEVEL_UP,
     "iso_and_x1": Stimulus(
         supplies={"VDD": "vdd", "VSS": "0"},
         input_rail="vdd",
