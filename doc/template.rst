@@ -30,7 +30,11 @@ Fixed frame
    * - n-tap strip
      - Activ 0.30 um high under the VDD rail over the LV column, one contact per site
    * - VDDH strap
-     - Metal3, 0.44 um wide, full width, centred on a multiple of 0.42 um over the island
+     - Metal3, 0.44 um wide, full width, on one track for every cell (y = 4.62 um at the deck's values)
+   * - cell boundary
+     - prBoundary (189/4) over the whole cell, as the kit's cells draw it
+   * - lv rows
+     - NMOS diffusion at most up to 1.33 um and PMOS diffusion from 2.075 um, where sg13g2_inv_1 has them
 
 Derived vertical edges
 ----------------------
@@ -51,28 +55,28 @@ Heights are given for the lower row; the upper row mirrors them about y = 3.78 u
      - pSD.c1
    * - lowest lv NMOS diffusion
      - 0.48
-     - pSD.j from the p-tap's pSD
+     - pSD.j from the p-tap's pSD, Act.b from the p-tap strip
    * - highest lv NMOS diffusion
-     - 1.44
-     - NW.d from the band
+     - 1.33
+     - the kit's row, or lower if NW.d from the band or pSD.j from the band's pSD needs it
    * - lowest lv PMOS diffusion
-     - 2.06
-     - NW.c inside the band
+     - 2.075
+     - the kit's row, or higher if NW.c inside the band needs it
    * - highest lv PMOS diffusion
      - 3.30
-     - pSD.i below the pSD edge, which keeps pSD.d1 from the n-tap
+     - pSD.i below the pSD edge, which keeps pSD.d1 from the n-tap, and Act.b from the n-tap strip
    * - pSD of the PMOS rows
-     - 1.76 to 3.60
+     - 1.775 to 3.60
      - pSD.i, pSD.d1
    * - centre of the shared lv gate contacts
-     - 1.75
-     - midway between the lv rows; Cnt.e and M1.b to the source and drain strips hold
+     - 1.70
+     - midway in the room that Cnt.e, M1.b and the pad's M1.d leave between the lv rows
    * - ThickGateOx inset from the top and bottom edges
      - 0.43
      - TGO.e / 2 (design review D14), and TGO.b from the p-tap strips
    * - lowest hv NMOS diffusion
      - 0.77
-     - TGO.c inside the oxide, pSD.j1 from the p-tap's pSD
+     - TGO.c inside the oxide, pSD.j1 from the p-tap's pSD, Act.b from the p-tap strip
    * - highest hv NMOS gate pad
      - 3.38
      - M1.b below the VDD rail
@@ -81,13 +85,17 @@ Heights are given for the lower row; the upper row mirrors them about y = 3.78 u
      - NW.f from the upper p-tap strip
    * - highest hv PMOS diffusion
      - 6.55
-     - NW.c1 inside the island
-   * - island n-tap strip
-     - bottom at least 4.16
-     - its Metal1 keeps M1.b from the VDD rail, NW.d1 + NW.e1 from the hv NMOS below
+     - NW.c1 inside the island, Act.b from the upper p-tap strip
+   * - VDDH strap track and island n-tap strip
+     - 4.62 (centre of both)
+     - the lowest multiple of 0.42 um at which the strap's Metal1 via pad on the tap keeps M1.b from
+       the VDD rail
+   * - highest hv NMOS diffusion under an island
+     - 3.23
+     - NW.d1 + NW.e1 below the island's n-tap
    * - lowest hv PMOS diffusion
-     - n-tap top + 0.43
-     - pSD.d1 to the n-tap, pSD.i1 around the gates
+     - 5.20
+     - pSD.d1 + pSD.i1 from the n-tap, and at least Act.b
    * - highest hv PMOS diffusion in an HV-in band
      - 3.20
      - pSD.i1 below the band's pSD edge (3.60); M1.b from the drain strips to the VDD rail allows 3.40
@@ -171,9 +179,19 @@ library. Source and drain regions are Cnt.c + Cnt.a + Cnt.f wide at the ends and
 Cnt.f between gates, so every region has a contact column. Where neighbouring gates differ in width
 the diffusion steps Act.c away from the wider gate. Each gate has its own contact on the side away
 from the row's base edge, placed so that its Metal1 pad keeps M1.b from the source and drain strips.
-In an lv column the NMOS and PMOS rows of one row share a gate where the hint puts the same gate net
-above and below, and both rows then use the contact at y = 1.75 um.
+In an lv column the NMOS and PMOS rows of one row put their gate contacts on one line (y = 1.70 um).
+Heads of one net that come closer than Gat.b are joined in poly, and where two of their contacts
+come closer than Cnt.b one of them is left out, because the joined head carries the other. Heads of
+two nets closer than Gat.b or M1.b stop the build, which names both devices and nets.
 
 Sources on the supply beside a row (VSS for NMOS rows, VDD for lv PMOS rows, VDDH for the island)
-are tied to it by straight Metal1. VDDH sources also reach the strap through Via1 and Via2 stacks.
-All other nets are routed by ``stilt/route.py`` on Metal1 and Metal2.
+are tied to it by straight Metal1. The island's n-tap lies on the strap track, and a Via1 and Via2
+stack on its Metal1 under each VDDH tie joins it to the strap, so no device moves the track and
+shifters placed side by side share one strap. At the deck's values the island holds hv PMOS fingers
+up to 1.35 um (5.20 to 6.55 um). All other nets are routed by ``stilt/route.py`` on Metal1 and
+Metal2, and every Via1 it draws keeps V1.b from every other Via1, those of its own net included.
+
+Every device is drawn by the PCell with the build's own rule table (deck and margins), and the
+build compares each PCell's shapes with the chain it placed, so a PCell that fails inside KLayout
+stops the build instead of leaving devices out. The cell can grow wider but never taller. A raised
+entry that the frame cannot honour stops the build with a message that names the entry.

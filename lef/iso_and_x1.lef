@@ -14,7 +14,7 @@ MACRO iso_and_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.36 1.6 0.67 1.9 ;
+        RECT 0.36 1.55 0.67 1.85 ;
     END
   END A
   PIN EN
@@ -22,7 +22,7 @@ MACRO iso_and_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.87 1.6 1.18 1.9 ;
+        RECT 0.87 1.55 1.18 1.85 ;
     END
   END EN
   PIN X
@@ -68,15 +68,15 @@ MACRO iso_and_x1
       RECT 0.615 2.605 0.925 2.915 ;
       RECT 0.69 2.915 0.85 3.18 ;
       RECT 0.435 4 0.595 5.29 ;
-      RECT 0.615 5.655 0.925 5.965 ;
+      RECT 0.615 5.705 0.925 6.015 ;
       RECT 0.435 6.41 0.595 7.34 ;
     LAYER Metal2 ;
       RECT 0.115 0.815 0.405 1.105 ;
       RECT 0.16 1.105 0.36 2.66 ;
       RECT 0.625 2.615 0.915 2.905 ;
       RECT 0.16 2.66 0.625 2.86 ;
-      RECT 0.67 2.905 0.87 5.665 ;
-      RECT 0.625 5.665 0.915 5.955 ;
+      RECT 0.67 2.905 0.87 5.715 ;
+      RECT 0.625 5.715 0.915 6.005 ;
   END
 END iso_and_x1
 

@@ -54,11 +54,11 @@ MACRO lsdn_x1
       RECT 0.18 0.22 0.34 0.76 ;
       RECT 3.85 0.22 4.01 1.05 ;
       RECT 4.68 0.79 4.84 1.765 ;
-      RECT 1.165 1.595 1.475 1.905 ;
-      RECT 0.36 1.6 0.67 1.67 ;
-      RECT 0.36 1.67 1.165 1.83 ;
+      RECT 2.235 1.545 2.545 1.855 ;
+      RECT 0.36 1.55 0.67 1.62 ;
+      RECT 0.36 1.62 2.235 1.78 ;
       RECT 4.605 1.765 4.915 2.075 ;
-      RECT 0.36 1.83 0.67 1.9 ;
+      RECT 0.36 1.78 0.67 1.85 ;
       RECT 1.53 2.55 1.69 3.56 ;
       RECT 2.31 2.55 2.47 2.605 ;
       RECT 2.235 2.605 2.545 2.915 ;
@@ -67,13 +67,11 @@ MACRO lsdn_x1
     LAYER Metal2 ;
       RECT 0.625 0.485 0.915 0.775 ;
       RECT 0.67 0.775 0.87 3.005 ;
-      RECT 1.175 1.605 1.465 1.82 ;
-      RECT 1.465 1.65 2.49 1.82 ;
-      RECT 4.615 1.775 4.905 1.85 ;
-      RECT 1.175 1.82 4.615 1.85 ;
-      RECT 1.175 1.85 1.465 1.895 ;
-      RECT 2.29 1.85 4.615 2.02 ;
-      RECT 4.615 1.85 4.905 2.065 ;
+      RECT 2.245 1.555 2.535 1.82 ;
+      RECT 4.615 1.775 4.905 1.845 ;
+      RECT 2.245 1.82 4.615 1.845 ;
+      RECT 2.29 1.845 4.615 2.02 ;
+      RECT 4.615 1.845 4.905 2.065 ;
       RECT 2.29 2.02 2.49 2.615 ;
       RECT 2.245 2.615 2.535 2.905 ;
       RECT 0.625 3.005 0.915 3.295 ;

@@ -1,5 +1,3 @@
-"""Builds a cell's GDS from its CDL, its placement hint and the rule table."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -7,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from stilt import template
+from stilt.drawable import DeviceError, check_drawable
 from stilt.layers import layer_index
 from stilt.netlist import NetlistError, read_cdl
 from stilt.pcells.geometry import Shape, via_stack
@@ -41,9 +40,10 @@ def terminal_shapes(placement):
     return owned
 
 
-def supply_ties(rules, placement, owned):
-    """Straight Metal1 from each source or drain to the supply beside its row, and VDDH via stacks."""
+def supply_ties(rules, placement, owned, source):
+    """Straight Metal1 from each source or drain to the supply beside its row, and the strap's vias."""
     ties = []
+    strap_x = []
     for segment in placement.segments:
         if segment.supply is None:
             continue
@@ -53,17 +53,19 @@ def supply_ties(rules, placement, owned):
                 continue
             box = absolute(segment, shape.box)
             low, high = min(box.bottom, level), max(box.top, level)
-            if net == "VDDH" and placement.strap_y is not None:
-                # each VDDH source reaches up to the strap as well as down to the island tap
-                centre = (box.left + box.right) // 2
-                ties += [(piece, net, "strap")
-                         for piece in via_stack(rules, centre, placement.strap_y, "Metal3")]
-                high = max(high, placement.strap_y)
             ties.append((Shape("Metal1", db.Box(box.left, low, box.right, high)), net, "tie"))
+            if net == "VDDH":
+                strap_x.append((box.left + box.right) // 2)
+
+    # the strap's via stacks land on the island tap, under each VDDH tie
     if placement.strap_y is not None:
-        # the island tap reaches the strap through the nearest VDDH diffusion
-        if not any(role == "strap" for _, _, role in ties):
-            raise BuildError("no VDDH source or drain reaches the Metal3 strap")
+        taps = [shape.box for shape, net, role in owned if role == "tap"]
+        if not taps:
+            raise BuildError(f"{source}: the VDDH strap has no island tap to land on")
+        if not strap_x:
+            strap_x = [(taps[0].left + taps[0].right) // 2]
+        for x in strap_x:
+            ties += [(piece, "VDDH", "strap") for piece in via_stack(rules, x, placement.strap_y, "Metal3")]
     return ties
 
 
@@ -96,12 +98,12 @@ def is_rail(net, group, width):
     return any(layer == "Metal1" and box.width() == width for layer, box in group)
 
 
-def supply_groups(cell, net, groups, width):
+def supply_groups(source, net, groups, width):
     """A supply's rails count as one group, so pieces are joined to a rail and never rail to rail."""
     rails = [g for g in groups if is_rail(net, g, width)]
     others = [g for g in groups if not is_rail(net, g, width)]
     if not rails:
-        raise BuildError(f"{cell}: supply {net} has no rail or strap")
+        raise BuildError(f"{source}: supply {net} has no rail or strap")
     return [[item for g in rails for item in g]] + others
 
 
@@ -181,13 +183,10 @@ def corner_fills(region, points, width):
             yield db.Box(min(xs), min(ys), max(xs), max(ys))
 
 
-def build(cell, rules, root=ROOT):
-    subckt = read_cdl(root / "cells" / f"{cell}.cdl", cell)
-    hint_path = root / "cells" / f"{cell}.toml"
-    placement = place(rules, subckt, read_hint(hint_path), hint_path)
-
+def wire(rules, placement, hint_path):
+    """Terminal metal of each net, and the routes between its pieces."""
     owned = terminal_shapes(placement)
-    owned += supply_ties(rules, placement, owned)
+    owned += supply_ties(rules, placement, owned, hint_path)
 
     by_net = {}
     for shape, net, role in owned:
@@ -199,10 +198,24 @@ def build(cell, rules, root=ROOT):
     for net in sorted(by_net):
         groups = components(by_net[net])
         if net in SUPPLIES:
-            groups = supply_groups(cell, net, groups, placement.width)
+            groups = supply_groups(hint_path, net, groups, placement.width)
         nets[net] = [[(layer, box) for layer, box in g if layer in ("Metal1", "Metal2")]
                      for g in groups]
-    routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets)
+    try:
+        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets)
+    except RouteError as error:
+        raise RouteError(f"{hint_path}: {error}") from None
+    return owned, by_net, routed
+
+
+def build(cell, rules, root=ROOT):
+    subckt = read_cdl(root / "cells" / f"{cell}.cdl", cell)
+    check_drawable(rules, subckt)
+    hint_path = root / "cells" / f"{cell}.toml"
+    hint = read_hint(hint_path)
+
+    placement = place(rules, subckt, hint, hint_path)
+    owned, by_net, routed = wire(rules, placement, hint_path)
 
     for shape in routed:
         net = shape.role[6:]
@@ -217,7 +230,7 @@ def build(cell, rules, root=ROOT):
 
     for shape in placement.shapes:
         insert(shape.layer, shape.box)
-    instance_chains(layout, top, placement)
+    instance_chains(layout, top, placement, rules, subckt.path)
     for shape, net, role in owned:
         if role in ("tie", "strap"):
             insert(shape.layer, shape.box)
@@ -230,7 +243,11 @@ def build(cell, rules, root=ROOT):
         insert(layer, polygon)
         by_net[net].append((layer, polygon))
 
-    check_areas(rules, cell, by_net)
+    for layer, box, net in grow_small_pieces(rules, by_net):
+        insert(layer, box)
+        by_net[net].append((layer, box))
+
+    check_areas(rules, hint_path, by_net)
 
     # pins: the whole metal of each port on its pin layer, rails and strap for supplies
     for port in subckt.ports:
@@ -246,7 +263,7 @@ def build(cell, rules, root=ROOT):
                     region.insert(item)
             pieces = [db.Region(polygon) for polygon in region.merged().each()]
         if not pieces:
-            raise BuildError(f"{cell}: port {port} has no metal to carry its pin")
+            raise BuildError(f"{subckt.path}: port {port} has no metal to carry its pin")
         for piece in pieces:
             for polygon in piece.each():
                 insert(layer + ".pin", polygon)
@@ -256,7 +273,40 @@ def build(cell, rules, root=ROOT):
     return layout, placement
 
 
-def check_areas(rules, cell, by_net):
+def grow_small_pieces(rules, by_net):
+    """Widens or lengthens each piece of Metal1 or Metal2 short of its area, keeping the spacing.
+
+    A piece that cannot grow is left for check_areas to report.
+    """
+    extra = []
+    for layer, area_entry, space_entry in (("Metal1", "M1_d", "M1_b"), ("Metal2", "Mn_d", "Mn_b")):
+        area, space = rules[area_entry] * 1e6, rules.nm(space_entry)
+        regions = {}
+        for net in sorted(by_net):
+            regions[net] = db.Region([item for shape_layer, item in by_net[net] if shape_layer == layer])
+            regions[net].merge()
+        for net in sorted(regions):
+            others = db.Region()
+            for other in sorted(regions):
+                if other != net:
+                    others += regions[other]
+            for polygon in list(regions[net].each()):
+                if polygon.area() >= area:
+                    continue
+                box = polygon.bbox()
+                for step in range(5, 2 * space + 5, 5):
+                    candidates = [db.Box(box.left - step, box.bottom, box.right + step, box.top),
+                                  db.Box(box.left, box.bottom - step, box.right, box.top + step)]
+                    legal = [c for c in candidates
+                             if (db.Region(polygon) + db.Region(c)).merged().area() >= area
+                             and db.Region(c).separation_check(others, space).is_empty()]
+                    if legal:
+                        extra.append((layer, legal[0], net))
+                        break
+    return extra
+
+
+def check_areas(rules, source, by_net):
     """Every piece of Metal1 and Metal2 must meet its minimum area (M1.d, M2.d)."""
     for net in sorted(by_net):
         for layer, entry in (("Metal1", "M1_d"), ("Metal2", "Mn_d")):
@@ -266,7 +316,7 @@ def check_areas(rules, cell, by_net):
                     region.insert(item)
             for polygon in region.merged().each():
                 if polygon.area() < rules[entry] * 1e6:
-                    raise BuildError(f"{cell}: {layer} of net {net} at {polygon.bbox()} has "
+                    raise BuildError(f"{source}: {layer} of net {net} at {polygon.bbox()} has "
                                      f"{polygon.area() / 1e6:.4f} um2, under {entry}")
 
 
@@ -282,7 +332,7 @@ def label_point(polygon):
     return best[1].center()
 
 
-def instance_chains(layout, top, placement):
+def instance_chains(layout, top, placement, rules, source):
     """Each diffusion as an instance of the library's MOSChain, flattened into the cell."""
     register()
     for segment in placement.segments:
@@ -291,44 +341,80 @@ def instance_chains(layout, top, placement):
             "polarity": chain.polarity, "thick": chain.thick,
             "widths": ",".join(f"{w / 1000:g}" for w in chain.widths),
             "lengths": ",".join(f"{l / 1000:g}" for l in chain.lengths),
-            "contact_y": chain.contact_y / 1000, "psd": chain.psd}
+            "contact_y": chain.contact_y / 1000, "psd": chain.psd,
+            "deck": str(rules.deck), "margins": str(rules.margins or "")}
         variant = layout.create_cell("MOSChain", LIBRARY_NAME, parameters)
         if variant is None:
-            raise BuildError("the STILT library has no MOSChain")
+            raise BuildError(f"{source}: the STILT library has no MOSChain")
+
+        # klayout only logs an error raised inside a pcell, so its shapes are compared with the chain's
+        devices = ", ".join(dict.fromkeys(segment.devices))
+        for name in sorted({shape.layer for shape in chain.shapes} | {"Activ", "GatPoly", "Cont"}):
+            drawn = db.Region(variant.begin_shapes_rec(layer_index(layout, name)))
+            wanted = db.Region([shape.box for shape in chain.shapes if shape.layer == name])
+            if not (drawn ^ wanted).is_empty():
+                raise BuildError(f"{source}: {devices}: the MOSChain PCell drew {name} other than "
+                                 "the build's rule table gives")
+
         x, y = segment.origin
         transform = db.Trans(db.Trans.M0, x, y) if segment.downward else db.Trans(x, y)
         top.insert(db.CellInstArray(variant.cell_index(), transform))
     top.flatten(-1, True)
 
+    contacts = top.shapes(layer_index(layout, "Cont"))
+    for cut in placement.dropped_cuts:
+        found = [shape for shape in contacts.each_overlapping(cut) if shape.box == cut]
+        if len(found) != 1:
+            raise BuildError(f"{source}: no gate contact at {cut} to leave out")
+        contacts.erase(found[0])
+
 
 def write(layout, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     temporary = path.with_suffix(".tmp")
-    layout.write(str(temporary), options)
-    temporary.replace(path)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(temporary), options)
+        temporary.replace(path)
+    except (OSError, RuntimeError) as error:
+        if temporary.is_file():
+            temporary.unlink()
+        reason = getattr(error, "strerror", None) or error
+        raise BuildError(f"{path}: cannot write the layout ({reason})") from None
 
 
-def main(argv=None):
+def main(argv=None, root=ROOT):
     parser = argparse.ArgumentParser(description="build STILT cells")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--deck")
     parser.add_argument("--margins")
     arguments = parser.parse_args(argv)
-    # a failed build must leave no stale layout of any cell it was asked for
     out = Path(arguments.out)
-    for cell in arguments.cells:
-        (out / f"{cell}.gds").unlink(missing_ok=True)
+
+    # errors before the first cell is built are charged to it
+    current = arguments.cells[0]
     try:
+        if out.exists() and not out.is_dir():
+            raise BuildError(f"{out}: exists and is not a folder")
+
+        # a failed build must leave no stale layout of any cell it was asked for
+        for current in arguments.cells:
+            for stale in (out / f"{current}.gds", out / f"{current}.tmp"):
+                try:
+                    stale.unlink(missing_ok=True)
+                except OSError as error:
+                    raise BuildError(f"{stale}: cannot remove the old file ({error.strerror})") from None
+
+        current = arguments.cells[0]
         rules = load_rules(deck=arguments.deck, margins=arguments.margins)
-        for cell in arguments.cells:
-            layout, placement = build(cell, rules)
-            write(layout, out / f"{cell}.gds")
-            print(f"{cell}: {placement.width / template.SITE_WIDTH:.0f} sites")
-    except (RuleError, NetlistError, PlaceError, RouteError, BuildError) as error:
-        print(f"stilt: {error}", file=sys.stderr)
+        for current in arguments.cells:
+            layout, placement = build(current, rules, root)
+            write(layout, out / f"{current}.gds")
+            print(f"{current}: {placement.width / template.SITE_WIDTH:.0f} sites")
+    except (RuleError, NetlistError, DeviceError, PlaceError, RouteError, BuildError) as error:
+        print(f"stilt: {current}: {error}", file=sys.stderr)
         return 1
     return 0
 

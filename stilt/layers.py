@@ -1,5 +1,3 @@
-"""GDS layer numbers of the kit's layer map (sg13g2.map and the DRC deck's layer definitions)."""
-
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
@@ -19,7 +17,7 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "TEXT": (63, 0),
-    "prBoundary": (189, 0),
+    "prBoundary": (189, 4),
 }
 
 ROUTING = ("Metal1", "Metal2")

@@ -47,6 +47,7 @@ class Device:
     ng: int = 1
     m: int = 1
     line: int = 0
+    path: str = ""
 
     @property
     def polarity(self):
@@ -290,4 +291,5 @@ def _device(path, words):
         ng=int(values.get("ng", 1)),
         m=int(values.get("m", 1)),
         line=head.line,
+        path=str(path),
     )

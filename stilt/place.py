@@ -1,5 +1,3 @@
-"""Devices of a CDL subcircuit into the rows of each column, diffusion shared along the given order."""
-
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -7,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 from stilt import template
-from stilt.pcells.geometry import Chain, Shape, build_chain, pad_size, tap_strip, via_pad_half
+from stilt.pcells.geometry import (Chain, Shape, build_chain, pad_size, sd_widths, snap_up, tap_strip,
+                                   via_pad_half)
 
 LV_SLOTS = ("lower_n", "lower_p", "upper_p", "upper_n")
 HV_SLOTS = ("n", "p")
@@ -46,17 +45,49 @@ class Placement:
     terminals: dict = field(default_factory=dict)     # net -> list of (layer, box)
     segments: list = field(default_factory=list)
     strap_y: int = None
+    dropped_cuts: list = field(default_factory=list)
 
 
 def read_hint(path):
     path = Path(path)
     if not path.exists():
         return None
-    with path.open("rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise PlaceError(f"{path}: {error}") from None
+    try:
+        with path.open("rb") as handle:
+            hint = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise PlaceError(f"{path}: {error}") from None
+    except OSError as error:
+        raise PlaceError(f"{path}: cannot read the hint ({error.strerror})") from None
+
+    # columns and their slots
+    extra = sorted(set(hint) - {"column"})
+    if extra:
+        raise PlaceError(f"{path}: unknown key {', '.join(extra)} (a hint holds only [[column]] tables)")
+    columns = hint.get("column")
+    if not columns:
+        raise PlaceError(f"{path}: no [[column]] table")
+    if not isinstance(columns, list) or not all(isinstance(column, dict) for column in columns):
+        raise PlaceError(f"{path}: column must be an array of tables, written [[column]]")
+    for number, column in enumerate(columns, 1):
+        kind = column.get("kind")
+        if kind is None:
+            raise PlaceError(f"{path}: column {number} has no kind")
+        if not isinstance(kind, str) or kind not in SLOTS:
+            raise PlaceError(f"{path}: column {number} has kind {kind!r}, but the template places "
+                             f"only {', '.join(SLOTS)} columns")
+        for slot, names in column.items():
+            if slot == "kind":
+                continue
+            if slot not in SLOTS[kind]:
+                raise PlaceError(f"{path}: column {number} ({kind}) has no slot {slot}; "
+                                 f"its slots are {', '.join(SLOTS[kind])}")
+            if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+                raise PlaceError(f"{path}: slot {slot} of column {number} is not a list of device "
+                                 f"names, such as {slot} = [\"M1\"]")
+        if not any(column.get(slot) for slot in SLOTS[kind]):
+            raise PlaceError(f"{path}: column {number} ({kind}) holds no device")
+    return hint
 
 
 def fingers(device):
@@ -92,9 +123,11 @@ def chain_devices(devices, polarity, thick):
                         break
             current = Segment(polarity, thick, [choice[0]], [], [], [], [])
             segments.append(current)
-        width = round(device.w * 1000 / device.ng)
-        width -= width % 5
-        length = round(device.l * 1000)
+        exact_width, exact_length = device.w * 1000 / device.ng, device.l * 1000
+        width, length = round(exact_width), round(exact_length)
+        if abs(exact_width - width) > 1e-6 or abs(exact_length - length) > 1e-6:
+            raise PlaceError(f"{device.path}:{device.line}: {device.name} has w / ng = {exact_width:g} nm "
+                             f"and l = {exact_length:g} nm, not whole numbers of nm")
         for k in range(fingers(device)):
             current.sd_nets.append(choice[k + 1])
             current.gate_nets.append(device.gate)
@@ -107,14 +140,10 @@ def chain_devices(devices, polarity, thick):
 def check_devices(subckt, columns, source):
     named = {device.name: device for device in subckt.devices}
     seen = set()
-    for number, column in enumerate(columns, 1):
-        kind = column["kind"]
+    for column in columns:
         for slot, names in column.items():
             if slot == "kind":
                 continue
-            if slot not in SLOTS[kind]:
-                raise PlaceError(f"{source}: column {number} ({kind}) has no slot {slot}; "
-                                 f"its slots are {', '.join(SLOTS[kind])}")
             for name in names:
                 if name not in named:
                     raise PlaceError(f"{source}: hint names {name}, which is not a device of {subckt.name}")
@@ -171,6 +200,62 @@ def lay_row(rules, segments, x, base, downward, supply=None):
         x += segment.chain.length_x + gap
 
 
+def psd_bridges(rules, segments):
+    """pSD between neighbouring diffusions of a row whose own pSD would leave a gap under pSD.b."""
+    bridges = []
+    boxes = []
+    for segment in segments:
+        boxes += [absolute(segment, shape.box) for shape in segment.chain.shapes if shape.layer == "pSD"]
+    boxes.sort(key=lambda box: box.left)
+    for left, right in zip(boxes, boxes[1:]):
+        if 0 < right.left - left.right < rules.nm("pSD_b"):
+            bridges.append(Shape("pSD", db.Box(left.right, max(left.bottom, right.bottom),
+                                               right.left, min(left.top, right.top))))
+    return bridges
+
+
+def join_heads(rules, segments, source):
+    """Gate heads on one contact line may meet only where they carry the same net.
+
+    Returns the poly that closes a gap under Gat.b between heads of one net, and the gate contacts
+    to leave out where two of one net come closer than Cnt.b; their heads share the other's contact.
+    """
+    heads = []
+    for segment in segments:
+        for shape in segment.chain.shapes:
+            if shape.role in ("gate", "head"):
+                heads.append((shape.layer, absolute(segment, shape.box), segment.gate_nets[shape.index],
+                              segment.devices[shape.index]))
+    space = {"Metal1": rules.nm("M1_b"), "GatPoly": rules.nm("Gat_b")}
+    fills = []
+    for k, (layer, box, net, device) in enumerate(heads):
+        for other_layer, other_box, other_net, other_device in heads[k + 1:]:
+            if other_layer != layer or not box.enlarged(space[layer] - 1, space[layer] - 1).touches(other_box):
+                continue
+            if other_net != net:
+                raise PlaceError(f"{source}: the gate heads of {device} (net {net}) and "
+                                 f"{other_device} (net {other_net}) meet on the lv gate-contact line")
+            if layer == "GatPoly" and not box.touches(other_box):
+                low, high = sorted((box, other_box), key=lambda b: b.left)
+                fills.append(Shape("GatPoly", db.Box(low.right, max(low.bottom, high.bottom),
+                                                     high.left, min(low.top, high.top))))
+
+    kept, dropped = [], []
+    contact = rules.nm("Cnt_a")
+    for layer, box, net, device in heads:
+        if layer != "GatPoly":
+            continue
+        centre = box.center()
+        cut = db.Box(centre.x - contact // 2, box.bottom + rules.nm("Cnt_d"),
+                     centre.x - contact // 2 + contact, box.bottom + rules.nm("Cnt_d") + contact)
+        if any(cut != other and cut.enlarged(rules.nm("Cnt_b") - 1, rules.nm("Cnt_b") - 1).touches(other)
+               for other in kept):
+            dropped.append(cut)
+        else:
+            kept.append(cut)
+    return fills, dropped
+
+
 def absolute(segment, box):
     x, y = segment.origin
     if segment.downward:
@@ -182,13 +267,17 @@ def place(rules, subckt, hint, source="placement hint"):
     edges = template.derive(rules)
     columns = (hint or {}).get("column")
     if not columns:
-        raise PlaceError(f"{subckt.name} has no placement hint with columns")
+        raise PlaceError(f"{source}: no placement hint with columns for {subckt.name}")
     kinds = [column.get("kind") for column in columns]
     if kinds not in COLUMN_ORDERS:
         raise PlaceError(f"{source}: columns {kinds}: the template places an lv column, an hv "
                          "column, or an lv column left of an hv or hv_in column")
     named = check_devices(subckt, columns, source)
-    margin = (rules.nm("Act_b") + 1) // 2
+    # diffusion keeps half of Act.b from a side edge, and the end contact column room for a Via1
+    # whose Metal2 pad keeps half of Mn.b
+    end_contact = sd_widths(rules, 1)[0] - rules.nm("Cnt_f") - rules.nm("Cnt_a") // 2
+    margin = max((rules.nm("Act_b") + 1) // 2,
+                 (rules.nm("Mn_b") + 1) // 2 + via_pad_half(rules, "Metal2") - end_contact)
     margin += (-margin) % 10
 
     placement_segments = []
@@ -198,6 +287,7 @@ def place(rules, subckt, hint, source="placement hint"):
     oxide_x = None
     strap_y = None
     extra = []
+    dropped_cuts = []
     width_needs = []
     lv_right = 0
     ntap_right = None
@@ -213,14 +303,14 @@ def place(rules, subckt, hint, source="placement hint"):
                 rows[slot] = chain_devices(devices, "n" if slot.endswith("_n") else "p", False)
             lower_n = edges.lv_contact - rules.nm("Cnt_a") // 2 - edges.lv_n_base
             lower_p = edges.lv_p_base - (edges.lv_contact + rules.nm("Cnt_a") // 2)
-            for slot, contact_y in (("lower_n", lower_n), ("upper_n", lower_n),
-                                    ("lower_p", lower_p), ("upper_p", lower_p)):
-                build_segments(rules, rows[slot], contact_y)
             for slot, limit in (("lower_n", edges.lv_n_top - edges.lv_n_base),
                                 ("upper_n", edges.lv_n_top - edges.lv_n_base),
                                 ("lower_p", edges.lv_p_base - edges.lv_p_low),
                                 ("upper_p", edges.lv_p_base - edges.lv_p_low)):
                 too_wide(rows[slot], limit, slot, source)
+            for slot, contact_y in (("lower_n", lower_n), ("upper_n", lower_n),
+                                    ("lower_p", lower_p), ("upper_p", lower_p)):
+                build_segments(rules, rows[slot], contact_y)
             length = max(row_length(rules, rows[slot]) for slot in LV_SLOTS)
             left = x + margin
             for slot in LV_SLOTS:
@@ -238,6 +328,10 @@ def place(rules, subckt, hint, source="placement hint"):
                     lay_row(rules, rows[slot], start, template.CELL_HEIGHT - edges.lv_n_base, True,
                             ("VSS", template.CELL_HEIGHT))
                 placement_segments += rows[slot]
+            for first, second in (("lower_n", "lower_p"), ("upper_n", "upper_p")):
+                fills, dropped = join_heads(rules, rows[first] + rows[second], source)
+                extra += fills
+                dropped_cuts += dropped
             lv_right = left + length
             band_x = (x, lv_right + rules.nm("NW_c"))
             x = band_x[1]
@@ -251,7 +345,6 @@ def place(rules, subckt, hint, source="placement hint"):
             n_row = chain_devices(n_devices, "n", True)
             p_row = chain_devices(p_devices, "p", True)
             build_segments(rules, n_row)
-            n_top = edges.hv_n_base + max((max(s.widths) for s in n_row), default=0)
             pad_half = pad_size(rules)[1] // 2
             for segment in n_row:
                 pad_top = edges.hv_n_base + segment.chain.contact_y + rules.nm("Cnt_a") // 2 + pad_half
@@ -264,7 +357,7 @@ def place(rules, subckt, hint, source="placement hint"):
             build_segments(rules, p_row)
             too_wide(p_row, edges.hv_in_p_top - edges.hv_in_p_low, "p", source)
             oxide_left = lv_right + rules.nm("TGO_b")
-            p_left = oxide_left + rules.nm("TGO_a")
+            p_left = max(oxide_left + rules.nm("TGO_a"), lv_right + rules.nm("Act_b"))
             lay_row(rules, p_row, p_left, edges.hv_in_p_top, True, ("VDD", template.ROW_HEIGHT))
             band_right = band_x[1]
             if p_row:
@@ -283,12 +376,20 @@ def place(rules, subckt, hint, source="placement hint"):
             x = n_right
 
         elif kind == "hv":
-            # island: n-tap strip along its bottom, above the VDD rail
-            rail_clear = template.ROW_HEIGHT + template.RAIL_WIDTH // 2 + rules.nm("M1_b")
-            tap_low = rail_clear - (rules.nm("M1_c1") - rules.nm("Cnt_c"))
-            tap_low = max(tap_low, n_top + rules.nm("NW_d1") + rules.nm("NW_e1"))
-            tap_high = tap_low + 2 * edges.tap_half
-            p_base = tap_high + rules.nm("pSD_d1") + rules.nm("pSD_i1")
+            if not p_row:
+                raise PlaceError(f"{source}: the hv column has no hv PMOS to hold its VDDH island")
+
+            # island: n-tap strip along its bottom, centred on the strap track
+            tap_y = edges.strap_y
+            tap_low, tap_high = tap_y - edges.tap_half, tap_y + edges.tap_half
+            island_low = tap_low - rules.nm("NW_e1")
+            for segment in n_row:
+                top = edges.hv_n_base + max(segment.widths)
+                if top + rules.nm("NW_d1") > island_low:
+                    device = segment.devices[segment.widths.index(max(segment.widths))]
+                    raise PlaceError(f"{source}: {device} reaches {top} nm, closer than NW_d1 to the "
+                                     f"island, whose tap sits on the strap track at {tap_y} nm")
+            p_base = edges.island_p_base
             build_segments(rules, p_row, psd=True)
             too_wide(p_row, edges.hv_p_top - p_base, "p", source)
 
@@ -299,13 +400,12 @@ def place(rules, subckt, hint, source="placement hint"):
             n_left = max(x + rules.nm("NW_d1"), lv_right + rules.nm("TGO_b") + rules.nm("TGO_a"))
             if not band_x:
                 n_left = max(n_left, edges.neighbour_n, edges.oxide_inset + rules.nm("TGO_a"))
-            tap_y = (tap_low + tap_high) // 2
             lay_row(rules, n_row, n_left, edges.hv_n_base, False, ("VSS", 0))
             lay_row(rules, p_row, p_left, p_base, False, ("VDDH", tap_y))
             placement_segments += n_row + p_row
+            extra += psd_bridges(rules, p_row)
             p_right = p_left + p_length
             island_right = p_right + rules.nm("NW_c1")
-            island_low = tap_low - rules.nm("NW_e1")
             island = db.Box(island_left, island_low, island_right, edges.island_top)
             tap_left = island_left + rules.nm("NW_e1")
             tap_right = island_right - rules.nm("NW_e1")
@@ -314,15 +414,7 @@ def place(rules, subckt, hint, source="placement hint"):
             oxide_x = [oxide_left, None]
             width_needs += [island_right + edges.island_side,
                             n_left + n_length + edges.neighbour_n]
-
-            # strap over the island, low enough to keep its via pads clear of the gate pads
-            via_half = via_pad_half(rules, "Metal1")
-            lowest_pad = min(p_base + s.chain.contact_y + rules.nm("Cnt_a") // 2 - pad_half
-                             for s in p_row if "VDDH" in s.sd_nets)
-            high = lowest_pad - rules.nm("M1_b") - via_half
-            strap_y = (high // template.STRAP_PITCH) * template.STRAP_PITCH
-            if strap_y - via_half < tap_high:
-                raise PlaceError("no Metal3 track over the island clears the hv PMOS gate pads")
+            strap_y = tap_y
             x = island_right
 
     sites = -(-max(width_needs) // template.SITE_WIDTH)
@@ -332,7 +424,8 @@ def place(rules, subckt, hint, source="placement hint"):
     if oxide_x is not None:
         oxide_x[1] = width - edges.oxide_inset
 
-    placement = Placement(width=width, segments=placement_segments, strap_y=strap_y)
+    placement = Placement(width=width, segments=placement_segments, strap_y=strap_y,
+                          dropped_cuts=dropped_cuts)
     placement.shapes = template.frame_shapes(rules, edges, width, band_x, island, oxide_x, strap_y,
                                               margin, ntap_right, band_psd_right)
     placement.shapes += extra
@@ -342,12 +435,11 @@ def place(rules, subckt, hint, source="placement hint"):
 def island_tap(rules, left, right, y_centre):
     """The island's n-tap strip with Metal1 along its contacts."""
     shapes = tap_strip(rules, left, right, y_centre, template.SITE_WIDTH, False)
-    contact = rules.nm("Cnt_a")
+    half = snap_up(max(rules.nm("Cnt_a"), rules.nm("M1_a")) / 2)
     endcap = rules.nm("M1_c1")
     cuts = [s.box for s in shapes if s.layer == "Cont"]
     if cuts:
         low = min(c.left for c in cuts) - endcap
         high = max(c.right for c in cuts) + endcap
-        shapes.append(Shape("Metal1", db.Box(low, y_centre - contact // 2, high,
-                                             y_centre + contact // 2), "island_tap"))
+        shapes.append(Shape("Metal1", db.Box(low, y_centre - half, high, y_centre + half), "island_tap"))
     return shapes

@@ -1,10 +1,3 @@
-"""A deterministic grid router on Metal1 and Metal2 with Via1.
-
-Every node on the grid carries the nets whose drawn shapes lie too close to it, once for a wire
-and once for a via pad, so a path is legal by construction. Nets are routed one by one, each
-joining its terminal groups nearest first.
-"""
-
 import bisect
 import heapq
 from dataclasses import dataclass, field
@@ -48,6 +41,7 @@ class Grid:
     rows: int = 0
     wire_block: dict = field(default_factory=dict)
     via_block: dict = field(default_factory=dict)
+    cut_block: list = field(default_factory=list)
 
     def __post_init__(self):
         self.columns = len(self.xs)
@@ -60,6 +54,8 @@ class Grid:
         self.half_wire = {"Metal1": rules.nm("M1_a") // 2, "Metal2": rules.nm("Mn_a") // 2}
         self.half_pad = {layer: via_pad_half(rules, layer) for layer in LAYERS}
         self.edge = {"Metal1": (rules.nm("M1_b") + 1) // 2, "Metal2": (rules.nm("Mn_b") + 1) // 2}
+        self.cut_block = [[False] * self.rows for _ in range(self.columns)]
+        self.cut_reach = rules.nm("V1_a") + rules.nm("V1_b")
 
     def x(self, column):
         return self.xs[column]
@@ -96,6 +92,17 @@ class Grid:
                     else:
                         owners.add(net)
 
+    def block_cut(self, box):
+        """Via1 of any net, its own included, keeps V1.b from this cut."""
+        centre = box.center()
+        reach = self.cut_reach
+        first_column, last_column = self.span(self.xs, centre.x - reach, centre.x + reach)
+        first_row, last_row = self.span(self.ys, centre.y - reach, centre.y + reach)
+        for column in range(first_column, last_column + 1):
+            for row in range(first_row, last_row + 1):
+                if (self.x(column), self.y(row)) != (centre.x, centre.y):
+                    self.cut_block[column][row] = True
+
     def inside(self, layer, column, row, reach):
         x, y = self.x(column), self.y(row)
         margin = self.edge[layer] + reach
@@ -110,6 +117,8 @@ class Grid:
                 and self.free(self.wire_block, layer, column, row, net))
 
     def via_ok(self, column, row, net):
+        if self.cut_block[column][row]:
+            return False
         return all(self.inside(layer, column, row, self.half_pad[layer])
                    and self.free(self.via_block, layer, column, row, net) for layer in LAYERS)
 
@@ -218,16 +227,20 @@ def route(rules, width, height, obstacles, nets, order=None):
     obstacles: list of (layer, box, net) drawn before routing, terminals included.
     Returns the new shapes.
     """
+    # terminal centres, on the drawing grid
+    grid_nm = rules.grid_nm
     centres_x, centres_y = [], []
     for groups in nets.values():
         for group in groups:
             for layer, box in group:
-                centres_x.append(box.center().x)
-                centres_y.append(box.center().y)
+                centres_x.append(box.center().x // grid_nm * grid_nm)
+                centres_y.append(box.center().y // grid_nm * grid_nm)
     grid = Grid(width, height, rules, grid_lines(width, centres_x), grid_lines(height, centres_y))
     for layer, box, net in obstacles:
         if layer in LAYERS:
             grid.block(layer, box, net)
+        elif layer == "Via1":
+            grid.block_cut(box)
     drawn = []
     for net in order or sorted(nets):
         groups = nets[net]
@@ -257,5 +270,7 @@ def route(rules, width, height, obstacles, nets, order=None):
             for shape in shapes:
                 if shape.layer in LAYERS:
                     grid.block(shape.layer, shape.box, net)
+                elif shape.layer == "Via1":
+                    grid.block_cut(shape.box)
             drawn += shapes
     return drawn

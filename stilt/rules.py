@@ -1,7 +1,9 @@
+import argparse
 import json
 import math
 import os
 import re
+import sys
 import tomllib
 from collections.abc import Mapping
 from dataclasses import dataclass
@@ -25,6 +27,63 @@ USED = (
 # the deck's JSON has no Mn_c1. Its endcap rule is only in the extra deck,
 # which hard-codes 0.05 in M2.c1 to M5.c1, so the value comes from the M2.c1 text.
 TEXT_VALUES = {"Mn_c1": "M2.c1"}
+
+# what each entry that the generator reads sets in a cell
+SETS = {
+    "NW_b1": "island from the cell's own VDD band and from a side edge",
+    "NW_c": "VDD band past the lv PMOS; lv PMOS row bottom",
+    "NW_c1": "island and HV-in band past the hv PMOS",
+    "NW_d": "lv NMOS row top below the band",
+    "NW_d1": "hv NMOS from the band, the island and a side edge",
+    "NW_e": "band past the end of an n-tap strip",
+    "NW_e1": "island past its n-tap strip",
+    "NW_f": "island top below the upper p-tap strip",
+    "TGO_a": "ThickGateOx past the hv diffusion",
+    "TGO_b": "ThickGateOx from thin-oxide Activ; oxide inset from the p-tap strips",
+    "TGO_c": "lowest hv NMOS diffusion inside the oxide",
+    "TGO_e": "ThickGateOx inset from the top, bottom and side edges",
+    "pSD_b": "pSD bridges between the island's PMOS diffusions",
+    "pSD_c": "pSD past a PMOS diffusion and past a side edge",
+    "pSD_c1": "pSD over the p-tap strips",
+    "pSD_d1": "pSD edge below the n-tap; island PMOS above its n-tap",
+    "pSD_i": "pSD around the lv PMOS gates",
+    "pSD_i1": "pSD around the hv PMOS gates",
+    "pSD_j": "lv NMOS from the p-tap's pSD and the band's pSD",
+    "pSD_j1": "hv NMOS from the p-tap's pSD",
+    "Gat_a": "lv gate length (from the CDL)",
+    "Gat_a3": "hv NMOS gate length (from the CDL)",
+    "Gat_a4": "hv PMOS gate length (from the CDL)",
+    "Gat_b": "gate heads of two nets on one contact line",
+    "Gat_c": "gate end cap past the diffusion",
+    "Act_b": "diffusion from the side edges, between diffusions of a row, from the tap strips",
+    "Act_c": "end source and drain regions",
+    "Cnt_a": "every contact",
+    "Cnt_b": "contacts of a tap strip and a contact column; gate contacts of one net",
+    "Cnt_c": "diffusion around contacts; tap strip height; the narrowest device",
+    "Cnt_d": "poly around a gate contact",
+    "Cnt_e": "gate contact from the diffusion; the room between the lv rows",
+    "Cnt_f": "source and drain contacts from the gates",
+    "M1_a": "Metal1 routes",
+    "M1_b": "Metal1 spacing of routes, pads and strips; gate pads from the VDD rail",
+    "M1_c1": "Metal1 end cap over contact columns and tap strips",
+    "M1_d": "gate pads and via pads on Metal1",
+    "V1_a": "every Via1",
+    "V1_b": "Via1 spacing of routes",
+    "V1_c1": "Metal1 pad around a Via1",
+    "Vn_a": "every Via2",
+    "Mn_a": "Metal2 routes",
+    "Mn_b": "Metal2 spacing",
+    "Mn_c1": "Metal2 pad around a Via1 and Via2",
+    "Mn_d": "Metal2 pad of the strap's via stacks",
+    "LU_a": "nothing: every row has its own n-tap, far inside the maximum",
+    "LU_b": "nothing: every row has its own p-tap, far inside the maximum",
+}
+
+# fixed by the CDL for the central cells: the gate lengths, and Cnt_c where a device is one contact wide
+CDL_SET = ("Gat_a", "Gat_a3", "Gat_a4", "Cnt_c")
+LISTS = ("swept", "CDL-set", "not movable")
+TABLE_BEGIN = ".. rule table begin"
+TABLE_END = ".. rule table end"
 
 MARGINS = Path(__file__).resolve().parent.parent / "rules" / "margins.toml"
 EXTRA_DECK = "rule_decks/sg13g2_maximal.drc"
@@ -55,6 +114,7 @@ class Rule:
     sense: str
     text: str
     source: Path
+    name: str = ""
 
 
 class Rules(Mapping):
@@ -111,7 +171,7 @@ def load_rules(deck=None, margins=None, used=USED):
 
     entries = {}
     for key in used:
-        text, source, kind, sense = _classify(key, texts, deck)
+        text, source, kind, sense, name = _classify(key, texts, deck)
         if key in values:
             value = _number(values[key], key, json_path)
             origin = json_path
@@ -120,7 +180,7 @@ def load_rules(deck=None, margins=None, used=USED):
         else:
             raise RuleError(f"{json_path}: entry {key} is missing from drc_rules")
         _units(value, kind, grid_nm, key, origin)
-        entries[key] = Rule(key, value, value, kind, sense, text, source)
+        entries[key] = Rule(key, value, value, kind, sense, text, source, name)
 
     margins_path = MARGINS if margins is None else Path(margins).absolute()
     if margins is not None or margins_path.exists():
@@ -209,7 +269,8 @@ def _rule_names(key):
 
 def _classify(key, texts, deck):
     names = _rule_names(key)
-    found = next((texts[name] for name in names if name in texts), None)
+    name = next((name for name in names if name in texts), None)
+    found = texts.get(name)
     if found is None:
         raise RuleError(f"{deck}: entry {key} has no rule text ({' or '.join(names)}) "
                         f"in the deck's rule files")
@@ -240,7 +301,7 @@ def _classify(key, texts, deck):
                         f"({'/'.join(sorted(kinds))}, {'/'.join(sorted(senses))})")
 
     text, source = found[0]
-    return text, source, kinds.pop(), senses.pop()
+    return text, source, kinds.pop(), senses.pop(), name
 
 
 def _stated_value(key, texts, json_path):
@@ -258,6 +319,9 @@ def _units(value, kind, grid_nm, key, path):
         if not float(value).is_integer():
             raise RuleError(f"{path}: entry {key} = {value} is a count but not a whole number")
         return int(value)
+
+    if value <= 0:
+        raise RuleError(f"{path}: entry {key} = {value} is not a positive {kind}")
 
     if kind == "length":
         units = round(value * 1e3)
@@ -305,4 +369,66 @@ def _apply_margins(entries, path, grid_nm):
             raise RuleError(f"{path}: margin {key} = {value} raises a maximum "
                             f"(deck {rule.deck_value})")
         entries[key] = Rule(key, value, rule.deck_value, rule.kind, rule.sense, rule.text,
-                            rule.source)
+                            rule.source, rule.name)
+
+
+def sweep_lists(rules):
+    """The entries that the generator reads, by how a raised value must come out."""
+    lists = {name: [] for name in LISTS}
+    for key in SETS:
+        rule = rules.entry(key)
+        if key in CDL_SET:
+            lists["CDL-set"].append(key)
+        elif rule.sense != "minimum":
+            lists["not movable"].append(key)
+        else:
+            lists["swept"].append(key)
+    return lists
+
+
+def reference_table(rules):
+    lists = sweep_lists(rules)
+    listed = {key: name for name, keys in lists.items() for key in keys}
+    header = ["entry", "rule", "value", "kind", "sense", "list", "sets", "rule text"]
+    rows = []
+    for key in SETS:
+        rule = rules.entry(key)
+        unit = {"length": "um", "area": "um2", "count": ""}[rule.kind]
+        rows.append([key, rule.name, f"{rule.deck_value:g} {unit}".strip(), rule.kind, rule.sense,
+                     listed[key], SETS[key], " ".join(rule.text.split())])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def write_between(path, begin, end, lines):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read ({error.strerror})") from None
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise RuleError(f"{path}: needs one '{begin}' line before one '{end}' line")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(head + begin + "\n\n" + "\n".join(lines) + "\n\n" + end + tail)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the rule entries that STILT reads from the kit's deck")
+    parser.add_argument("--table", required=True, help="document to write the reference table into")
+    parser.add_argument("--deck")
+    arguments = parser.parse_args(argv)
+    try:
+        write_between(arguments.table, TABLE_BEGIN, TABLE_END,
+                      reference_table(load_rules(deck=arguments.deck, margins=MARGINS)))
+    except RuleError as error:
+        print(f"stilt: rules: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,14 +1,9 @@
-"""The double-height frame: rails, tap strips, the VDD band, the VDDH island and the thick-oxide column.
-
-Fixed numbers are those of the template table (site, height, rails, the kit's band); every other edge
-is derived here from the rule table.
-"""
-
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from stilt.pcells.geometry import Shape, pad_size, tap_strip
+from stilt.pcells.geometry import Shape, pad_size, tap_strip, via_pad_half
+from stilt.rules import RuleError
 
 SITE_WIDTH = 480
 CELL_HEIGHT = 7560
@@ -18,6 +13,10 @@ BAND = (1750, 5810)
 BAND_OVERHANG = 240
 STRAP_WIDTH = 440
 STRAP_PITCH = 420
+
+# the kit's lv rows: NMOS diffusion top and PMOS diffusion bottom (sg13g2_inv_1)
+KIT_N_TOP = 1330
+KIT_P_LOW = 2075
 
 
 @dataclass
@@ -42,6 +41,8 @@ class Edges:
     neighbour_n: int         # NW.d1 + the band's overhang
     hv_in_p_top: int         # pSD.i1 below the band's pSD edge, M1.b under the VDD rail
     hv_in_p_low: int         # NW.c1 inside the band
+    strap_y: int             # lowest Metal3 track whose via pad on the island tap keeps M1.b from the VDD rail
+    island_p_base: int       # pSD.d1 + pSD.i1, Act.b from the island tap
 
 
 def derive(rules):
@@ -49,35 +50,62 @@ def derive(rules):
     ptap_psd_top = tap_half + rules.nm("pSD_c1")
     ntap_low = ROW_HEIGHT - tap_half
     band_psd_high = ntap_low - rules.nm("pSD_d1")
-    lv_p_low = BAND[0] + rules.nm("NW_c")
+    lv_p_low = max(KIT_P_LOW, BAND[0] + rules.nm("NW_c"))
     band_psd_low = lv_p_low - rules.nm("pSD_i")
-    lv_n_top = min(BAND[0] - rules.nm("NW_d"), band_psd_low - rules.nm("pSD_j"))
-    lv_p_base = band_psd_high - rules.nm("pSD_i")
-    pad_width, pad_height = pad_size(rules)
-    strip_excess = rules.nm("M1_c1") - rules.nm("Cnt_c")
-    lv_contact = (lv_n_top + lv_p_low) // 2
+    lv_n_top = min(KIT_N_TOP, BAND[0] - rules.nm("NW_d"), band_psd_low - rules.nm("pSD_j"))
+    lv_n_base = max(ptap_psd_top + rules.nm("pSD_j"), tap_half + rules.nm("Act_b"))
+    lv_p_base = min(band_psd_high - rules.nm("pSD_i"), ntap_low - rules.nm("Act_b"))
+
+    # shared gate contacts: Cnt.e to each row, M1.b from its pads to the source and drain strips
+    pad_height = pad_size(rules)[1]
+    contact = rules.nm("Cnt_a")
+    reach = contact // 2 + max(rules.nm("Cnt_e"), rules.nm("M1_c1") - rules.nm("Cnt_c")
+                               + rules.nm("M1_b") + (pad_height - contact) // 2)
+    least, most = lv_n_top + reach, lv_p_low - reach
+    if least > most:
+        raise RuleError(f"{rule_source(rules)}: Cnt_e, M1_b, M1_c1 and the pad for M1_d need "
+                        f"{2 * reach} nm between the lv rows, and the kit's rows leave "
+                        f"{lv_p_low - lv_n_top} nm (the cell can grow wider, never taller)")
+    lv_contact = (least + most) // 2
     lv_contact -= lv_contact % 5
-    least = lv_n_top + strip_excess + rules.nm("M1_b") + pad_height // 2
-    if lv_contact < least or lv_contact > lv_p_low - strip_excess - rules.nm("M1_b") - pad_height // 2:
-        raise ValueError("the lv gate contacts do not fit between the NMOS and PMOS rows")
+
     oxide_inset = max((rules.nm("TGO_e") + 1) // 2, tap_half + rules.nm("TGO_b"))
     oxide_inset += (-oxide_inset) % 5
-    hv_n_base = max(oxide_inset + rules.nm("TGO_c"), ptap_psd_top + rules.nm("pSD_j1"))
+    hv_n_base = max(oxide_inset + rules.nm("TGO_c"), ptap_psd_top + rules.nm("pSD_j1"),
+                    tap_half + rules.nm("Act_b"))
     hv_pad_top = ROW_HEIGHT - RAIL_WIDTH // 2 - rules.nm("M1_b")
     island_top = CELL_HEIGHT - tap_half - rules.nm("NW_f")
     hv_in_p_top = min(band_psd_high - rules.nm("pSD_i1"),
                       hv_pad_top + rules.nm("Cnt_c") - rules.nm("M1_c1"))
     hv_in_p_top -= hv_in_p_top % 5
-    hv_p_top = island_top - rules.nm("NW_c1")
+    hv_p_top = min(island_top - rules.nm("NW_c1"), CELL_HEIGHT - tap_half - rules.nm("Act_b"))
+
+    # one strap track for every cell: the island tap sits on it, under its own via stack
+    rail_clear = ROW_HEIGHT + RAIL_WIDTH // 2 + rules.nm("M1_b")
+    metal_half = max(contact // 2, via_pad_half(rules, "Metal1"))
+    strap_y = -(-(rail_clear + metal_half) // STRAP_PITCH) * STRAP_PITCH
+    island_p_base = strap_y + tap_half + max(rules.nm("pSD_d1") + rules.nm("pSD_i1"),
+                                             rules.nm("Act_b"))
+    if island_p_base >= hv_p_top:
+        raise RuleError(f"{rule_source(rules)}: an island tap on the strap track at {strap_y} nm "
+                        f"leaves no room for hv PMOS below NW_c1 from the island top")
+
     return Edges(
         tap_half=tap_half, ptap_psd_top=ptap_psd_top, ntap_low=ntap_low,
-        band_psd=(band_psd_low, band_psd_high), lv_n_base=ptap_psd_top + rules.nm("pSD_j"),
+        band_psd=(band_psd_low, band_psd_high), lv_n_base=lv_n_base,
         lv_n_top=lv_n_top, lv_p_base=lv_p_base, lv_p_low=lv_p_low, lv_contact=lv_contact,
         oxide_inset=oxide_inset, hv_n_base=hv_n_base, hv_pad_top=hv_pad_top,
         island_top=island_top, hv_p_top=hv_p_top,
         island_side=rules.nm("NW_b1") + BAND_OVERHANG, island_band=rules.nm("NW_b1"),
         neighbour_n=rules.nm("NW_d1") + BAND_OVERHANG,
-        hv_in_p_top=hv_in_p_top, hv_in_p_low=BAND[0] + rules.nm("NW_c1"))
+        hv_in_p_top=hv_in_p_top, hv_in_p_low=BAND[0] + rules.nm("NW_c1"),
+        strap_y=strap_y, island_p_base=island_p_base)
+
+
+def rule_source(rules):
+    """The margins file when it moves an entry, else the deck's JSON."""
+    moved = any(rules.entry(key).value != rules.entry(key).deck_value for key in rules)
+    return rules.margins if moved else rules.json_path
 
 
 def mirror(box):

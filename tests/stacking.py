@@ -11,8 +11,7 @@ from stilt import template
 APART = 20000
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_dfrbpq_1")
 
-# the kit's cells draw their boundary on prBoundary.boundary (189/4), ours on prBoundary.drawing
-BOUNDARIES = ((189, 0), (189, 4))
+BOUNDARIES = ((189, 4),)
 
 
 @dataclass(frozen=True)

@@ -31,7 +31,7 @@ def test_cell_fits_its_sites(rules):
     layout, placement = build("iso_and_x1", rules)
     assert placement.width == 4 * template.SITE_WIDTH
     top = layout.top_cell()
-    boundary = db.Region(top.begin_shapes_rec(layout.layer(189, 0)))
+    boundary = db.Region(top.begin_shapes_rec(layout.layer(189, 4)))
     assert boundary.bbox() == db.Box(0, 0, 4 * 480, 7560)
 
 

@@ -277,7 +277,7 @@ DIAGONAL = polygon((1200, 4400), (1400, 4400), (1600, 4600), (1400, 4600))
 @pytest.mark.parametrize(
     "change, message",
     [
-        (boundary(), "no prBoundary (189/0) in lef_demo"),
+        (boundary(), "no prBoundary (189/4) in lef_demo"),
         (boundary(db.Box(0, 0, 1920, 7560), db.Box(0, 0, 1920, 7560)), "2 prBoundary shapes in lef_demo, expected one"),
         (boundary(L_SHAPE), "prBoundary of lef_demo is not a rectangle"),
         (boundary(db.Box(5, 0, 1925, 7560)), "prBoundary of lef_demo starts at (0.005, 0), not (0, 0)"),
@@ -389,6 +389,7 @@ def test_direction_errors(pininfo, message):
 def test_cli_cell(tmp_path):
     gds = demo_gds(tmp_path)
     output = tmp_path / "out" / "lef_demo.lef"
+    output.parent.mkdir()
     arguments = [str(gds), "--cdl", str(CASES / "lef_demo.cdl"), "-o", str(output)]
     assert main(arguments) == 0
     first = output.read_bytes()
@@ -472,6 +473,7 @@ def test_cli_layout_error(tmp_path, capsys):
 
 def test_cli_site(tmp_path):
     output = tmp_path / "site" / "stilt_site.lef"
+    output.parent.mkdir()
     command = [sys.executable, "-m", "stilt.views.lef", "--site", "-o", str(output)]
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr

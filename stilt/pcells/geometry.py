@@ -1,5 +1,3 @@
-"""Shapes of the STILT devices, in nm, as plain data for the PCells and the generator."""
-
 import math
 from dataclasses import dataclass, field
 
@@ -10,7 +8,7 @@ import klayout.db as db
 class Shape:
     layer: str
     box: db.Box
-    role: str = ""        # "sd", "gate", "tap" or "" for shapes that are not terminals
+    role: str = ""        # "sd", "gate", "head", "tap" or "" for shapes that are not terminals
     index: int = -1
 
 
@@ -20,9 +18,10 @@ def snap_up(value, grid=5):
 
 def pad_size(rules):
     """Metal1 pad over a gate contact: endcap enclosure on every side, and at least M1.d in area."""
+    # both sides even on the grid, so a pad centred on a contact stays on it
     side = rules.nm("Cnt_a") + 2 * rules.nm("M1_c1")
-    height = max(side, snap_up(math.sqrt(rules["M1_d"]) * 1000))
-    width = snap_up(rules["M1_d"] * 1e6 / height)
+    height = max(side, 2 * snap_up(math.sqrt(rules["M1_d"]) * 500))
+    width = 2 * snap_up(rules["M1_d"] * 1e6 / height / 2)
     if width * height <= rules["M1_d"] * 1e6:
         width += 10
     return max(width, side), height
@@ -46,7 +45,8 @@ def contact_column(rules, x_center, y_low, y_high):
         cuts.append(db.Box(x_center - size // 2, y, x_center + size // 2, y + size))
     endcap = rules.nm("M1_c1")
     low, high = start - endcap, start + span + endcap
-    strip = db.Box(x_center - size // 2, low, x_center + size // 2, high)
+    width = 2 * snap_up(max(size, rules.nm("M1_a")) / 2)
+    strip = db.Box(x_center - width // 2, low, x_center + width - width // 2, high)
     return cuts, strip
 
 
@@ -133,7 +133,7 @@ def build_chain(rules, chain):
         shapes.append(Shape("GatPoly", db.Box(left, -rules.nm("Gat_c"), left + length, contact_y)))
         shapes.append(Shape("GatPoly", db.Box(centre - head // 2, contact_y - poly_enclosure,
                                               centre + head - head // 2,
-                                              contact_y + contact + poly_enclosure)))
+                                              contact_y + contact + poly_enclosure), "head", i))
         shapes.append(Shape("Cont", db.Box(centre - contact // 2, contact_y,
                                            centre + contact // 2, contact_y + contact)))
         middle = contact_y + contact // 2

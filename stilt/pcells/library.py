@@ -1,20 +1,26 @@
-"""The STILT PCell library: MOS chains with fingers, tap strips, via stacks and the VDDH strap."""
-
 import klayout.db as db
 
 from stilt.layers import LAYERS
 from stilt.pcells.geometry import Chain, build_chain, tap_strip, via_stack
 
 LIBRARY_NAME = "STILT"
-_rules = None
+_rules = {}
 
 
-def library_rules():
-    global _rules
-    if _rules is None:
+def library_rules(deck="", margins=""):
+    # the build passes its own deck and margins; the GUI leaves both empty for the kit's defaults
+    key = (deck, margins)
+    if key not in _rules:
         from stilt.rules import load_rules
-        _rules = load_rules()
-    return _rules
+        _rules[key] = load_rules(deck=deck or None, margins=margins or None)
+    return _rules[key]
+
+
+def rule_parameters(declaration):
+    declaration.param("deck", declaration.TypeString, "DRC deck (empty: the kit's)", default="",
+                      hidden=True)
+    declaration.param("margins", declaration.TypeString, "Margins file (empty: the project's)",
+                      default="", hidden=True)
 
 
 def to_nm(value):
@@ -48,19 +54,22 @@ class MOSChain(db.PCellDeclarationHelper):
         self.param("contact_y", self.TypeDouble, "Gate contact from the base edge in um (0: least)",
                    default=0.0)
         self.param("psd", self.TypeBoolean, "Own pSD", default=False)
+        rule_parameters(self)
 
     def display_text_impl(self):
         kind = ("hv" if self.thick else "lv") + ("p" if self.polarity == "p" else "n")
         return f"MOSChain {kind} w={self.widths} l={self.lengths}"
 
     def produce_impl(self):
-        chain = chain_of(self.polarity, self.thick, self.widths, self.lengths, self.contact_y, self.psd)
+        rules = library_rules(self.deck, self.margins)
+        chain = chain_of(rules, self.polarity, self.thick, self.widths, self.lengths, self.contact_y,
+                         self.psd)
         draw(self.cell, self.layout, chain.shapes)
 
 
-def chain_of(polarity, thick, widths, lengths, contact_y, psd):
-    return build_chain(library_rules(), Chain(polarity, bool(thick), nm_list(widths), nm_list(lengths),
-                                              to_nm(contact_y), bool(psd)))
+def chain_of(rules, polarity, thick, widths, lengths, contact_y, psd):
+    return build_chain(rules, Chain(polarity, bool(thick), nm_list(widths), nm_list(lengths),
+                                    to_nm(contact_y), bool(psd)))
 
 
 class Tap(db.PCellDeclarationHelper):
@@ -70,12 +79,13 @@ class Tap(db.PCellDeclarationHelper):
         super().__init__()
         self.param("length", self.TypeDouble, "Length in um", default=1.92)
         self.param("p_type", self.TypeBoolean, "Substrate tap (pSD)", default=True)
+        rule_parameters(self)
 
     def display_text_impl(self):
         return f"Tap {'p' if self.p_type else 'n'} {self.length}"
 
     def produce_impl(self):
-        draw(self.cell, self.layout, tap_strip(library_rules(), 0, to_nm(self.length), 0, 480,
+        draw(self.cell, self.layout, tap_strip(library_rules(self.deck, self.margins), 0, to_nm(self.length), 0, 480,
                                                bool(self.p_type)))
 
 
@@ -85,12 +95,13 @@ class ViaStack(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("top", self.TypeString, "Top metal (Metal2 or Metal3)", default="Metal2")
+        rule_parameters(self)
 
     def display_text_impl(self):
         return f"ViaStack to {self.top}"
 
     def produce_impl(self):
-        draw(self.cell, self.layout, via_stack(library_rules(), 0, 0, self.top))
+        draw(self.cell, self.layout, via_stack(library_rules(self.deck, self.margins), 0, 0, self.top))
 
 
 class Strap(db.PCellDeclarationHelper):

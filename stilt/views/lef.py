@@ -84,7 +84,7 @@ def flat_region(layout, cell, name):
 def cell_width(gds_path, layout, cell):
     boundaries = list(flat_region(layout, cell, "prBoundary").each())
     if not boundaries:
-        raise LefError(f"{gds_path}: no prBoundary (189/0) in {cell.name}")
+        raise LefError(f"{gds_path}: no prBoundary (189/4) in {cell.name}")
     if len(boundaries) > 1:
         raise LefError(f"{gds_path}: {len(boundaries)} prBoundary shapes in {cell.name}, expected one")
     boundary = boundaries[0]
@@ -248,16 +248,31 @@ def main(argv=None):
     if not args.site and not (args.gds and args.cdl):
         parser.error("a GDS and --cdl are needed unless --site is given")
 
-    # A failed run removes the previous output, so that a stale view is never compared as if rebuilt.
     output = Path(args.output)
+    cell = SITE if args.site else Path(args.cdl).stem
     try:
-        text = site_lef() if args.site else cell_lef(args.gds, args.cdl)
+        if not output.parent.is_dir():
+            raise LefError(f"{output}: folder {output.parent} does not exist")
+        if output.is_dir():
+            raise LefError(f"{output}: is a folder, not a file")
+        if args.site:
+            text = site_lef()
+        else:
+            cell, directions = read_ports(Path(args.cdl))
+            text = macro_lef(args.gds, cell, directions)
         write_atomic(output, text)
     except LefError as exc:
-        output.unlink(missing_ok=True)
-        print(f"lef: error: {exc}", file=sys.stderr)
-        return 1
-    return 0
+        message = str(exc)
+    except OSError as exc:
+        message = f"{output}: cannot write the LEF ({exc.strerror or exc})"
+    else:
+        return 0
+
+    # A failed run removes the previous output, so that a stale view is never compared as if rebuilt.
+    if output.is_file():
+        output.unlink()
+    print(f"stilt: {cell}: {message}", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

@@ -1,0 +1,2 @@
+[margin]
+Cnt_c = 0.08

@@ -1,0 +1,2 @@
+[margin]
+Gat_a3 = 0.455

@@ -1,0 +1,2 @@
+[margin]
+Gat_a4 = 0.405

@@ -1,0 +1,2 @@
+[margin]
+Gat_a = 0.135

@@ -1,0 +1,2 @@
+[margin]
+Act_b = 0.4

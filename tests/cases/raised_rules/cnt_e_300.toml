@@ -1,0 +1,2 @@
+[margin]
+Cnt_e = 0.3

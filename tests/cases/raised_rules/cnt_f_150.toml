@@ -1,0 +1,2 @@
+[margin]
+Cnt_f = 0.15
