@@ -10,7 +10,7 @@ LEF := $(CELLS:%=build/lef/%.lef) build/lef/stilt_site.lef
 # runs a recipe and prints its time, which the CI log collects per stage
 timed = s=$$(date +%s); $(2); r=$$?; echo "== stage $(1) took $$(( $$(date +%s) - s )) s"; exit $$r
 
-.PHONY: library gds lef install unit wells extract corners signoff test clean
+.PHONY: library gds lef install unit wells extract corners signoff fidelity fidelity-six rules-doc test clean
 
 library: install
 	@$(MAKE) --no-print-directory gds lef
@@ -46,11 +46,21 @@ corners: extract
 	  $(PYTHON) -m stilt.char.corners build/extracted/$$cell.spice --cell $$cell \
 	    --run-dir build/corners/$$cell || exit 1; done)
 
+# every swept rule entry raised on its own; writes its table into doc/rules.rst
+fidelity: install
+	@$(call timed,fidelity,$(PYTHON) -m stilt.fidelity --doc doc/rules.rst)
+
+fidelity-six:
+	@$(call timed,fidelity-six,$(PYTHON) -m stilt.fidelity --six --out build/fidelity-six)
+
+rules-doc:
+	$(PYTHON) -m stilt.rules --table doc/rules.rst
+
 signoff:
 	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
 test: library
-	@$(MAKE) --no-print-directory unit wells corners signoff
+	@$(MAKE) --no-print-directory unit wells corners fidelity-six signoff
 
 clean:
 	rm -rf build

@@ -15,7 +15,16 @@ Two commands set up a fresh machine from a clone:
 
 `make library` builds every cell that the generator knows into `build/gds/` and its LEF into
 `build/lef/`. `make test` runs the unit tests, the project's well check on every built cell, the
-corner test of the extracted cells and then the sign-off, `signoff run signoff/stilt.toml`.
+corner test of the extracted cells, six variants of the rule-table sweep and then the sign-off,
+`signoff run signoff/stilt.toml`.
+
+A build that cannot draw a cell exactly as its CDL, hint and rule table give it stops with one line,
+`stilt: CELL: FILE[:LINE]: problem`, exit status 1, and leaves no layout of the cells asked for.
+
+`make fidelity` raises every swept entry of the rule table on its own, rebuilds the central cells into
+`build/fidelity/` and judges each variant with `signoff run signoff/stilt.toml --only drc,lvs,lef`,
+whose `-D gds=FOLDER -D lef=FOLDER` select a variant's own layout and LEF. It writes its table into
+`doc/rules.rst`, whose reference table comes from `python3 -m stilt.rules --table doc/rules.rst`.
 
 The well check (`python3 -m stilt.wells`) holds NWell regions of different supplies NW.b1 apart,
 with each well's supply traced from its taps. It stands in for the kit's NW.b1, which the kit's
