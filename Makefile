@@ -6,11 +6,15 @@ export PDK ?= ihp-sg13g2
 CELLS := iso_and_x1 lsup_xc_x1 lsdn_x1 lsup_ccm_x1
 
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/stilt_site.lef
+LIB_CORNERS := typ_1p2V_3p3V_25C slow_1p08V_3p0V_125C
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 # runs a recipe and prints its time, which the CI log collects per stage
 timed = s=$$(date +%s); $(2); r=$$?; echo "== stage $(1) took $$(( $$(date +%s) - s )) s"; exit $$r
 
-.PHONY: library gds lef install unit wells extract corners signoff fidelity fidelity-six rules-doc test clean
+.PHONY: library gds lef install unit wells extract corners char views signoff fidelity fidelity-six rules-doc test clean
 
 library: install
 	@$(MAKE) --no-print-directory gds lef
@@ -46,6 +50,20 @@ corners: extract
 	  $(PYTHON) -m stilt.char.corners build/extracted/$$cell.spice --cell $$cell \
 	    --run-dir build/corners/$$cell || exit 1; done)
 
+# Liberty tables of the extracted cells at both corners, then the Liberty and Verilog views
+char: extract
+	@$(call timed,char,for corner in typ slow; do \
+	  $(PYTHON) -m stilt.char.liberty --corner $$corner --cells $(subst $(space),$(comma),$(CELLS)) \
+	    --netlists build/extracted --out build/char || exit 1; done)
+
+views: char
+	@mkdir -p build/lib build/verilog
+	@$(call timed,views,for corner in $(LIB_CORNERS); do \
+	  $(PYTHON) -m stilt.views.liberty build/char/$$corner.json --cells cells/library.toml --lef-dir lef \
+	    -o build/lib/stilt_$$corner.lib || exit 1; done && \
+	  $(PYTHON) -m stilt.views.verilog --cells cells/library.toml --lib build/lib/stilt_typ_1p2V_3p3V_25C.lib \
+	    -o build/verilog $(CELLS))
+
 # every swept rule entry raised on its own; writes its table into doc/rules.rst
 fidelity: install
 	@$(call timed,fidelity,$(PYTHON) -m stilt.fidelity --doc doc/rules.rst)
@@ -60,7 +78,7 @@ signoff:
 	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
 test: library
-	@$(MAKE) --no-print-directory unit wells corners fidelity-six signoff
+	@$(MAKE) --no-print-directory unit wells corners views fidelity-six signoff
 
 clean:
 	rm -rf build

@@ -6,7 +6,8 @@ R2-2 from a second reading of the plan and the specification. R3-1 to R3-7 were 
 second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Those changes to the plan were
 then read by one fresh helper who saw only the requirements, the plan and the list of changes, and
 R4-1 to R4-7 are its findings. R5-1 to R5-9 were found while the generator was made to draw the CDL
-exactly with the build's own rule table, and while the first rule-table sweep ran. Each row gives the failing case, its severity, the fix or
+exactly with the build's own rule table, and while the first rule-table sweep ran, and R5-10 to
+R5-12 while the Liberty views were first characterised. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -349,3 +350,27 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - The diffusion's margin from a side edge is the larger of half Act.b and the room that a
        Via1 on the end contact column needs for its Metal2 pad.
      - The sweep's Mn_b row.
+   * - R5-10
+     - lsdn_x1's input is timed at half of VDDH, but its first stage switches near half of VDD, so
+       at a 1.2 ns input slew its output crosses 50 % before the input does (-0.138 ns at typ and
+       5 fF), and the characteriser stopped on a negative delay.
+     - medium
+     - A delay may be negative down to half the input ramp, where the input starts to move; the
+       Liberty writer accepts signed delays. ``signoff``'s arcs check found -138.1 ps in ngspice too.
+     - ``tests/test_char_liberty.py`` (a delay just inside and just past half the ramp);
+       ``signoff run``, arcs of lsdn_x1.
+   * - R5-11
+     - A rising input pushes charge back into VDD through the gates it drives, so some VDD
+       energies are slightly negative (down to -0.001 pJ in lsdn_x1), and the Liberty writer
+       refused them.
+     - low
+     - Internal power is written with its sign; the driver's energy is not the cell's.
+     - ``tests/test_liberty_writer.py`` (a negative VDD energy is written).
+   * - R5-12
+     - Leakage is measured from the cell's supply pins, while ``signoff`` counts every source, so
+       gate leakage through the inputs is missing: iso_and_x1 with A and EN high gives 123.4 pW
+       against 163.8 pW in ``signoff`` (typ).
+     - low
+     - None yet; the figure is inside the arcs check's factor of 1.35 and the definition is stated
+       in the Liberty views page. Counting the input drivers needs a supply to charge them to.
+     - ``signoff run``, arcs leakage items of iso_and_x1.

@@ -185,16 +185,32 @@ def number(value):
     return f"{value:.6g}"
 
 
-def write_deck(cell, ports, stimulus, corner):
-    stop = START + 2 * HALF_PERIOD + RAMP
-    lines = [
-        f"{cell} corner test, {corner.label}",
+def deck_header(title, cell, corner):
+    return [
+        title,
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".lib cornerMOShv.lib mos_{corner.process}",
         f".include {cell}.spice",
         f".temp {number(corner.temp)}",
         "",
     ]
+
+
+def deck_control(analysis):
+    return [
+        "",
+        ".control",
+        "set num_threads=1",
+        analysis,
+        "quit",
+        ".endc",
+        ".end",
+    ]
+
+
+def write_deck(cell, ports, stimulus, corner):
+    stop = START + 2 * HALF_PERIOD + RAMP
+    lines = deck_header(f"{cell} corner test, {corner.label}", cell, corner)
 
     rails = sorted({rail for rail in stimulus.supplies.values() if rail != "0"})
     for rail in rails:
@@ -225,15 +241,7 @@ def write_deck(cell, ports, stimulus, corner):
                 f".meas tran c{index}_{sense}_level find v(out{index}) at={number(end)}",
             ]
 
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        f"tran {number(MAX_STEP)} {number(stop)} 0 {number(MAX_STEP)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += deck_control(f"tran {number(MAX_STEP)} {number(stop)} 0 {number(MAX_STEP)}")
     return "\n".join(lines) + "\n"
 
 
@@ -305,29 +313,40 @@ def kit_root():
     return Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / KIT
 
 
+def prepare_folder(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit_root() / SPICEINIT, folder / ".spiceinit")
+    return folder
+
+
+def run_ngspice(ngspice, folder, deck, log, timeout):
+    # the output goes to LOG.out and LOG.err in the folder, and only a clean exit returns it
+    folder = Path(folder)
+    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT)
+    try:
+        result = subprocess.run(
+            [ngspice, "-b", deck], cwd=folder, env=environment,
+            capture_output=True, text=True, errors="replace", timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise CornerError(f"ngspice ran past {timeout} s") from None
+    (folder / f"{log}.out").write_text(result.stdout)
+    (folder / f"{log}.err").write_text(result.stderr)
+    if result.returncode != 0:
+        raise CornerError(f"ngspice exited with {result.returncode}, see {folder / (log + '.err')}")
+    return result.stdout
+
+
 def run_corner(cell, ports, netlist, stimulus, key, run_dir, ngspice):
     corner = CORNERS[key]
     try:
-        folder = Path(run_dir) / key
-        folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(kit_root() / SPICEINIT, folder / ".spiceinit")
+        folder = prepare_folder(Path(run_dir) / key)
         (folder / f"{cell}.spice").write_text(netlist)
         (folder / "deck.sp").write_text(write_deck(cell, ports, stimulus, corner))
 
-        environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT)
-        try:
-            result = subprocess.run(
-                [ngspice, "-b", "deck.sp"], cwd=folder, env=environment,
-                capture_output=True, text=True, errors="replace", timeout=TIMEOUT,
-            )
-        except subprocess.TimeoutExpired:
-            raise CornerError(f"ngspice ran past {TIMEOUT} s") from None
-        (folder / "ngspice.out").write_text(result.stdout)
-        (folder / "ngspice.err").write_text(result.stderr)
-        if result.returncode != 0:
-            raise CornerError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.err'}")
-
-        values = parse(result.stdout, measure_names(stimulus))
+        output = run_ngspice(ngspice, folder, "deck.sp", "ngspice", TIMEOUT)
+        values = parse(output, measure_names(stimulus))
         return judge(cell, stimulus, corner, values)
     except (CornerError, OSError) as error:
         return [Edge(cell, corner.label, "-", None, False, str(error))]

@@ -1,0 +1,3 @@
+[switch_probe]
+kind = "level_up"
+function = "A

@@ -1,0 +1,9 @@
+[switch_probe]
+kind = "level_up"
+function = "A"
+inputs = { A = "VDD" }
+outputs = { X = "VDDH" }
+power = ["VDD"]
+ground = ["VSS"]
+data = "A"
+enable = ""

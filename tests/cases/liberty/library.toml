@@ -1,0 +1,29 @@
+[iso_and_x1]
+kind = "isolation"
+function = "A & EN"
+inputs = { A = "VDD", EN = "VDD" }
+outputs = { X = "VDD" }
+power = ["VDD"]
+ground = ["VSS"]
+data = "A"
+enable = "EN"
+
+[lsup_xc_x1]
+kind = "level_up"
+function = "A"
+inputs = { A = "VDD" }
+outputs = { X = "VDDH" }
+power = ["VDD", "VDDH"]
+ground = ["VSS"]
+data = "A"
+enable = ""
+
+[lsdn_x1]
+kind = "level_down"
+function = "A"
+inputs = { A = "VDDH" }
+outputs = { X = "VDD" }
+power = ["VDD"]
+ground = ["VSS"]
+data = "A"
+enable = ""

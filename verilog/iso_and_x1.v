@@ -1,0 +1,26 @@
+`timescale 1ns/10ps
+`celldefine
+module iso_and_x1 (A, EN, X
+`ifdef USE_POWER_PINS
+	, VDD, VSS
+`endif
+	);
+
+	input A, EN;
+	output X;
+`ifdef USE_POWER_PINS
+	inout VDD, VSS;
+`endif
+
+	and (X, A, EN);
+
+	// cell_rise, cell_fall of stilt_typ_1p2V_3p3V_25C at the second input slew and 0.05 pF
+	specify
+		(posedge A => (X : A)) = (0.232188, 0.197716);
+		(negedge A => (X : A)) = (0.232188, 0.197716);
+		(posedge EN => (X : EN)) = (0.234716, 0.20317);
+		(negedge EN => (X : EN)) = (0.234716, 0.20317);
+	endspecify
+
+endmodule
+`endcelldefine

@@ -15,7 +15,8 @@ Two commands set up a fresh machine from a clone:
 
 `make library` builds every cell that the generator knows into `build/gds/` and its LEF into
 `build/lef/`. `make test` runs the unit tests, the project's well check on every built cell, the
-corner test of the extracted cells, six variants of the rule-table sweep and then the sign-off,
+corner test of the extracted cells, the characterisation and the Liberty and Verilog views
+(`make views`), six variants of the rule-table sweep and then the sign-off,
 `signoff run signoff/stilt.toml`.
 
 A build that cannot draw a cell exactly as its CDL, hint and rule table give it stops with one line,
@@ -37,7 +38,8 @@ deck never raises in a drawn cell because it joins the wells through the transis
 | the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`) | rule deck, models, standard cells |
 | Python 3.11 with the `klayout` module | the generator and the view writers |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and the model checks |
-| ngspice, Magic, Netgen, KLayout | used by the benches and by `signoff` |
+| ngspice, Magic, Netgen, KLayout | used by the characterisation, the benches and `signoff` |
+| Icarus Verilog, Yosys, OpenSTA (`sta`) | the Verilog and Liberty view tests |
 
 Only a run of `signoff run signoff/stilt.toml` whose last line is `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
@@ -52,6 +54,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `lef/` | committed LEF, compared with the rebuilt LEF by `signoff` |
+| `lib/`, `verilog/` | committed Liberty at both corners and Verilog models, compared with the rebuilt ones by `signoff` |
 | `doc/` | template, datasheets and the design review |
 | `klayout/` | a script that registers the STILT PCell library in the KLayout GUI |
 | `tests/` | unit tests, the inputs written for them (`cases/`), files taken from elsewhere (`fixtures/`) and the planted faults (`faults/`) |
