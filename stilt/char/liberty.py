@@ -4,7 +4,6 @@ import json
 import math
 import os
 import queue
-import re
 import shutil
 import sys
 import threading
@@ -14,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from stilt import boolean
 from stilt.char.corners import (
     CORNERS, SPICEINIT, CornerError, deck_control, deck_header, kit_root, number, parse,
     prepare_folder, read_netlist, run_ngspice,
@@ -86,120 +86,23 @@ class Arc:
 
 # liberty boolean functions
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!'&*|+^()]))")
-
-
-def tokenize(text):
-    tokens = []
-    position = 0
-    text = text.rstrip()
-    while position < len(text):
-        found = TOKEN.match(text, position)
-        if not found:
-            raise CharError(f"cannot read the function {text!r} at {text[position:].strip()!r}")
-        name, constant, operator = found.groups()
-        if name:
-            tokens.append(("name", name))
-        elif constant:
-            tokens.append(("constant", int(constant)))
-        else:
-            tokens.append(("operator", operator))
-        position = found.end()
-    return tokens
-
-
-# inversion binds first, then XOR, AND and OR; a space between two operands is an AND
 class Function:
 
     def __init__(self, text, names):
         self.text = text
-        self.names = set(names)
-        self.tokens = tokenize(text)
-        self.position = 0
-        if not self.tokens:
-            raise CharError(f"the function {text!r} is empty")
-        self.tree = self.either()
-        if self.position != len(self.tokens):
-            raise CharError(f"cannot read the function {text!r}")
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
-
-    def take(self, operator):
-        if self.peek() == ("operator", operator):
-            self.position += 1
-            return True
-        return False
-
-    def either(self):
-        terms = [self.both()]
-        while self.take("|") or self.take("+"):
-            terms.append(self.both())
-        return ("or", terms) if len(terms) > 1 else terms[0]
-
-    def both(self):
-        terms = [self.exclusive()]
-        while True:
-            if self.take("&") or self.take("*"):
-                terms.append(self.exclusive())
-                continue
-            kind, value = self.peek()
-            if kind in ("name", "constant") or (kind == "operator" and value in "!("):
-                terms.append(self.exclusive())
-                continue
-            break
-        return ("and", terms) if len(terms) > 1 else terms[0]
-
-    def exclusive(self):
-        terms = [self.unary()]
-        while self.take("^"):
-            terms.append(self.unary())
-        return ("xor", terms) if len(terms) > 1 else terms[0]
-
-    def unary(self):
-        if self.take("!"):
-            node = ("not", self.unary())
-        else:
-            node = self.primary()
-        while self.take("'"):
-            node = ("not", node)
-        return node
-
-    def primary(self):
-        kind, value = self.peek()
-        if kind == "name":
-            if value not in self.names:
-                raise CharError(f"the function {self.text!r} names {value}, which is not an input")
-            self.position += 1
-            return ("pin", value)
-        if kind == "constant":
-            self.position += 1
-            return ("constant", value)
-        if self.take("("):
-            node = self.either()
-            if not self.take(")"):
-                raise CharError(f"cannot read the function {self.text!r}: unbalanced parentheses")
-            return node
-        raise CharError(f"cannot read the function {self.text!r}")
+        try:
+            self.tree = boolean.parse(text)
+        except boolean.BooleanError as error:
+            raise CharError(f"cannot read the function {text!r}: {error}") from None
+        unknown = sorted(boolean.names_in(self.tree) - set(names))
+        if unknown:
+            raise CharError(f"the function {text!r} names {', '.join(unknown)}, which is not an input")
 
     def __call__(self, state):
-        return evaluate(self.tree, state)
-
-
-def evaluate(node, state):
-    kind, value = node
-    if kind == "pin":
-        return state[value]
-    if kind == "constant":
-        return value
-    if kind == "not":
-        return 1 - evaluate(value, state)
-    results = [evaluate(term, state) for term in value]
-    if kind == "and":
-        return int(all(results))
-    if kind == "or":
-        return int(any(results))
-    return sum(results) % 2
+        try:
+            return boolean.evaluate(self.tree, state)
+        except boolean.BooleanError as error:
+            raise CharError(f"cannot evaluate the function {self.text!r}: {error}") from None
 
 
 # cells

@@ -7,6 +7,7 @@ import tomllib
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from stilt.boolean import BooleanError, evaluate, names_in, parse as parse_expression
 from stilt.views.lef import write_atomic
 
 KINDS = ("level_up", "level_down", "isolation")
@@ -62,110 +63,12 @@ def decimal_text(value):
 
 # boolean expressions
 
-EXPRESSION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*|[01])|([!'&*|+^()]))")
-
-
-def tokenize(text):
-    tokens, position = [], 0
-    while position < len(text):
-        match = EXPRESSION_TOKEN.match(text, position)
-        if not match:
-            if text[position:].strip():
-                raise ValueError(f"cannot read {text[position:].strip()!r}")
-            break
-        tokens.append(match.group(1) or match.group(2))
-        position = match.end()
-    return tokens
-
-
-def parse_expression(text):
-    tokens = tokenize(text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else ""
-
-    def take():
-        nonlocal position
-        token = peek()
-        if not token:
-            raise ValueError("ends early")
-        position += 1
-        return token
-
-    def starts_term(token):
-        return token in ("!", "(") or bool(PIN_NAME.fullmatch(token)) or token in ("0", "1")
-
-    def primary():
-        token = take()
-        if token == "!":
-            node = ("!", primary())
-        elif token == "(":
-            node = either()
-            if take() != ")":
-                raise ValueError("a parenthesis is not closed")
-        elif token in ("0", "1"):
-            node = int(token)
-        elif PIN_NAME.fullmatch(token):
-            node = token
-        else:
-            raise ValueError(f"unexpected {token!r}")
-        while peek() == "'":
-            take()
-            node = ("!", node)
-        return node
-
-    def exclusive():
-        node = primary()
-        while peek() == "^":
-            take()
-            node = ("^", node, primary())
-        return node
-
-    def both():
-        node = exclusive()
-        while peek() in ("&", "*") or starts_term(peek()):
-            if peek() in ("&", "*"):
-                take()
-            node = ("&", node, exclusive())
-        return node
-
-    def either():
-        node = both()
-        while peek() in ("|", "+"):
-            take()
-            node = ("|", node, both())
-        return node
-
-    if not tokens:
-        raise ValueError("is empty")
-    tree = either()
-    if position != len(tokens):
-        raise ValueError(f"unexpected {peek()!r}")
-    return tree
-
-
-def names_in(tree):
-    if isinstance(tree, tuple):
-        return set().union(*(names_in(part) for part in tree[1:]))
-    return {tree} if isinstance(tree, str) else set()
-
-
-def evaluate(tree, values):
-    if isinstance(tree, tuple):
-        parts = [evaluate(part, values) for part in tree[1:]]
-        if tree[0] == "!":
-            return 1 - parts[0]
-        return {"&": min(parts), "|": max(parts), "^": sum(parts) % 2}[tree[0]]
-    return values[tree] if isinstance(tree, str) else tree
-
-
 def expression(path, where, text, allowed):
     if not isinstance(text, str) or not text.isascii():
         raise LibertyError(path, f"{where} is not an ASCII string")
     try:
         tree = parse_expression(text)
-    except ValueError as exc:
+    except BooleanError as exc:
         raise LibertyError(path, f"{where} {text!r} is not a Liberty expression ({exc})") from None
     unknown = sorted(names_in(tree) - set(allowed))
     if unknown:

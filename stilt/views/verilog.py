@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from stilt.boolean import BooleanError, evaluate, names_in, parse as parse_function
 from stilt.netlist import NetlistError, read_cdl
 
 # Every specify delay is the cell_rise or cell_fall entry at the second input slew of the
@@ -278,116 +279,7 @@ def _grid_value(path, library, table, where):
     return value
 
 
-# boolean functions in liberty syntax
-
-_FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z0-9_]*|[01]|[!'&*|+^()])")
-
-
-def parse_function(text):
-    """Tree of ("var", name), ("const", 0 or 1), ("not", node) and ("and" | "or" | "xor", [nodes])."""
-    tokens = []
-    position = 0
-    text = text.strip()
-    while position < len(text):
-        match = _FUNCTION_TOKEN.match(text, position)
-        if not match:
-            raise ValueError(f"cannot read '{text[position:].strip()}'")
-        tokens.append(match.group(1))
-        position = match.end()
-    if not tokens:
-        raise ValueError("it is empty")
-
-    index = 0
-
-    def peek():
-        return tokens[index] if index < len(tokens) else None
-
-    def take():
-        nonlocal index
-        index += 1
-        return tokens[index - 1]
-
-    def starts_operand(token):
-        return token is not None and (token in "!(" or token[0].isalnum() or token[0] == "_")
-
-    def chain(kind, operand, operators, implicit=False):
-        items = [operand()]
-        while peek() in operators or (implicit and starts_operand(peek())):
-            if peek() in operators:
-                take()
-            items.append(operand())
-        flat = []
-        for item in items:
-            flat.extend(item[1] if item[0] == kind else [item])
-        return flat[0] if len(flat) == 1 else (kind, flat)
-
-    def either():
-        return chain("or", both, ("|", "+"))
-
-    def both():
-        return chain("and", exclusive, ("&", "*"), implicit=True)
-
-    def exclusive():
-        return chain("xor", unary, ("^",))
-
-    def unary():
-        if peek() == "!":
-            take()
-            return ("not", unary())
-        node = primary()
-        while peek() == "'":
-            take()
-            node = ("not", node)
-        return node
-
-    def primary():
-        token = peek()
-        if token is None:
-            raise ValueError("it ends where an operand is expected")
-        take()
-        if token == "(":
-            node = either()
-            if peek() != ")":
-                raise ValueError("a '(' is not closed")
-            take()
-            return node
-        if token in "01":
-            return ("const", int(token))
-        if token[0].isalpha() or token[0] == "_":
-            return ("var", token)
-        raise ValueError(f"'{token}' where an operand is expected")
-
-    tree = either()
-    if index != len(tokens):
-        raise ValueError(f"'{tokens[index]}' is not expected there")
-    return tree
-
-
-def variables(node):
-    if node[0] == "var":
-        return {node[1]}
-    if node[0] == "const":
-        return set()
-    if node[0] == "not":
-        return variables(node[1])
-    return set().union(*(variables(item) for item in node[1]))
-
-
-def evaluate(node, values):
-    kind = node[0]
-    if kind == "var":
-        return values[node[1]]
-    if kind == "const":
-        return node[1]
-    if kind == "not":
-        return 1 - evaluate(node[1], values)
-    results = [evaluate(item, values) for item in node[1]]
-    if kind == "and":
-        return int(all(results))
-    if kind == "or":
-        return int(any(results))
-    return sum(results) % 2
-
+# boolean functions
 
 def truth_table(node, names):
     table = []
@@ -489,10 +381,10 @@ def describe_cell(library_path, library, cdl_dir, name):
         raise VerilogError(f"{library_path}: [{name}] function must be a string")
     try:
         function = parse_function(text)
-    except ValueError as error:
+    except BooleanError as error:
         raise VerilogError(
             f"{library_path}: [{name}] function \"{text}\" is not a Liberty expression: {error}") from None
-    unknown = sorted(variables(function) - set(inputs))
+    unknown = sorted(names_in(function) - set(inputs))
     if unknown:
         raise VerilogError(f"{library_path}: [{name}] function \"{text}\" names {', '.join(unknown)}, not an input")
 
@@ -550,10 +442,10 @@ def cell_paths(path, library, cell):
         raise VerilogError(f"{path}: pin {cell.name}/{cell.output} has no function")
     try:
         function = parse_function(text)
-    except ValueError as error:
+    except BooleanError as error:
         raise VerilogError(
             f"{path}: pin {cell.name}/{cell.output} function \"{text}\" cannot be read: {error}") from None
-    if not variables(function) <= set(cell.inputs) or (
+    if not names_in(function) <= set(cell.inputs) or (
             truth_table(function, cell.inputs) != truth_table(cell.function, cell.inputs)):
         raise VerilogError(f"{path}: pin {cell.name}/{cell.output} function \"{text}\" differs from "
                            f"\"{cell.function_text}\" in the cell list")
@@ -577,7 +469,7 @@ def cell_paths(path, library, cell):
 
     paths = []
     for pin in cell.inputs:
-        if pin not in variables(cell.function):
+        if pin not in names_in(cell.function):
             continue
         if pin not in arcs:
             raise VerilogError(f"{path}: {cell.name}/{cell.output} has no timing arc from {pin}")
