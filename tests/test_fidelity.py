@@ -1,11 +1,13 @@
 import json
+import re
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from stilt import fidelity
 from stilt.fidelity import SweepError, Variant, judged, raised_value, verdict, width_in_sites
-from stilt.rules import Rule, load_rules, sweep_lists
+from stilt.rules import SETS, USED, Rule, load_rules, sweep_lists
 
 
 def rule(value, kind="length"):
@@ -121,3 +123,14 @@ def test_ci_six_are_swept_and_one_per_group():
     swept = sweep_lists(load_rules())["swept"]
     assert all(entry in swept for entry in fidelity.CI_SIX)
     assert [entry.split("_")[0] for entry in fidelity.CI_SIX] == ["NW", "TGO", "Act", "Gat", "Cnt", "M1"]
+
+
+def test_rule_table_lists_exactly_what_the_generator_reads():
+    # every entry key quoted in the generator's sources, against the reference table's rows
+    sources = [path for path in Path(fidelity.ROOT, "stilt").rglob("*.py")
+               if path.name not in ("rules.py", "fidelity.py")]
+    quoted = set()
+    for path in sources:
+        quoted |= set(re.findall(r"""["']([A-Za-z][A-Za-z0-9]*_[a-z0-9]+)["']""", path.read_text()))
+    read = quoted & set(USED)
+    assert read == set(SETS) - {"LU_a", "LU_b"}
