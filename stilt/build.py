@@ -243,7 +243,7 @@ def build(cell, rules, root=ROOT):
         insert(layer, polygon)
         by_net[net].append((layer, polygon))
 
-    for layer, box, net in grow_small_pieces(rules, by_net):
+    for layer, box, net in grow_small_pieces(rules, by_net, placement.width):
         insert(layer, box)
         by_net[net].append((layer, box))
 
@@ -273,14 +273,16 @@ def build(cell, rules, root=ROOT):
     return layout, placement
 
 
-def grow_small_pieces(rules, by_net):
+def grow_small_pieces(rules, by_net, width):
     """Widens or lengthens each piece of Metal1 or Metal2 short of its area, keeping the spacing.
 
-    A piece that cannot grow is left for check_areas to report.
+    A grown piece keeps half the spacing from the side edges, for the cell beside it. A piece that
+    cannot grow is left for check_areas to report.
     """
     extra = []
     for layer, area_entry, space_entry in (("Metal1", "M1_d", "M1_b"), ("Metal2", "Mn_d", "Mn_b")):
         area, space = rules[area_entry] * 1e6, rules.nm(space_entry)
+        inside = db.Box((space + 1) // 2, -template.CELL_HEIGHT, width - (space + 1) // 2, 2 * template.CELL_HEIGHT)
         regions = {}
         for net in sorted(by_net):
             regions[net] = db.Region([item for shape_layer, item in by_net[net] if shape_layer == layer])
@@ -298,7 +300,9 @@ def grow_small_pieces(rules, by_net):
                     candidates = [db.Box(box.left - step, box.bottom, box.right + step, box.top),
                                   db.Box(box.left, box.bottom - step, box.right, box.top + step)]
                     legal = [c for c in candidates
-                             if (db.Region(polygon) + db.Region(c)).merged().area() >= area
+                             if inside.contains(c.p1) and inside.contains(c.p2)
+                             and (db.Region(polygon) + db.Region(c)).merged().area() >= area
+                             and (db.Region(c) & others).is_empty()
                              and db.Region(c).separation_check(others, space).is_empty()]
                     if legal:
                         extra.append((layer, legal[0], net))
