@@ -7,7 +7,7 @@ second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Those chan
 then read by one fresh helper who saw only the requirements, the plan and the list of changes, and
 R4-1 to R4-7 are its findings. R5-1 to R5-9 were found while the generator was made to draw the CDL
 exactly with the build's own rule table, and while the first rule-table sweep ran, and R5-10 to
-R5-12 while the Liberty views were first characterised. Each row gives the failing case, its severity, the fix or
+R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change again. Each row gives the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -374,3 +374,11 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - None yet; the figure is inside the arcs check's factor of 1.35 and the definition is stated
        in the Liberty views page. Counting the input drivers needs a supply to charge them to.
      - ``signoff run``, arcs leakage items of iso_and_x1.
+   * - R5-13
+     - The growth of a piece short of M1.d (R5-6) checked only the spacing to other nets, which does
+       not see an overlap, so a wide step could lay the piece over another net; it could also run
+       past half of M1.b from a side edge, where the neighbouring cell brings its own metal.
+     - high
+     - A grown piece must not touch another net and stays half the spacing inside the side edges.
+     - ``tests/test_grow.py`` (a boxed-in piece is left for the area check, a piece at the edge
+       grows inward only, and the area just over and just under M1.d).
