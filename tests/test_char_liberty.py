@@ -275,8 +275,8 @@ def test_library_matches_the_schematics():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("no_library.toml", "not found"),
-    ("garbled_library.toml", "cannot read"),
+    ("no_library.toml", "no such file"),
+    ("garbled_library.toml", "not TOML"),
     ("missing_key_library.toml", "no ground"),
     ("output_supply_library.toml", "not a power pin"),
 ])

@@ -466,7 +466,7 @@ def toml_copy(tmp_path, edit):
      "output X swings to VDDH, which is not a power pin"),
     (lambda text: text.replace('power = ["VDD", "VDDH"]', 'power = ["VDD", "VSS"]'), "VSS, which is a ground supply"),
     (lambda text: text.replace('ground = ["VSS"]', 'ground = ["VDD"]', 1), "VDD, which is a power supply"),
-    (lambda text: text.replace('ground = ["VSS"]', 'ground = ["VSS", "VSS"]', 1), "names a supply twice"),
+    (lambda text: text.replace('ground = ["VSS"]', 'ground = ["VSS", "VSS"]', 1), "ground names 2 supplies, expected one"),
     (lambda text: text.replace('inputs = { A = "VDD" }', 'inputs = { A = "VCC" }'), "no power supply"),
     (lambda text: text.replace('enable = "EN"', 'enable = ""'), "isolation cell without an enable pin"),
     (lambda text: text.replace('data = "A"', 'data = "X"', 1), "data is 'X'"),

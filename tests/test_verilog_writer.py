@@ -287,10 +287,10 @@ def test_failure_removes_stale_model(capsys, tmp_path):
     ("function of a non-input", 'function = "A & EN"', 'function = "A & B"', ("B",)),
     ("two outputs", 'outputs = { X = "VDD" }', 'outputs = { X = "VDD", Y = "VDD" }', ("2 outputs",)),
     ("pin not in the CDL", 'power = ["VDD"]\nground', 'power = ["VDD", "VDDH"]\nground', ("VDDH",)),
-    ("port not in the list", 'ground = ["VSS"]\ndata = "A"\nenable = "EN"', 'ground = []\ndata = "A"\nenable = "EN"',
-     ("port VSS",)),
-    ("input as output", 'function = "A"\ninputs = { A = "VDD" }\noutputs = { X = "VDDH" }',
-     'function = "X"\ninputs = { X = "VDD" }\noutputs = { A = "VDDH" }', ("PININFO",)),
+    ("no ground", 'ground = ["VSS"]\ndata = "A"\nenable = "EN"', 'ground = []\ndata = "A"\nenable = "EN"',
+     ("ground names no supply",)),
+    ("data pin made the output", 'function = "A"\ninputs = { A = "VDD" }\noutputs = { X = "VDDH" }',
+     'function = "X"\ninputs = { X = "VDD" }\noutputs = { A = "VDDH" }', ("data is 'A'",)),
     ("inputs not a table", 'inputs = { A = "VDD", EN = "VDD" }', 'inputs = ["A", "EN"]', ("inputs",)),
 ])
 def test_garbled_cell_list(capsys, tmp_path, case, old, new, words):
@@ -307,6 +307,16 @@ def test_missing_cell_list(capsys, tmp_path):
 
 def test_cell_not_in_list(capsys, tmp_path):
     stops(capsys, tmp_path / "out", "lsup_en_x1", words=("[lsup_en_x1]",))
+
+
+@pytest.mark.parametrize("case, old, new, words", [
+    ("port not in the list", ".SUBCKT lsup_xc_x1 A X VDD VDDH VSS\n*.PININFO A:I",
+     ".SUBCKT lsup_xc_x1 A B X VDD VDDH VSS\n*.PININFO A:I B:I", ("port B of lsup_xc_x1 is in neither",)),
+    ("direction disagrees", "*.PININFO A:I", "*.PININFO A:O", ("PININFO gives A direction O",)),
+])
+def test_cdl_against_the_cell_list(capsys, tmp_path, case, old, new, words):
+    edited(tmp_path, CASES / "lsup_xc_x1.cdl", old, new)
+    stops(capsys, tmp_path / "out", "lsup_xc_x1", cdl_dir=tmp_path, words=words)
 
 
 def test_missing_cdl(capsys, tmp_path):

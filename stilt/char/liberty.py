@@ -6,9 +6,7 @@ import os
 import queue
 import shutil
 import sys
-import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -18,13 +16,13 @@ from stilt.char.corners import (
     CORNERS, SPICEINIT, CornerError, deck_control, deck_header, kit_root, number, parse,
     prepare_folder, read_netlist, run_ngspice,
 )
+from stilt.library import Cell, LibraryError, function_tree, read_library as read_cell_list
 from stilt.template import CELL_HEIGHT
 from stilt.views.lef import LefError, cell_width, load_cell
 
 LIBERTY_CORNERS = ("typ", "slow")
 SLEWS = (0.02e-9, 0.1e-9, 0.4e-9, 1.2e-9)
 LOADS = (5e-15, 50e-15, 150e-15, 600e-15)
-KINDS = ("level_up", "level_down", "isolation")
 
 # 20 % to 80 % of a straight ramp is 0.6 of its length
 RAMP_SHARE = 0.6
@@ -52,22 +50,6 @@ class CharError(Exception):
 
 
 @dataclass(frozen=True)
-class Cell:
-    name: str
-    kind: str
-    function: str
-    inputs: dict
-    outputs: dict
-    power: tuple
-    ground: tuple
-    data: str
-    enable: str
-
-    def pins(self):
-        return set(self.inputs) | set(self.outputs) | set(self.power) | set(self.ground)
-
-
-@dataclass(frozen=True)
 class Arc:
     pin: str
     output: str
@@ -91,12 +73,9 @@ class Function:
     def __init__(self, text, names):
         self.text = text
         try:
-            self.tree = boolean.parse(text)
+            self.tree = function_tree(text, names)
         except boolean.BooleanError as error:
-            raise CharError(f"cannot read the function {text!r}: {error}") from None
-        unknown = sorted(boolean.names_in(self.tree) - set(names))
-        if unknown:
-            raise CharError(f"the function {text!r} names {', '.join(unknown)}, which is not an input")
+            raise CharError(f"the function {text!r} {error}") from None
 
     def __call__(self, state):
         try:
@@ -108,58 +87,10 @@ class Function:
 # cells
 
 def read_library(path):
-    path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CharError(f"{path}: not found") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{path}: cannot read it ({error})") from None
-
-    cells = {}
-    for name, entry in table.items():
-        if not isinstance(entry, dict):
-            raise CharError(f"{path}: {name} is not a table")
-        cells[name] = read_cell(path, name, entry)
-    if not cells:
-        raise CharError(f"{path}: no cells")
-    return cells
-
-
-def read_cell(path, name, entry):
-    where = f"{path}: {name}"
-    expected = {"kind", "function", "inputs", "outputs", "power", "ground", "data", "enable"}
-    missing = expected - set(entry)
-    unknown = set(entry) - expected
-    if missing:
-        raise CharError(f"{where}: no {', '.join(sorted(missing))}")
-    if unknown:
-        raise CharError(f"{where}: unknown key {', '.join(sorted(unknown))}")
-    if entry["kind"] not in KINDS:
-        raise CharError(f"{where}: kind {entry['kind']!r} is not one of {', '.join(KINDS)}")
-    for key in ("function", "data", "enable"):
-        if not isinstance(entry[key], str):
-            raise CharError(f"{where}: {key} is not a string")
-    for key in ("inputs", "outputs"):
-        pins = entry[key]
-        if not isinstance(pins, dict) or not pins or not all(isinstance(v, str) for v in pins.values()):
-            raise CharError(f"{where}: {key} must map each pin to a supply")
-    for key in ("power", "ground"):
-        if not isinstance(entry[key], list) or not entry[key] or not all(isinstance(v, str) for v in entry[key]):
-            raise CharError(f"{where}: {key} must list the supply pins")
-
-    cell = Cell(name, entry["kind"], entry["function"], dict(entry["inputs"]), dict(entry["outputs"]),
-                tuple(entry["power"]), tuple(entry["ground"]), entry["data"], entry["enable"])
-    if len(cell.outputs) != 1:
-        raise CharError(f"{where}: one output is supported, not {len(cell.outputs)}")
-    for pin, supply in cell.outputs.items():
-        if supply not in cell.power:
-            raise CharError(f"{where}: output {pin} swings to {supply}, which is not a power pin of the cell")
-    for pin in (cell.data, cell.enable):
-        if pin and pin not in cell.inputs:
-            raise CharError(f"{where}: {pin} is not an input")
-    Function(cell.function, cell.inputs)
-    return cell
+        return read_cell_list(path)
+    except LibraryError as error:
+        raise CharError(str(error)) from None
 
 
 def arcs(cell):

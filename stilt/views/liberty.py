@@ -3,21 +3,19 @@ import json
 import math
 import re
 import sys
-import tomllib
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from stilt.boolean import BooleanError, evaluate, names_in, parse as parse_expression
+from stilt.library import LibraryError, read_library
 from stilt.views.lef import write_atomic
 
-KINDS = ("level_up", "level_down", "isolation")
 SHIFTER_TYPES = {"level_up": "LH", "level_down": "HL"}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DELAY_TABLES = ("cell_rise", "cell_fall")
 SLEW_TABLES = ("rise_transition", "fall_transition")
 INPUT_CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
 LEAST_POINTS = 4
-PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 CORNER_NAME = re.compile(r"[A-Za-z0-9_]+")
 
 # supply name -> key of its voltage in the corner, None for ground
@@ -78,91 +76,11 @@ def expression(path, where, text, allowed):
 
 # library.toml
 
-def read_toml(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LibertyError(path, "no such file")
-    try:
-        with path.open("rb") as stream:
-            return tomllib.load(stream)
-    except tomllib.TOMLDecodeError as exc:
-        raise LibertyError(path, f"not TOML ({exc})") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise LibertyError(path, f"cannot read ({exc})") from None
-
-
-def supply_list(path, name, facts, key, grounded):
-    value = facts.get(key)
-    if not isinstance(value, list) or not value or not all(isinstance(item, str) for item in value):
-        raise LibertyError(path, f"[{name}] {key} is not a list of supply names")
-    for supply in value:
-        if supply not in SUPPLIES:
-            raise LibertyError(path, f"[{name}] {key} names {supply}, which is none of {', '.join(SUPPLIES)}")
-        if (SUPPLIES[supply] is None) != grounded:
-            sort = "ground" if SUPPLIES[supply] is None else "power"
-            raise LibertyError(path, f"[{name}] {key} names {supply}, which is a {sort} supply")
-    if len(set(value)) != len(value):
-        raise LibertyError(path, f"[{name}] {key} names a supply twice")
-    return sorted(value)
-
-
-def pin_table(path, name, facts, key):
-    value = facts.get(key)
-    if not isinstance(value, dict) or not value:
-        raise LibertyError(path, f"[{name}] {key} is not a table of pins")
-    for pin, supply in value.items():
-        if not PIN_NAME.fullmatch(pin) or pin in SUPPLIES:
-            raise LibertyError(path, f"[{name}] {key} has the pin name {pin!r}")
-        if supply not in SUPPLIES or SUPPLIES[supply] is None:
-            raise LibertyError(path, f"[{name}] {key}.{pin} swings to {supply!r}, which is no power supply")
-    return dict(value)
-
-
 def read_cells(path):
-    path = Path(path)
-    table = read_toml(path)
-    if not table:
-        raise LibertyError(path, "holds no cell")
-    cells = {}
-    for name, facts in table.items():
-        if not isinstance(facts, dict):
-            raise LibertyError(path, f"{name} is not a table")
-        kind = facts.get("kind")
-        if kind not in KINDS:
-            raise LibertyError(path, f"[{name}] kind is {kind!r}, expected one of {', '.join(KINDS)}")
-        inputs = pin_table(path, name, facts, "inputs")
-        outputs = pin_table(path, name, facts, "outputs")
-        if set(inputs) & set(outputs):
-            raise LibertyError(path, f"[{name}] {', '.join(sorted(set(inputs) & set(outputs)))} is both input and output")
-        if len(outputs) != 1:
-            raise LibertyError(path, f"[{name}] has {len(outputs)} outputs, and one function can describe only one")
-        power = supply_list(path, name, facts, "power", False)
-        ground = supply_list(path, name, facts, "ground", True)
-        if len(ground) != 1:
-            raise LibertyError(path, f"[{name}] ground names {len(ground)} supplies, expected one")
-        for pin, supply in outputs.items():
-            if supply not in power:
-                raise LibertyError(path, f"[{name}] output {pin} swings to {supply}, which is not a power pin of the cell")
-        function = expression(path, f"[{name}] function", facts.get("function"), inputs)
-        data, enable = facts.get("data"), facts.get("enable")
-        if data not in inputs:
-            raise LibertyError(path, f"[{name}] data is {data!r}, which is not an input")
-        if enable != "" and (enable not in inputs or enable == data):
-            raise LibertyError(path, f"[{name}] enable is {enable!r}, which is neither \"\" nor an input other than the data pin")
-        if kind == "isolation" and not enable:
-            raise LibertyError(path, f"[{name}] is an isolation cell without an enable pin")
-        cells[name] = {
-            "kind": kind,
-            "function": facts["function"],
-            "tree": function,
-            "inputs": inputs,
-            "outputs": outputs,
-            "power": power,
-            "ground": ground,
-            "data": data,
-            "enable": enable,
-        }
-    return cells
+    try:
+        return read_library(path)
+    except LibraryError as error:
+        raise LibertyError(error.path, error.problem) from None
 
 
 # LEF
@@ -192,8 +110,8 @@ def read_lef(path, name, cell):
     # pins against library.toml
     pins = {pin: re.search(r"^\s*DIRECTION\s+(\w+)\s*;", block, re.M)
             for pin, block in re.findall(r"^\s*PIN\s+(\S+)\s*\n(.*?)^\s*END\s+\1\s*$", body, re.M | re.S)}
-    wanted = {**{pin: "INPUT" for pin in cell["inputs"]}, **{pin: "OUTPUT" for pin in cell["outputs"]}}
-    supplies = set(cell["power"]) | set(cell["ground"])
+    wanted = {**{pin: "INPUT" for pin in cell.inputs}, **{pin: "OUTPUT" for pin in cell.outputs}}
+    supplies = set(cell.power) | set(cell.ground)
     if set(pins) != set(wanted) | supplies:
         missing = sorted((set(wanted) | supplies) - set(pins))
         extra = sorted(set(pins) - set(wanted) - supplies)
@@ -297,9 +215,9 @@ def read_corner(checker, data):
 def read_cell(checker, name, cell, data, shape):
     where = f"cells.{name}"
     inputs = checker.field(data, "inputs", where)
-    if set(inputs) != set(cell["inputs"]):
+    if set(inputs) != set(cell.inputs):
         checker.fail(f"{where}.inputs", f"has {', '.join(sorted(inputs)) or 'no pin'}, "
-                     f"and library.toml {', '.join(sorted(cell['inputs']))}")
+                     f"and library.toml {', '.join(sorted(cell.inputs))}")
     capacitances = {}
     for pin in sorted(inputs):
         entry = checker.field(inputs, pin, f"{where}.inputs")
@@ -307,24 +225,24 @@ def read_cell(checker, name, cell, data, shape):
                              for key in INPUT_CAPACITANCES}
 
     # arcs
-    output = next(iter(cell["outputs"]))
+    output = next(iter(cell.outputs))
     arcs, seen = [], set()
     for index, arc in enumerate(checker.field(data, "arcs", where, list)):
         place = f"{where}.arcs[{index}]"
         related = checker.field(arc, "related_pin", place, str)
         pin = checker.field(arc, "pin", place, str)
-        if related not in cell["inputs"]:
+        if related not in cell.inputs:
             checker.fail(f"{place}.related_pin", f"is {related!r}, not an input of {name}")
         if pin != output:
             checker.fail(f"{place}.pin", f"is {pin!r}, not the output of {name}")
-        if related not in names_in(cell["tree"]):
-            checker.fail(place, f"times {related}, which the function {cell['function']!r} does not depend on")
+        if related not in names_in(cell.tree):
+            checker.fail(place, f"times {related}, which the function {cell.function!r} does not depend on")
         sense = checker.field(arc, "timing_sense", place, str)
         if sense not in SENSES:
             checker.fail(f"{place}.timing_sense", f"is {sense!r}, expected one of {', '.join(SENSES)}")
         when = checker.field(arc, "when", place, str)
         if when:
-            expression(checker.path, f"{place}.when", when, set(cell["inputs"]) - {related})
+            expression(checker.path, f"{place}.when", when, set(cell.inputs) - {related})
         if (related, when) in seen:
             checker.fail(place, f"repeats the arc from {related}" + f" when {when}" * bool(when))
         seen.add((related, when))
@@ -332,16 +250,16 @@ def read_cell(checker, name, cell, data, shape):
         tables = {key: checker.table(arc, key, place, shape, signed=True) for key in DELAY_TABLES}
         tables |= {key: checker.table(arc, key, place, shape, positive=True) for key in SLEW_TABLES}
         energy = checker.field(arc, "internal_power", place)
-        if set(energy) != set(cell["power"]):
+        if set(energy) != set(cell.power):
             checker.fail(f"{place}.internal_power", f"has {', '.join(sorted(energy)) or 'no supply'}, "
-                         f"and the cell's power pins are {', '.join(cell['power'])}")
+                         f"and the cell's power pins are {', '.join(sorted(cell.power))}")
         # the input's driver can push charge back into a supply through the gates it drives, so an
         # edge may take slightly less than nothing from the cell's supplies
         power = {supply: {edge: checker.table(energy[supply], edge, f"{place}.internal_power.{supply}", shape,
                                               signed=True)
                           for edge in ("rise", "fall")} for supply in sorted(energy)}
         arcs.append({"related": related, "when": when, "sense": sense, "tables": tables, "power": power})
-    missing = sorted(names_in(cell["tree"]) - {arc["related"] for arc in arcs})
+    missing = sorted(names_in(cell.tree) - {arc["related"] for arc in arcs})
     if missing:
         checker.fail(f"{where}.arcs", f"has no arc from {', '.join(missing)} to {output}")
     arcs.sort(key=lambda arc: (arc["related"], arc["when"]))
@@ -351,19 +269,19 @@ def read_cell(checker, name, cell, data, shape):
     for index, state in enumerate(checker.field(data, "leakage", where, list)):
         place = f"{where}.leakage[{index}]"
         when = checker.field(state, "when", place, str)
-        tree = expression(checker.path, f"{place}.when", when, cell["inputs"])
+        tree = expression(checker.path, f"{place}.when", when, cell.inputs)
         total = checker.field(state, "power_pw", place, float)
         parts = checker.field(state, "by_supply_pw", place)
-        if set(parts) != set(cell["power"]):
+        if set(parts) != set(cell.power):
             checker.fail(f"{place}.by_supply_pw", f"has {', '.join(sorted(parts)) or 'no supply'}, "
-                         f"and the cell's power pins are {', '.join(cell['power'])}")
+                         f"and the cell's power pins are {', '.join(sorted(cell.power))}")
         parts = {supply: checker.value(parts[supply], f"{place}.by_supply_pw.{supply}") for supply in sorted(parts)}
         if abs(sum(parts.values()) - total) > 1e-3 * total + 1e-6:
             checker.fail(place, f"gives {number(total)} pW in all, and its supplies add up to {number(sum(parts.values()))} pW")
         states.append({"when": when, "tree": tree, "total": total, "parts": parts})
     if not states:
         checker.fail(f"{where}.leakage", "is empty")
-    pins = sorted(cell["inputs"])
+    pins = sorted(cell.inputs)
     for levels in range(2 ** len(pins)):
         vector = {pin: (levels >> bit) & 1 for bit, pin in enumerate(pins)}
         matched = [state["when"] for state in states if evaluate(state["tree"], vector)]
@@ -416,27 +334,27 @@ def table_lines(kind, template, rows, slews, loads, indent):
 
 
 def signal_pins(cell):
-    pins = {pin: ("input", supply) for pin, supply in cell["inputs"].items()}
-    pins |= {pin: ("output", supply) for pin, supply in cell["outputs"].items()}
+    pins = {pin: ("input", supply) for pin, supply in cell.inputs.items()}
+    pins |= {pin: ("output", supply) for pin, supply in cell.outputs.items()}
     return dict(sorted(pins.items()))
 
 
 def power_pin_of(cell, supply):
-    return supply if supply in cell["power"] else cell["power"][0]
+    return supply if supply in cell.power else sorted(cell.power)[0]
 
 
 def shifter_supplies(cell):
-    return cell["inputs"][cell["data"]], next(iter(cell["outputs"].values()))
+    return cell.inputs[cell.data], next(iter(cell.outputs.values()))
 
 
 def check_shifters(json_path, cells_path, cells, corner):
     volts = corner["volts"]
     for name, cell in sorted(cells.items()):
-        if cell["kind"] not in SHIFTER_TYPES:
+        if cell.kind not in SHIFTER_TYPES:
             continue
         source, target = shifter_supplies(cell)
-        if (volts[source] < volts[target]) != (cell["kind"] == "level_up"):
-            raise LibertyError(cells_path, f"[{name}] is {cell['kind']}, and its data input swings to {source} "
+        if (volts[source] < volts[target]) != (cell.kind == "level_up"):
+            raise LibertyError(cells_path, f"[{name}] is {cell.kind}, and its data input swings to {source} "
                                f"({number(volts[source])} V) while its output swings to {target} ({number(volts[target])} V)")
         for supply in (source, target):
             low, high = SUPPLY_RANGES[supply]
@@ -454,7 +372,7 @@ def cell_lines(name, cell, measured, templates, slews, loads):
     lines = [f"  cell ({name}) {{", f"    area : {decimal_text(measured['area'])};"]
 
     # level shifter or clamp
-    kind = cell["kind"]
+    kind = cell.kind
     if kind in SHIFTER_TYPES:
         source, target = shifter_supplies(cell)
         lines += [
@@ -468,8 +386,9 @@ def cell_lines(name, cell, measured, templates, slews, loads):
 
     # supplies and leakage
     lines.append(f"    cell_leakage_power : {number(measured['default'])};")
-    for supply in cell["power"] + cell["ground"]:
-        pg_type = "primary_power" if supply in cell["power"] else "primary_ground"
+    power, ground = sorted(cell.power), sorted(cell.ground)
+    for supply in power + ground:
+        pg_type = "primary_power" if supply in power else "primary_ground"
         lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};", f"      pg_type : {pg_type};", "    }"]
     for state in measured["leakage"]:
         for supply, value in state["parts"].items():
@@ -482,28 +401,27 @@ def cell_lines(name, cell, measured, templates, slews, loads):
             ]
 
     # pins
-    ground = cell["ground"][0]
     prefix = "level_shifter" if kind in SHIFTER_TYPES else "isolation_cell"
-    down = " + ".join([f"!{supply}" for supply in cell["power"]] + cell["ground"])
+    down = " + ".join([f"!{supply}" for supply in power] + ground)
     for pin, (direction, supply) in signal_pins(cell).items():
         lines += [
             f"    pin ({pin}) {{",
             f"      direction : {direction};",
             f"      related_power_pin : {power_pin_of(cell, supply)};",
-            f"      related_ground_pin : {ground};",
+            f"      related_ground_pin : {ground[0]};",
         ]
         if direction == "input":
             lines.append(f"      input_signal_level : {supply};")
-            if pin == cell["data"]:
+            if pin == cell.data:
                 lines.append(f"      {prefix}_data_pin : true;")
-            if pin == cell["enable"]:
+            if pin == cell.enable:
                 lines.append(f"      {prefix}_enable_pin : true;")
             lines += [f"      {key} : {number(value)};" for key, value in measured["capacitances"][pin].items()]
             lines += [f"      max_transition : {number(slews[-1])};", "    }"]
             continue
         lines += [
             f"      output_signal_level : {supply};",
-            f"      function : \"{cell['function']}\";",
+            f"      function : \"{cell.function}\";",
             f"      power_down_function : \"{down}\";",
             f"      max_capacitance : {number(loads[-1])};",
         ]

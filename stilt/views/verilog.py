@@ -4,12 +4,12 @@ import os
 import re
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
 from stilt.boolean import BooleanError, evaluate, names_in, parse as parse_function
+from stilt.library import LibraryError, read_library
 from stilt.netlist import NetlistError, read_cdl
 
 # Every specify delay is the cell_rise or cell_fall entry at the second input slew of the
@@ -336,62 +336,20 @@ class Cell:
     function_text: str
 
 
-def _toml_table(path, data, name):
-    if name not in data:
-        raise VerilogError(f"{path}: no table [{name}]")
-    table = data[name]
-    if not isinstance(table, dict):
-        raise VerilogError(f"{path}: {name} is not a table")
-    return table
-
-
-def _names(path, cell, table, key, kind):
-    value = table.get(key)
-    if kind is dict:
-        if not isinstance(value, dict) or not all(isinstance(item, str) for item in value.values()):
-            raise VerilogError(f"{path}: [{cell}] {key} must be a table of pin = \"SUPPLY\"")
-        return list(value)
-    if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
-        raise VerilogError(f"{path}: [{cell}] {key} must be a list of pin names")
-    return value
-
-
-def read_library(path):
-    path = Path(path)
+def read_cell_list(path):
     try:
-        with path.open("rb") as stream:
-            return tomllib.load(stream)
-    except FileNotFoundError:
-        raise VerilogError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"{path}: cannot read the TOML ({error})") from None
-    except OSError as error:
-        raise VerilogError(f"{path}: cannot read the file ({error.strerror or error})") from None
+        return read_library(path)
+    except LibraryError as error:
+        raise VerilogError(str(error)) from None
 
 
-def describe_cell(library_path, library, cdl_dir, name):
-    table = _toml_table(library_path, library, name)
-    inputs = _names(library_path, name, table, "inputs", dict)
-    outputs = _names(library_path, name, table, "outputs", dict)
-    supplies = _names(library_path, name, table, "power", list) + _names(library_path, name, table, "ground", list)
-    if len(outputs) != 1:
-        raise VerilogError(f"{library_path}: [{name}] has {len(outputs)} outputs, and one function needs exactly one")
-    text = table.get("function")
-    if not isinstance(text, str):
-        raise VerilogError(f"{library_path}: [{name}] function must be a string")
-    try:
-        function = parse_function(text)
-    except BooleanError as error:
-        raise VerilogError(
-            f"{library_path}: [{name}] function \"{text}\" is not a Liberty expression: {error}") from None
-    unknown = sorted(names_in(function) - set(inputs))
-    if unknown:
-        raise VerilogError(f"{library_path}: [{name}] function \"{text}\" names {', '.join(unknown)}, not an input")
-
+def describe_cell(library_path, cells, cdl_dir, name):
+    if name not in cells:
+        raise VerilogError(f"{library_path}: no table [{name}]")
+    facts = cells[name]
+    inputs, outputs = list(facts.inputs), list(facts.outputs)
+    supplies = [*facts.power, *facts.ground]
     listed = inputs + outputs + supplies
-    repeated = sorted({pin for pin in listed if listed.count(pin) > 1})
-    if repeated:
-        raise VerilogError(f"{library_path}: [{name}] lists {', '.join(repeated)} more than once")
 
     cdl_path = Path(cdl_dir) / f"{name}.cdl"
     try:
@@ -419,8 +377,8 @@ def describe_cell(library_path, library, cdl_dir, name):
         supplies=supplies,
         inputs=[port for port in subckt.ports if port in inputs],
         output=outputs[0],
-        function=function,
-        function_text=text,
+        function=facts.tree,
+        function_text=facts.function,
     )
 
 
@@ -560,12 +518,12 @@ def module_text(cell, paths, library_name):
 
 
 def build_models(library_path, liberty_path, cdl_dir, names):
-    library = read_library(library_path)
+    cells = read_cell_list(library_path)
     liberty = read_liberty(liberty_path)
     library_name = liberty.args[0] if len(liberty.args) == 1 else Path(liberty_path).stem
     models = {}
     for name in names:
-        cell = describe_cell(library_path, library, cdl_dir, name)
+        cell = describe_cell(library_path, cells, cdl_dir, name)
         models[name] = module_text(cell, cell_paths(liberty_path, liberty, cell), library_name)
     return models
 
