@@ -43,7 +43,10 @@ MACRO iso_and_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
+        RECT 0.18 2.58 0.34 3.56 ;
+        RECT 1.2 2.58 1.36 3.56 ;
         RECT 0 3.56 1.92 4 ;
+        RECT 0.435 4 0.595 5.29 ;
     END
   END VDD
   PIN VSS
@@ -53,30 +56,31 @@ MACRO iso_and_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 1.92 0.22 ;
+        RECT 1.2 0.22 1.36 1.1 ;
+        RECT 0.435 6.41 0.595 7.34 ;
         RECT 0 7.34 1.92 7.78 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.2 0.22 1.36 1.1 ;
       RECT 0.18 0.5 0.34 0.805 ;
       RECT 0.69 0.5 0.85 1.1 ;
       RECT 0.105 0.805 0.415 1.115 ;
-      RECT 0.18 2.58 0.34 3.56 ;
       RECT 0.69 2.58 0.85 2.605 ;
-      RECT 1.2 2.58 1.36 3.56 ;
       RECT 0.615 2.605 0.925 2.915 ;
       RECT 0.69 2.915 0.85 3.18 ;
-      RECT 0.435 4 0.595 5.29 ;
-      RECT 0.615 5.705 0.925 6.015 ;
-      RECT 0.435 6.41 0.595 7.34 ;
+      RECT 0.36 5.705 0.67 6.015 ;
+      RECT 0.67 5.71 0.925 6.01 ;
     LAYER Metal2 ;
-      RECT 0.115 0.815 0.405 1.105 ;
-      RECT 0.16 1.105 0.36 2.66 ;
-      RECT 0.625 2.615 0.915 2.905 ;
-      RECT 0.16 2.66 0.625 2.86 ;
-      RECT 0.67 2.905 0.87 5.715 ;
-      RECT 0.625 5.715 0.915 6.005 ;
+      RECT 0.115 0.815 0.405 1.06 ;
+      RECT 0.405 0.86 1.66 1.06 ;
+      RECT 0.115 1.06 0.405 1.105 ;
+      RECT 1.46 1.06 1.66 2.66 ;
+      RECT 0.625 2.615 0.915 2.66 ;
+      RECT 0.415 2.66 0.915 2.905 ;
+      RECT 0.915 2.66 1.66 2.86 ;
+      RECT 0.415 2.905 0.615 5.715 ;
+      RECT 0.37 5.715 0.66 6.005 ;
   END
 END iso_and_x1
 

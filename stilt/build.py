@@ -183,7 +183,7 @@ def corner_fills(region, points, width):
             yield db.Box(min(xs), min(ys), max(xs), max(ys))
 
 
-def wire(rules, placement, hint_path):
+def wire(rules, placement, hint_path, ports=()):
     """Terminal metal of each net, and the routes between its pieces."""
     owned = terminal_shapes(placement)
     owned += supply_ties(rules, placement, owned, hint_path)
@@ -202,7 +202,8 @@ def wire(rules, placement, hint_path):
         nets[net] = [[(layer, box) for layer, box in g if layer in ("Metal1", "Metal2")]
                      for g in groups]
     try:
-        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets)
+        pins = [port for port in ports if port not in SUPPLIES]
+        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, pins=pins)
     except RouteError as error:
         raise RouteError(f"{hint_path}: {error}") from None
     return owned, by_net, routed
@@ -215,7 +216,7 @@ def build(cell, rules, root=ROOT):
     hint = read_hint(hint_path)
 
     placement = place(rules, subckt, hint, hint_path)
-    owned, by_net, routed = wire(rules, placement, hint_path)
+    owned, by_net, routed = wire(rules, placement, hint_path, subckt.ports)
 
     for shape in routed:
         net = shape.role[6:]

@@ -221,10 +221,32 @@ def draw_path(grid, path, net):
     return shapes
 
 
-def route(rules, width, height, obstacles, nets, order=None):
+def reserve_access(grid, net, groups):
+    """Keeps one Via1 position on the net's Metal1 free of other nets' Metal2, for the block's router.
+
+    The position nearest the middle of the net's largest Metal1 terminal is taken.
+    """
+    terminals = sorted((box for group in groups for layer, box in group if layer == "Metal1"),
+                       key=lambda box: (-box.area(), box.left, box.bottom))
+    for box in terminals:
+        centre = box.center()
+        nodes = [node for node in grid.nodes_in("Metal1", box) if grid.via_ok(node[1], node[2], net)]
+        if not nodes:
+            continue
+        _, column, row = min(nodes, key=lambda node: (abs(grid.x(node[1]) - centre.x) + abs(grid.y(node[2]) - centre.y),
+                                                       node[1], node[2]))
+        half = grid.half_pad["Metal2"]
+        x, y = grid.x(column), grid.y(row)
+        grid.block("Metal2", db.Box(x - half, y - half, x + half, y + half), net)
+        return column, row
+    raise RouteError(f"pin {net}: no Via1 position on its Metal1 keeps the Metal2 spacing from other nets")
+
+
+def route(rules, width, height, obstacles, nets, order=None, pins=()):
     """Routes each net of `nets` (net -> list of groups, a group being a list of (layer, box)).
 
     obstacles: list of (layer, box, net) drawn before routing, terminals included.
+    pins: nets that keep a free Via1 position on their Metal1 for the block's router.
     Returns the new shapes.
     """
     # terminal centres, on the drawing grid
@@ -241,6 +263,8 @@ def route(rules, width, height, obstacles, nets, order=None):
             grid.block(layer, box, net)
         elif layer == "Via1":
             grid.block_cut(box)
+    access = {net: reserve_access(grid, net, nets[net]) for net in sorted(pins)}
+
     drawn = []
     for net in order or sorted(nets):
         groups = nets[net]
@@ -273,4 +297,8 @@ def route(rules, width, height, obstacles, nets, order=None):
                 elif shape.layer == "Via1":
                     grid.block_cut(shape.box)
             drawn += shapes
+
+    for net, (column, row) in sorted(access.items()):
+        if not grid.free(grid.via_block, "Metal2", column, row, net):
+            raise RouteError(f"pin {net}: its reserved Via1 position at ({grid.x(column)}, {grid.y(row)}) was taken")
     return drawn

@@ -40,13 +40,17 @@ MACRO lef_demo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.3 1.5 0.6 2 ;
+        RECT 0.3 1.5 0.6 2.3 ;
+      LAYER Metal2 ;
+        RECT 0.25 1.9 0.65 2.5 ;
     END
   END A
   PIN VDDH
     DIRECTION INOUT ;
     USE POWER ;
     PORT
+      LAYER Metal2 ;
+        RECT 0.86 6.06 1.16 6.36 ;
       LAYER Metal3 ;
         RECT 0 6 1.92 6.42 ;
     END
@@ -73,7 +77,6 @@ MACRO lef_demo
   OBS
     LAYER Metal1 ;
       RECT 0.8 0.6 1 3 ;
-      RECT 0.3 2 0.6 2.3 ;
       RECT 0.8 3 1.2 3.2 ;
     LAYER Metal2 ;
       RECT 0.7 1 1.5 1.2 ;
@@ -98,7 +101,9 @@ def demo_shapes():
         ],
         "Metal1.pin": rails + [db.Box(300, 1500, 600, 2000), db.Box(1400, 600, 1640, 3200)],
         "Metal1.text": [("VSS", 960, 0), ("VSS", 960, 7560), ("VDD", 960, 3780), ("A", 450, 1750), ("X", 1520, 1900)],
-        "Metal2": [db.Box(1300, 2400, 1700, 2700)],
+        "Via1": [db.Box(355, 2005, 545, 2195)],
+        "Metal2": [db.Box(1300, 2400, 1700, 2700), db.Box(250, 1900, 650, 2500), db.Box(860, 6060, 1160, 6360)],
+        "Via2": [db.Box(915, 6115, 1105, 6305)],
         "Metal2.pin": [db.Box(1300, 2400, 1700, 2700)],
         "Metal2.text": [("X", 1500, 2550)],
         "Metal3": [strap],
@@ -231,6 +236,26 @@ def test_metal_covered(tmp_path):
     assert lines[first].startswith("      RECT ")
     uncovered, invented = coverage(gds, "".join(lines[:first] + lines[first + 1:]))
     assert not uncovered["Metal1"].is_empty()
+
+
+# pins grown through vias
+def test_jumper_without_via_is_obstruction(tmp_path):
+    def cut_via(shapes):
+        shapes["Via1"] = []
+
+    text = macro_lef(demo_gds(tmp_path, cut_via), CELL, DIRECTIONS)
+    regions = lef_regions(text)
+    jumper = db.Region(db.Box(250, 1900, 650, 2500))
+    assert (regions["PIN"]["Metal2"] & jumper).is_empty()
+    assert (regions["OBS"]["Metal2"] ^ (jumper + db.Region(db.Box(700, 1000, 1500, 1200)))).is_empty()
+
+
+def test_pins_joined_by_metal(tmp_path):
+    def short(shapes):
+        shapes["Metal2"].append(db.Box(600, 2200, 1400, 2500))
+
+    with pytest.raises(LefError, match=r"pins A and X are joined by Metal1 near \(0\.3, 1\.5\)"):
+        macro_lef(demo_gds(tmp_path, short), CELL, DIRECTIONS)
 
 
 # site LEF

@@ -14,6 +14,7 @@ from stilt.template import CELL_HEIGHT, SITE_WIDTH
 SITE = "CoreSiteDH"
 DBU = 0.001
 METALS = ("Metal1", "Metal2", "Metal3")
+CUTS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"))
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 ABUTMENT = ("VDD", "VSS")
@@ -146,6 +147,44 @@ def read_pins(gds_path, layout, cell):
     return pins
 
 
+def joined_pins(gds_path, layout, cell, pins, drawn):
+    """Each pin grown by the metal that touches it or that a via stack joins to it.
+
+    A pin left as its labelled shape alone would put a same-net jumper over it into OBS, and the
+    router would then find no way onto the pin.
+    """
+    conductors = {metal: drawn[metal].merged() for metal in METALS}
+    cuts = {cut: flat_region(layout, cell, cut) for cut, _, _ in CUTS}
+    grown = {}
+    for name in sorted(pins):
+        found = {metal: conductors[metal].interacting(pins[name].get(metal, db.Region())) for metal in METALS}
+        while True:
+            before = sum(found[metal].count() for metal in METALS)
+            for cut, lower, upper in CUTS:
+                found[upper] = (found[upper] + conductors[upper].interacting(
+                    cuts[cut].interacting(found[lower]))).merged()
+                found[lower] = (found[lower] + conductors[lower].interacting(
+                    cuts[cut].interacting(found[upper]))).merged()
+            if sum(found[metal].count() for metal in METALS) == before:
+                break
+        grown[name] = {}
+        for metal in METALS:
+            region = (found[metal] + pins[name].get(metal, db.Region())).merged()
+            if not region.is_empty():
+                grown[name][metal] = region
+
+    # metal of two pins joined is a short in the layout
+    names = sorted(grown)
+    for index, first in enumerate(names):
+        for second in names[index + 1:]:
+            for metal in METALS:
+                common = grown[first].get(metal, db.Region()) & grown[second].get(metal, db.Region())
+                if not common.is_empty():
+                    corner = point_text(common.bbox().p1)
+                    raise LefError(f"{gds_path}: pins {first} and {second} are joined by {metal} near {corner}")
+    return grown
+
+
 def rectangles(region):
     pieces = region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids)
     boxes = sorted((box.bottom, box.left, box.top, box.right) for box in (piece.bbox() for piece in pieces.each()))
@@ -166,15 +205,19 @@ def macro_lef(gds_path, cell_name, directions):
     if extra:
         raise LefError(f"{gds_path}: layout pin {', '.join(extra)} is not a port of the CDL")
 
+    drawn = {}
+    for metal in METALS:
+        drawn[metal] = flat_region(layout, cell, metal)
+        check_rectilinear(gds_path, metal, drawn[metal])
+    pins = joined_pins(gds_path, layout, cell, pins, drawn)
+
     # obstructions
     obstructions = {}
     for metal in METALS:
-        drawn = flat_region(layout, cell, metal)
-        check_rectilinear(gds_path, metal, drawn)
         covered = db.Region()
         for shapes in pins.values():
             covered += shapes.get(metal, db.Region())
-        obstructions[metal] = rectangles(drawn - covered)
+        obstructions[metal] = rectangles(drawn[metal] - covered)
 
     lines = [
         HEADER,
