@@ -186,6 +186,12 @@ def test_negative_leakage_limit():
         liberty.leakage_figures(PROBE, TYP, leakage_values(0.0, -2.76e-9))
 
 
+@pytest.mark.parametrize("current, kept", [(-0.99e-15, 0.0), (0.99e-15, 0.0), (-1.01e-15, -1.01e-15), (1.01e-15, 1.01e-15)])
+def test_leakage_current_floor(current, kept):
+    states = liberty.leakage_figures(PROBE, TYP, leakage_values(0.0, current))
+    assert states[1]["by_supply_pw"]["VDD"] == pytest.approx(kept * TYP.vdd * 1e12, abs=1e-9)
+
+
 def test_leakage_output_level_limit():
     found = leakage_values(0.0, 0.0)
     assert liberty.leakage_figures(PROBE, TYP, {**found, "o1_x": 0.9 * TYP.vddh + 1e-3})

@@ -37,6 +37,8 @@ SLEW_HIGH = 0.8
 # the leakage states are read as the mean over the last nanosecond of a short transient
 QUIET = 1e-9
 LEAKAGE_STOP = 2e-9
+# a supply with no device on it reads about 1e-20 A of either sign, which is solver noise, not a current
+CURRENT_FLOOR = 1e-15
 TIMEOUT = 300
 
 # the input capacitance is taken at the second slew and 50 fF
@@ -367,6 +369,8 @@ def leakage_figures(cell, corner, values):
         by_supply = {}
         for supply in cell.power:
             current = -values[f"l{index}_{supply.lower()}"]
+            if abs(current) < CURRENT_FLOOR:
+                current = 0.0
             by_supply[supply] = current * supply_voltage(corner, supply) * 1e12
         power = sum(by_supply.values())
         if power < 0:
