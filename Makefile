@@ -1,6 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+export PDK = ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
 
 # cells that the generator builds so far; the rest of the library is listed in signoff/pending
 CELLS := iso_and_x1 lsup_xc_x1 lsdn_x1 lsup_ccm_x1
@@ -14,7 +15,8 @@ space := $(empty) $(empty)
 # runs a recipe and prints its time, which the CI log collects per stage
 timed = s=$$(date +%s); $(2); r=$$?; echo "== stage $(1) took $$(( $$(date +%s) - s )) s"; exit $$r
 
-.PHONY: library gds lef install unit wells extract corners char views signoff fidelity fidelity-six rules-doc test clean
+.PHONY: library gds lef install unit wells extract corners char views signoff fidelity fidelity-six rules-doc test clean \
+	block block-wells
 
 library: install
 	@$(MAKE) --no-print-directory gds lef
@@ -74,11 +76,37 @@ fidelity-six:
 rules-doc:
 	$(PYTHON) -m stilt.rules --table doc/rules.rst
 
+# the routed block: a clean ORFS run, then its results kept in build/block and judged
+BLOCK_WORK := $(CURDIR)/build/block-work
+
+block:
+	@rm -rf build/block-work build/block
+	@mkdir -p build/block-work
+	@$(call timed,block,$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	  WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1; \
+	  $(PYTHON) -m stilt.block --work $(BLOCK_WORK) --out build/block --flow-status $$?)
+
+block-wells:
+	@$(call timed,block-wells,$(PYTHON) -m stilt.wells build/block/6_final.gds)
+
 signoff:
 	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
 test: library
-	@$(MAKE) --no-print-directory unit wells corners views fidelity-six signoff
+	@$(MAKE) --no-print-directory unit wells corners views fidelity-six pin-access block block-wells block-sta signoff
+
+# the routed block from make block, timed at both Liberty corners into block/timing.rst
+.PHONY: block-sta
+block-sta:
+	@$(call timed,block-sta,$(PYTHON) -m stilt.blocksta --netlist build/block/6_final.v \
+	  --sdc build/block/6_final.sdc --spef build/block/6_final.spef --run-dir build/block-sta \
+	  --report block/timing.rst)
+
+# detailed-router pin access of every cell in R0, MX, MY and R180 on the block's rows and tracks
+.PHONY: pin-access
+pin-access:
+	@$(call timed,pin-access,$(PYTHON) -m stilt.pinaccess $(CELLS) --lef-dir build/lef \
+	  --config block/config.mk --tracks block/tracks.tcl --out build/pin-access)
 
 clean:
 	rm -rf build

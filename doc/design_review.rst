@@ -1,7 +1,8 @@
 Design review
 =============
 
-Findings D1 to D19 come from the plan's design review, held before any design work, and R2-1 and
+Findings D1 to D26 come from the plan's design review, D1 to D19 held before any design work and
+D20 to D26 after a trial block with the first four cells, and R2-1 and
 R2-2 from a second reading of the plan and the specification. R3-1 to R3-7 were found while the
 second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Those changes to the plan were
 then read by one fresh helper who saw only the requirements, the plan and the list of changes, and
@@ -30,9 +31,8 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - pdngen cannot join the VDDH Metal3 strap (PDN-0112), and ORFS builds the grid before
        placement.
      - high
-     - VDDH cells in a fixed column placed before the grid, VDDH stripes on Metal4, straps joined by
-       ``add_sroute_connect`` or a Tcl step.
-     - Not yet: the routed block is not built (``plan:block:routed``).
+     - Withdrawn by D21: the fixed column is not needed, and the joins it named fail too.
+     - See D21.
    * - D3
      - ccm-ls with one hv diode keeps about 1 V of gate drive on the first PMOS with A high, so its
        static VDDH current is far above 1 nA.
@@ -162,6 +162,68 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - ``stilt/fidelity.py`` passes ``-D gds`` and ``-D lef`` (``[vars]`` of
        ``signoff/stilt.toml``) and reads each width from the variant's own prBoundary; its
        tests are in ``tests/test_fidelity.py``.
+   * - D20
+     - Detailed routing stopped with DRT-0073 (no access point) on lsup_xc_x1/A, lsup_ccm_x1/A and
+       lsdn_x1/X, because the LEF listed the same-net Metal2 jumper over each pad as OBS, and on
+       iso_and_x1/A, where a Metal2 wire of net ``nx`` ran along the pad, so no Via1 fitted.
+       ``signoff``'s lef check passed on all four.
+     - high
+     - The LEF writer puts into each pin every shape that touches it or that a via stack joins to
+       it, and refuses two pins joined by metal. The router keeps one Via1 position on each signal
+       pin free of other nets' Metal2 (Mn.b around a full via pad) and stops if it cannot, so
+       ``nx`` in iso_and_x1 now passes under the NMOS and round the right of the pads.
+     - ``tests/test_lef.py`` (a jumper joined by a via is pin, the same jumper without the via is
+       OBS, two pins joined stop the writer); ``tests/test_route.py`` (another net keeps Mn.b from
+       the kept position, an obstacle at the limit and 5 nm past it); ``make pin-access`` on every
+       cell in four orientations, with ``tests/test_pinaccess.py``; the routed block.
+   * - D21
+     - D2's fixed column is not needed, and the joins it named fail: ``add_pdn_connect`` to a
+       cell's Metal3 pin (PDN-0112), macro grids over row cells (PDN-1041, PDN-1050) and
+       ``add_sroute_connect`` (no vias).
+     - high
+     - Metal3 VDDH stripes run along the double-height rows at the strap heights (4.62 um above an
+       even row's bottom edge, 2.94 um above an odd one's), each covering its strap exactly, and
+       are joined to TopMetal1. D2 is withdrawn.
+     - ``block/pdn.tcl`` in ``make block``; ``signoff``'s routed LVS of the block.
+   * - D22
+     - Without ``-extend_to_core_ring`` pdngen trims each Metal3 stripe to its outermost TopMetal1
+       via, and with the kit's 75.6 um TopMetal1 pitch it can drop every VDDH shape, with PDN-0200
+       and PDN-0213 or with no message.
+     - high
+     - The stripes extend to the core ring, VDDH is in the ring, and ``make block`` fails on
+       PDN-0200, PDN-0213 and a VDDH net without Metal3 shapes.
+     - ``make block`` and ``tests/test_block.py``.
+   * - D23
+     - A locked row with both ``min = 0`` and ``max`` switches off ``signoff``'s check that a figure
+       is printed in its unit, and a lone ``max`` lets a negative current pass.
+     - high
+     - Each energy and static-current figure has a lone-max row and a separate ``min = 0`` row.
+     - The locked limits, which ``signoff lock`` compares. The benches that print the figures are
+       not written yet (``stilt:spec:*``, ``plan:bench:independent``).
+   * - D24
+     - ``signoff`` keeps only each row's worst value and runs no bench that no row names, so the
+       datasheet's other figures and per-corner values could never be re-measured.
+     - high
+     - ``stretch = true`` rows with no bound for every other datasheet figure at each corner, read
+       back from ``spec/values.csv``.
+     - Not yet: the datasheet benches and their comparison test are not built
+       (``plan:bench:independent``, ``plan:views:datasheets``).
+   * - D25
+     - A tolerance wide enough for klayout-pex against Magic (5 to 15 %) passes swapped edges,
+       because the kit's LevelUp differs by 14.8 % between rise and fall.
+     - medium
+     - Datasheet figures on the signoff netlist are held to the bench within about 2 %, and
+       klayout-pex against Magic is a separate, printed comparison.
+     - Not yet: the comparison test, with its swapped-edge case, comes with the datasheets
+       (``plan:views:datasheets``).
+   * - D26
+     - A pin-access design on the kit's default tracks (Metal1 at 0.48 um, Metal2 at 0.42 um)
+       tests one of 28 track phases, none of them the block's.
+     - medium
+     - The pin-access design sources the block's ``block/tracks.tcl`` and takes its die and core
+       origin from ``block/config.mk``.
+     - ``make pin-access`` and ``tests/test_pinaccess.py`` (a missing or garbled configuration
+       stops it).
    * - R2-1
      - No pass condition covers the fast and skew corners, where a weak lv-driven NMOS must overpower
        a strong hv PMOS, so a shifter that sticks at skew sf could be released.

@@ -1,0 +1,88 @@
+# read by stilt.block: BLOCK_ODB in, BLOCK_REPORT out
+
+read_db $::env(BLOCK_ODB)
+set block [ord::get_db_block]
+set scale [expr {1.0 / [$block getDbUnitsPerMicron]}]
+set out [open $::env(BLOCK_REPORT) w]
+
+proc um { values } {
+  global scale
+  set result {}
+  foreach value $values {
+    lappend result [format %.3f [expr {$value * $scale}]]
+  }
+  return [join $result " "]
+}
+
+proc rect { box } {
+  return [um [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]]
+}
+
+puts $out "design [$block getName]"
+puts $out "die [rect [$block getDieArea]]"
+puts $out "core [rect [$block getCoreArea]]"
+
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  set origin [$inst getLocation]
+  puts $out "inst [$inst getName] [$master getName] [$master getType] [$inst getOrient]\
+    [um $origin]"
+}
+
+foreach net [$block getNets] {
+  if { [$net getSigType] ni {POWER GROUND} } {
+    continue
+  }
+  puts $out "net [$net getName] [$net getSigType]"
+  foreach swire [$net getSWires] {
+    foreach box [$swire getWires] {
+      if { [$box isVia] } {
+        continue
+      }
+      puts $out "shape [$net getName] [[$box getTechLayer] getName] [rect $box]"
+    }
+  }
+}
+
+# power pins on the upper layers, moved into the block's coordinates
+proc placed { transform box } {
+  set offset [$transform getOffset]
+  set x [lindex $offset 0]
+  set y [lindex $offset 1]
+  switch [$transform getOrient] {
+    R0 { set signs {1 1} }
+    MX { set signs {1 -1} }
+    MY { set signs {-1 1} }
+    R180 { set signs {-1 -1} }
+    default { error "pin of a cell in orientation [$transform getOrient]" }
+  }
+  lassign $signs sx sy
+  set xs [list [expr {$x + $sx * [$box xMin]}] [expr {$x + $sx * [$box xMax]}]]
+  set ys [list [expr {$y + $sy * [$box yMin]}] [expr {$y + $sy * [$box yMax]}]]
+  return [um [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+    [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
+}
+
+foreach inst [$block getInsts] {
+  set transform [$inst getTransform]
+  foreach iterm [$inst getITerms] {
+    set mterm [$iterm getMTerm]
+    if { [$mterm getSigType] ni {POWER GROUND} } {
+      continue
+    }
+    set net [$iterm getNet]
+    set net_name [expr {$net eq "NULL" ? "-" : [$net getName]}]
+    foreach mpin [$mterm getMPins] {
+      foreach box [$mpin getGeometry] {
+        set layer [$box getTechLayer]
+        if { $layer eq "NULL" || [$layer getRoutingLevel] < 3 } {
+          continue
+        }
+        puts $out "pin [$inst getName] [[$inst getMaster] getName] [$mterm getName] $net_name\
+          [$layer getName] [placed $transform $box]"
+      }
+    }
+  }
+}
+
+close $out

@@ -16,7 +16,8 @@ Two commands set up a fresh machine from a clone:
 `make library` builds every cell that the generator knows into `build/gds/` and its LEF into
 `build/lef/`. `make test` runs the unit tests, the project's well check on every built cell, the
 corner test of the extracted cells, the characterisation and the Liberty and Verilog views
-(`make views`), six variants of the rule-table sweep and then the sign-off,
+(`make views`), six variants of the rule-table sweep, the pin-access check (`make pin-access`), the
+routed block (`make block`) with its well check and timing (`make block-sta`), and then the sign-off,
 `signoff run signoff/stilt.toml`.
 
 A build that cannot draw a cell exactly as its CDL, hint and rule table give it stops with one line,
@@ -26,6 +27,21 @@ A build that cannot draw a cell exactly as its CDL, hint and rule table give it 
 `build/fidelity/` and judges each variant with `signoff run signoff/stilt.toml --only drc,lvs,lef`,
 whose `-D gds=FOLDER -D lef=FOLDER` select a variant's own layout and LEF. It writes its table into
 `doc/rules.rst`, whose reference table comes from `python3 -m stilt.rules --table doc/rules.rst`.
+
+## Routed block
+
+`block/` holds a 1.2 V counter of kit cells whose count enable comes in at 3.3 V through lsdn_x1 and
+iso_and_x1 and whose four count bits leave at 3.3 V through two lsup_xc_x1 and two lsup_ccm_x1.
+`make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on it, with `WORK_HOME=build/block-work`,
+copies the final database, GDS, netlist, SDC and SPEF to `build/block/`, and fails on a routing
+violation, on PDN-0200 or PDN-0213, and on a VDDH strap that no Metal3 stripe covers. VDDH reaches
+the cells through Metal3 stripes on the strap heights (`block/pdn.tcl`), and every layer from
+Metal1 to Metal5 uses the 0.48 by 0.42 um grid of `block/tracks.tcl`. `signoff`'s routed check
+judges the block's DRC and LVS. `make block-sta` times it with OpenSTA at both Liberty corners and
+writes `block/timing.rst`.
+
+`make pin-access` places every cell in R0, MX, MY and R180 on the block's rows, tracks and core
+origin, runs the detailed router's pin access, and fails a cell whose signal pin has no access point.
 
 The well check (`python3 -m stilt.wells`) holds NWell regions of different supplies NW.b1 apart,
 with each well's supply traced from its taps. It stands in for the kit's NW.b1, which the kit's
@@ -39,7 +55,8 @@ deck never raises in a drawn cell because it joins the wells through the transis
 | Python 3.11 with the `klayout` module | the generator and the view writers |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and the model checks |
 | ngspice, Magic, Netgen, KLayout | used by the characterisation, the benches and `signoff` |
-| Icarus Verilog, Yosys, OpenSTA (`sta`) | the Verilog and Liberty view tests |
+| Icarus Verilog, Yosys, OpenSTA (`sta`) | the Verilog and Liberty view tests, the block's timing |
+| OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | the routed block and the pin-access check |
 
 Only a run of `signoff run signoff/stilt.toml` whose last line is `SIGNOFF PASS` is signed off. A last
 line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason.
@@ -56,6 +73,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 | `lef/` | committed LEF, compared with the rebuilt LEF by `signoff` |
 | `lib/`, `verilog/` | committed Liberty at both corners and Verilog models, compared with the rebuilt ones by `signoff` |
 | `doc/` | template, datasheets and the design review |
+| `block/` | the routed block: RTL, ORFS configuration, power grid, tracks, constraints and its timing report |
 | `klayout/` | a script that registers the STILT PCell library in the KLayout GUI |
 | `tests/` | unit tests, the inputs written for them (`cases/`), files taken from elsewhere (`fixtures/`) and the planted faults (`faults/`) |
 
