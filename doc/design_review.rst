@@ -2,14 +2,15 @@ Design review
 =============
 
 Findings D1 to D26 come from the plan's design review, D1 to D19 held before any design work and
-D20 to D26 after a trial block with the first four cells, and R2-1 and
-R2-2 from a second reading of the plan and the specification. R3-1 to R3-7 were found while the
+D20 to D26 after a trial block with the first four cells, and R2-1 and R2-2 from a second reading
+of the plan and the specification. R3-1 to R3-7 were found while the
 second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Those changes to the plan were
 then read by one fresh helper who saw only the requirements, the plan and the list of changes, and
 R4-1 to R4-7 are its findings. R5-1 to R5-9 were found while the generator was made to draw the CDL
 exactly with the build's own rule table, and while the first rule-table sweep ran, and R5-10 to
-R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change again. Each row gives the failing case, its severity, the fix or
-the reason for none, and the test or run that covers it now. A row whose test does not exist yet
+R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change
+again, and R6-1 and R6-2 while the routed block was first built. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
 .. list-table::
@@ -444,3 +445,24 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - A grown piece must not touch another net and stays half the spacing inside the side edges.
      - ``tests/test_grow.py`` (a boxed-in piece is left for the area check, a piece at the edge
        grows inward only, and the area just over and just under M1.d).
+   * - R6-1
+     - The platform's power grid joins the Metal1 rails to TopMetal1 with via stacks inside the
+       core, and pdngen does not see a row cell's OBS. iso_and_x1, lsup_xc_x1 and lsup_ccm_x1 run
+       Metal2 across their VDD rail, so the first routed block's LVS found ``qb`` of both
+       lsup_xc_x1 shorted to VDD through the Metal2 of a grid via, while the router reported no
+       violation.
+     - high
+     - In the block, TopMetal1 carries only VDDH inside the core and the rails are fed from the ring
+       at the core's sides (3.3 mV worst drop on VDD). A double-height cell must cross its VDD rail
+       on Metal2, so a large core needs either cells with via-free windows on their rails or a grid
+       that keeps its rail vias clear of the cells' Metal2.
+     - ``block/pdn.tcl``; ``signoff``'s routed LVS of the block. The scaling is open
+       (``plan:block:rail_vias``).
+   * - R6-2
+     - A leakage state of lsup_ccm_x1, which has no device on VDD, read -3.5e-8 pW from VDD at the
+       slow corner once its routing changed, and the Liberty writer refused it, although the value
+       is solver noise of about 1e-20 A.
+     - low
+     - A supply current under 1 fA is kept as 0 by the characteriser. The writer's refusal of a
+       negative leakage is unchanged.
+     - ``tests/test_char_liberty.py`` (1 fA less and more than the floor, both signs).

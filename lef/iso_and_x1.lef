@@ -69,18 +69,17 @@ MACRO iso_and_x1
       RECT 0.69 2.58 0.85 2.605 ;
       RECT 0.615 2.605 0.925 2.915 ;
       RECT 0.69 2.915 0.85 3.18 ;
-      RECT 0.36 5.705 0.67 6.015 ;
-      RECT 0.67 5.71 0.925 6.01 ;
+      RECT 0.615 5.705 0.925 6.015 ;
     LAYER Metal2 ;
       RECT 0.115 0.815 0.405 1.06 ;
       RECT 0.405 0.86 1.66 1.06 ;
       RECT 0.115 1.06 0.405 1.105 ;
       RECT 1.46 1.06 1.66 2.66 ;
       RECT 0.625 2.615 0.915 2.66 ;
-      RECT 0.415 2.66 0.915 2.905 ;
+      RECT 0.625 2.66 0.915 2.905 ;
       RECT 0.915 2.66 1.66 2.86 ;
-      RECT 0.415 2.905 0.615 5.715 ;
-      RECT 0.37 5.715 0.66 6.005 ;
+      RECT 0.67 2.905 0.87 5.715 ;
+      RECT 0.625 5.715 0.915 6.005 ;
   END
 END iso_and_x1
 

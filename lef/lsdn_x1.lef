@@ -59,21 +59,23 @@ MACRO lsdn_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.68 0.79 4.84 2.72 ;
-      RECT 1.165 1.545 1.475 1.855 ;
+      RECT 4.68 0.79 4.84 1.765 ;
+      RECT 2.235 1.545 2.545 1.855 ;
       RECT 0.36 1.55 0.67 1.62 ;
-      RECT 0.36 1.62 1.165 1.78 ;
+      RECT 0.36 1.62 2.235 1.78 ;
+      RECT 4.605 1.765 4.915 2.075 ;
       RECT 0.36 1.78 0.67 1.85 ;
-      RECT 2.31 2.55 2.47 2.56 ;
-      RECT 2.31 2.56 2.545 2.915 ;
-      RECT 2.545 2.56 4.68 2.72 ;
-      RECT 2.235 2.605 2.31 2.915 ;
+      RECT 2.31 2.55 2.47 2.605 ;
+      RECT 2.235 2.605 2.545 2.915 ;
       RECT 2.31 2.915 2.47 3.15 ;
     LAYER Metal2 ;
-      RECT 1.175 1.555 1.465 1.845 ;
-      RECT 1.22 1.845 1.42 2.66 ;
+      RECT 2.245 1.555 2.535 1.82 ;
+      RECT 4.615 1.775 4.905 1.845 ;
+      RECT 2.245 1.82 4.615 1.845 ;
+      RECT 2.29 1.845 4.615 2.02 ;
+      RECT 4.615 1.845 4.905 2.065 ;
+      RECT 2.29 2.02 2.49 2.615 ;
       RECT 2.245 2.615 2.535 2.905 ;
-      RECT 1.22 2.66 2.245 2.86 ;
   END
 END lsdn_x1
 

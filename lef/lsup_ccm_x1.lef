@@ -100,10 +100,7 @@ MACRO lsup_ccm_x1
     LAYER Metal1 ;
       RECT 2.59 0.445 6.515 0.605 ;
       RECT 6.515 0.445 6.675 2.43 ;
-      RECT 8.1 0.445 8.41 0.755 ;
-      RECT 7.345 0.52 8.1 0.68 ;
       RECT 2.59 0.605 2.75 1.05 ;
-      RECT 7.345 0.68 7.505 2.43 ;
       RECT 6.1 0.79 6.26 0.865 ;
       RECT 5.195 0.865 5.505 1.175 ;
       RECT 6.025 0.865 6.335 1.175 ;
@@ -122,14 +119,16 @@ MACRO lsup_ccm_x1
       RECT 8.59 2.08 9.76 2.24 ;
       RECT 9.76 2.08 9.92 2.43 ;
       RECT 8.59 2.24 8.75 2.6 ;
+      RECT 7.395 2.365 7.705 2.43 ;
       RECT 6.44 2.43 6.75 2.92 ;
-      RECT 7.27 2.43 7.58 2.44 ;
+      RECT 7.27 2.43 7.705 2.44 ;
       RECT 8.1 2.43 8.41 2.73 ;
       RECT 8.41 2.43 8.59 2.6 ;
       RECT 8.93 2.43 9.24 2.73 ;
       RECT 9.76 2.43 10.07 2.73 ;
       RECT 7.27 2.44 8.1 2.6 ;
-      RECT 7.27 2.6 7.58 2.73 ;
+      RECT 7.27 2.6 7.705 2.675 ;
+      RECT 7.27 2.675 7.58 2.73 ;
       RECT 9.005 2.73 9.165 3.08 ;
       RECT 6.44 2.92 6.75 3.155 ;
       RECT 6.75 2.92 9.005 3.08 ;
@@ -158,9 +157,8 @@ MACRO lsup_ccm_x1
       RECT 3.825 6.555 4.135 6.865 ;
       RECT 7.785 6.555 8.095 6.865 ;
     LAYER Metal2 ;
-      RECT 5.25 0.425 8.11 0.625 ;
-      RECT 8.11 0.425 8.355 0.745 ;
-      RECT 8.355 0.455 8.4 0.745 ;
+      RECT 5.25 0.425 7.45 0.625 ;
+      RECT 7.45 0.425 7.65 2.375 ;
       RECT 5.25 0.625 5.45 0.875 ;
       RECT 5.205 0.875 5.495 1.165 ;
       RECT 6.035 0.875 6.325 1.12 ;
@@ -177,6 +175,7 @@ MACRO lsup_ccm_x1
       RECT 3.865 1.895 4.155 1.94 ;
       RECT 3.865 1.94 4.18 2.185 ;
       RECT 3.98 2.185 4.18 5.25 ;
+      RECT 7.405 2.375 7.695 2.665 ;
       RECT 6.45 2.855 6.74 3.145 ;
       RECT 5.17 2.9 6.45 3.1 ;
       RECT 5.17 3.1 5.37 5.965 ;

@@ -77,9 +77,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_data_pin : true;
-      capacitance : 0.00245419;
-      rise_capacitance : 0.00245419;
-      fall_capacitance : 0.00245309;
+      capacitance : 0.00244365;
+      rise_capacitance : 0.00244365;
+      fall_capacitance : 0.00244259;
       max_transition : 1.2;
     }
     pin (EN) {
@@ -88,9 +88,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_enable_pin : true;
-      capacitance : 0.00241413;
-      rise_capacitance : 0.00241413;
-      fall_capacitance : 0.00239197;
+      capacitance : 0.00241443;
+      rise_capacitance : 0.00241443;
+      fall_capacitance : 0.00239222;
       max_transition : 1.2;
     }
     pin (X) {
@@ -110,40 +110,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.119752, 0.317894, 0.749477, 2.69028", \
-            "0.151518, 0.349707, 0.781416, 2.72226", \
-            "0.249727, 0.449966, 0.881695, 2.82263", \
-            "0.388919, 0.597349, 1.02978, 2.96993" \
+            "0.119277, 0.317389, 0.748971, 2.68977", \
+            "0.151047, 0.349213, 0.780928, 2.72178", \
+            "0.248955, 0.449128, 0.88086, 2.8218", \
+            "0.387658, 0.595827, 1.02824, 2.96837" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0527463, 0.325382, 0.942901, 3.72231", \
-            "0.0526073, 0.325439, 0.942905, 3.72232", \
-            "0.0608034, 0.326209, 0.942904, 3.72232", \
-            "0.0874615, 0.330774, 0.945276, 3.72233" \
+            "0.0527553, 0.325494, 0.943008, 3.72242", \
+            "0.0525876, 0.325549, 0.943019, 3.72243", \
+            "0.0609162, 0.326328, 0.943019, 3.72244", \
+            "0.0875051, 0.3309, 0.945399, 3.72244" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0988, 0.267015, 0.633688, 2.28276", \
-            "0.134432, 0.302963, 0.669721, 2.31882", \
-            "0.232904, 0.404456, 0.771051, 2.42012", \
-            "0.362126, 0.544617, 0.91139, 2.55941" \
+            "0.0984551, 0.266643, 0.633318, 2.28239", \
+            "0.134081, 0.302591, 0.669352, 2.31845", \
+            "0.232207, 0.403685, 0.770274, 2.41934", \
+            "0.360878, 0.543151, 0.909883, 2.55788" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0427047, 0.260369, 0.752484, 2.96782", \
-            "0.0429618, 0.260372, 0.752492, 2.96782", \
-            "0.0527704, 0.261403, 0.752496, 2.96782", \
-            "0.0788332, 0.267967, 0.755163, 2.96782" \
+            "0.0427529, 0.260471, 0.752591, 2.96792", \
+            "0.0430031, 0.260473, 0.752596, 2.96792", \
+            "0.0528072, 0.261512, 0.752593, 2.96792", \
+            "0.0788198, 0.268048, 0.75527, 2.96793" \
           );
         }
       }
@@ -156,40 +156,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.126115, 0.324208, 0.755797, 2.6966", \
-            "0.158929, 0.357134, 0.788784, 2.7296", \
-            "0.255695, 0.45575, 0.887482, 2.82838", \
-            "0.40018, 0.609248, 1.04126, 2.98152" \
+            "0.12571, 0.323775, 0.755368, 2.69617", \
+            "0.158505, 0.356701, 0.788351, 2.72917", \
+            "0.255068, 0.455082, 0.886816, 2.82772", \
+            "0.399038, 0.60794, 1.03994, 2.98019" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0525299, 0.325419, 0.942896, 3.72231", \
-            "0.0526611, 0.325424, 0.942909, 3.72232", \
-            "0.0588426, 0.325821, 0.942908, 3.72232", \
-            "0.0809129, 0.330031, 0.944345, 3.72233" \
+            "0.0525455, 0.325534, 0.94301, 3.72242", \
+            "0.0527047, 0.325531, 0.943021, 3.72243", \
+            "0.0588459, 0.325926, 0.943018, 3.72243", \
+            "0.0808705, 0.330177, 0.944475, 3.72244" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.104775, 0.273772, 0.640818, 2.29031", \
-            "0.140956, 0.310182, 0.677304, 2.32682", \
-            "0.246263, 0.417872, 0.784996, 2.43456", \
-            "0.389079, 0.570312, 0.937461, 2.58623" \
+            "0.10448, 0.273451, 0.640501, 2.29", \
+            "0.14065, 0.309857, 0.676983, 2.32651", \
+            "0.245668, 0.417221, 0.784342, 2.43391", \
+            "0.387988, 0.568992, 0.936121, 2.58488" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0435014, 0.260887, 0.752977, 2.96826", \
-            "0.0435907, 0.260888, 0.752981, 2.96826", \
-            "0.0515157, 0.261693, 0.753065, 2.96828", \
-            "0.0756166, 0.267487, 0.755396, 2.96843" \
+            "0.0435098, 0.260985, 0.75308, 2.96836", \
+            "0.0435955, 0.260987, 0.753084, 2.96836", \
+            "0.0516235, 0.261786, 0.753168, 2.96839", \
+            "0.0756545, 0.267613, 0.755513, 2.96853" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00329554, 0.0034957, 0.00351888, 0.00352676", \
-            "0.00312593, 0.00334255, 0.00338377, 0.00339812", \
-            "0.00315559, 0.00335487, 0.00343519, 0.00347763", \
-            "0.00392432, 0.00403707, 0.00413283, 0.00420443" \
+            "0.00329194, 0.00349321, 0.00351672, 0.00352352", \
+            "0.00312249, 0.00334114, 0.00338269, 0.00339812", \
+            "0.00315271, 0.00335455, 0.00343627, 0.00347763", \
+            "0.00392249, 0.00403804, 0.00413499, 0.00420767" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00662782, 0.00676776, 0.00678023, 0.00678407", \
-            "0.00637452, 0.00656849, 0.00659547, 0.0066048", \
-            "0.00637731, 0.0065975, 0.0066642, 0.00669456", \
-            "0.00710156, 0.00724253, 0.00733482, 0.00739071" \
+            "0.00660912, 0.00674955, 0.006762, 0.00676585", \
+            "0.00635533, 0.00655108, 0.0065783, 0.00658771", \
+            "0.00635859, 0.00658145, 0.00664877, 0.00667937", \
+            "0.00708395, 0.0072279, 0.00732122, 0.00737765" \
           );
         }
       }
@@ -226,20 +226,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00333037, 0.00353112, 0.00355344, 0.00356024", \
-            "0.00320748, 0.00341966, 0.00345181, 0.00346292", \
-            "0.00311091, 0.00332647, 0.00339415, 0.00342579", \
-            "0.00351341, 0.00365702, 0.00375375, 0.00381671" \
+            "0.00332649, 0.00352864, 0.00355128, 0.00355808", \
+            "0.00320309, 0.00341707, 0.00344965, 0.00345968", \
+            "0.00310505, 0.00332323, 0.00339199, 0.00342363", \
+            "0.00350795, 0.00365432, 0.00375159, 0.00381563" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00751057, 0.00767048, 0.0076892, 0.00769575", \
-            "0.0073321, 0.0075257, 0.00755639, 0.00756794", \
-            "0.00733257, 0.00755031, 0.00761991, 0.00765299", \
-            "0.00801837, 0.0081555, 0.00824963, 0.00830864" \
+            "0.00749731, 0.00765805, 0.0076768, 0.00768335", \
+            "0.00731734, 0.00751271, 0.00754363, 0.00755525", \
+            "0.00731748, 0.00753777, 0.00760797, 0.00764132", \
+            "0.00800357, 0.00814362, 0.00823882, 0.00829841" \
           );
         }
       }
@@ -276,9 +276,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.00243752;
-      rise_capacitance : 0.00243582;
-      fall_capacitance : 0.00243752;
+      capacitance : 0.00236076;
+      rise_capacitance : 0.00235931;
+      fall_capacitance : 0.00236076;
       max_transition : 1.2;
     }
     pin (X) {
@@ -297,40 +297,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.195897, 0.924632, 2.54214, 9.82321", \
-            "0.217446, 0.948478, 2.5661, 9.84713", \
-            "0.226742, 0.969544, 2.58749, 9.86848", \
-            "0.0800461, 0.840267, 2.4627, 9.74339" \
+            "0.181806, 0.909969, 2.52763, 9.80879", \
+            "0.203589, 0.933513, 2.55124, 9.83236", \
+            "0.205862, 0.947464, 2.56538, 9.84644", \
+            "0.0510509, 0.807175, 2.42974, 9.71057" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.145591, 1.16547, 3.43433, 13.6443", \
-            "0.145603, 1.16546, 3.43433, 13.6443", \
-            "0.161853, 1.16551, 3.43434, 13.6443", \
-            "0.169674, 1.1873, 3.4363, 13.6443" \
+            "0.141096, 1.16112, 3.43, 13.64", \
+            "0.141272, 1.16112, 3.43, 13.64", \
+            "0.155675, 1.16116, 3.43001, 13.64", \
+            "0.162946, 1.18094, 3.43236, 13.64" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.736782, 1.20211, 2.14007, 6.35325", \
-            "0.704778, 1.1694, 2.10744, 6.32082", \
-            "0.866052, 1.33027, 2.26835, 6.48228", \
-            "1.42266, 1.88675, 2.82494, 7.04016" \
+            "0.665936, 1.12526, 2.0628, 6.27594", \
+            "0.642332, 1.10119, 2.03881, 6.25212", \
+            "0.811996, 1.27065, 2.2083, 6.42215", \
+            "1.37226, 1.83087, 2.76862, 6.98374" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.157822, 0.686353, 1.95696, 7.7105", \
-            "0.157854, 0.686386, 1.95696, 7.7105", \
-            "0.157909, 0.686415, 1.95698, 7.7105", \
-            "0.157956, 0.686427, 1.95699, 7.7105" \
+            "0.144909, 0.676228, 1.94858, 7.70233", \
+            "0.144912, 0.676331, 1.94858, 7.70233", \
+            "0.14492, 0.676351, 1.94861, 7.70233", \
+            "0.144943, 0.676363, 1.94861, 7.70233" \
           );
         }
       }
@@ -341,20 +341,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.000297715, 0.000282797, 0.000257243, 0.000243389", \
-            "0.000167516, 0.000240672, 0.000219437, 0.000205151", \
-            "-1.56184e-05, 0.000121744, 0.000116817, 0.000102315", \
-            "-0.000199207, -5.04621e-05, -2.36367e-05, -2.82027e-05" \
+            "-0.000294902, -0.000319843, -0.000337837, -0.000347587", \
+            "-0.000401979, -0.000357972, -0.000374563, -0.000384745", \
+            "-0.000558686, -0.000462968, -0.000467463, -0.000478509", \
+            "-0.0007167, -0.000610118, -0.000592797, -0.000596715" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0072582, 0.00743522, 0.00741883, 0.0074253", \
-            "0.0065792, 0.0067257, 0.00671777, 0.00673632", \
-            "0.00617529, 0.00630883, 0.00630717, 0.00634933", \
-            "0.00600141, 0.00612768, 0.00613456, 0.00621852" \
+            "0.00693745, 0.00705019, 0.00703172, 0.00704077", \
+            "0.00631981, 0.00641095, 0.00639963, 0.00641758", \
+            "0.00597586, 0.00606097, 0.00605374, 0.00609356", \
+            "0.00582759, 0.00591064, 0.00591057, 0.00599033" \
           );
         }
       }
@@ -407,7 +407,7 @@ library (stilt_slow_1p08V_3p0V_125C) {
       level_shifter_data_pin : true;
       capacitance : 0.00566235;
       rise_capacitance : 0.00566235;
-      fall_capacitance : 0.00509333;
+      fall_capacitance : 0.00509546;
       max_transition : 1.2;
     }
     pin (X) {
@@ -426,40 +426,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "2.01268, 2.34483, 3.16512, 7.1758", \
-            "2.05758, 2.38973, 3.21003, 7.2207", \
-            "2.22268, 2.55485, 3.37514, 7.38581", \
-            "2.66672, 2.99888, 3.81919, 7.8299" \
+            "1.98477, 2.31837, 3.14374, 7.16438", \
+            "2.02968, 2.36328, 3.18865, 7.20929", \
+            "2.1948, 2.52841, 3.35379, 7.37443", \
+            "2.63902, 2.97262, 3.79802, 7.8187" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.219732, 0.731152, 2.03225, 7.93692", \
-            "0.219657, 0.731131, 2.03227, 7.93692", \
-            "0.219718, 0.731152, 2.03229, 7.93692", \
-            "0.219753, 0.731157, 2.03228, 7.93692" \
+            "0.2104, 0.727383, 2.03035, 7.93544", \
+            "0.210476, 0.727398, 2.03037, 7.93544", \
+            "0.210586, 0.727372, 2.03039, 7.93544", \
+            "0.210479, 0.727369, 2.03038, 7.93544" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "2.15654, 2.46761, 3.00202, 4.96925", \
-            "2.17049, 2.48155, 3.01595, 4.98318", \
-            "2.23328, 2.54435, 3.07875, 5.04598", \
-            "2.2825, 2.5936, 3.12794, 5.09479" \
+            "2.07459, 2.38589, 2.91656, 4.87036", \
+            "2.08854, 2.39983, 2.9305, 4.88429", \
+            "2.15135, 2.46265, 2.99332, 4.94712", \
+            "2.20077, 2.51209, 3.0427, 4.99612" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.607593, 0.868306, 1.39889, 3.48927", \
-            "0.607619, 0.86831, 1.39889, 3.48925", \
-            "0.607588, 0.868302, 1.39888, 3.48924", \
-            "0.607124, 0.867735, 1.39814, 3.48805" \
+            "0.570135, 0.832386, 1.36413, 3.44329", \
+            "0.570083, 0.832402, 1.36413, 3.44328", \
+            "0.570134, 0.832384, 1.36413, 3.44327", \
+            "0.56967, 0.831864, 1.36341, 3.44211" \
           );
         }
       }
@@ -470,20 +470,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.000130988, -0.000130989, -0.000130989, -0.000130987", \
-            "-0.000131004, -0.000131002, -0.000131002, -0.000131002", \
-            "-0.000130961, -0.00013096, -0.00013096, -0.000130959", \
-            "-0.000130966, -0.000130967, -0.000130968, -0.000130967" \
+            "-0.00012833, -0.000128332, -0.000128332, -0.000128331", \
+            "-0.000128316, -0.000128315, -0.000128315, -0.000128314", \
+            "-0.000128298, -0.000128299, -0.000128299, -0.000128298", \
+            "-0.000128312, -0.000128315, -0.000128315, -0.000128314" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00020103, 0.000201059, 0.000201183, 0.000201862", \
-            "0.000201106, 0.000201135, 0.00020126, 0.000201937", \
-            "0.000201079, 0.000201108, 0.000201232, 0.000201906", \
-            "0.000200966, 0.000200996, 0.000201118, 0.000201782" \
+            "0.000198474, 0.000198499, 0.000198624, 0.000199299", \
+            "0.000198548, 0.000198574, 0.000198698, 0.000199373", \
+            "0.000198522, 0.000198547, 0.000198671, 0.000199343", \
+            "0.00019841, 0.000198435, 0.000198557, 0.00019922" \
           );
         }
       }
@@ -494,20 +494,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.368086, 0.323758, 0.298162, 0.35852", \
-            "0.367908, 0.32358, 0.297984, 0.358336", \
-            "0.367246, 0.322918, 0.297325, 0.357682", \
-            "0.365512, 0.321187, 0.2956, 0.355958" \
+            "0.34813, 0.306772, 0.284101, 0.34997", \
+            "0.347955, 0.306597, 0.283926, 0.349816", \
+            "0.34729, 0.305932, 0.283264, 0.349132", \
+            "0.345562, 0.304204, 0.281545, 0.347438" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.624175, 0.698371, 0.842152, 1.31205", \
-            "0.624031, 0.698227, 0.842005, 1.3119", \
-            "0.624169, 0.698365, 0.842143, 1.31204", \
-            "0.624835, 0.698926, 0.842494, 1.3117" \
+            "0.604606, 0.67996, 0.824944, 1.29551", \
+            "0.604459, 0.679816, 0.8248, 1.29537", \
+            "0.6046, 0.679957, 0.824938, 1.2955", \
+            "0.605299, 0.680551, 0.825319, 1.29519" \
           );
         }
       }

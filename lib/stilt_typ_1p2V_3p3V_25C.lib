@@ -77,9 +77,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_data_pin : true;
-      capacitance : 0.00255455;
-      rise_capacitance : 0.00254647;
-      fall_capacitance : 0.00255455;
+      capacitance : 0.00254426;
+      rise_capacitance : 0.00253615;
+      fall_capacitance : 0.00254426;
       max_transition : 1.2;
     }
     pin (EN) {
@@ -88,9 +88,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_enable_pin : true;
-      capacitance : 0.00250385;
-      rise_capacitance : 0.00250385;
-      fall_capacitance : 0.00248472;
+      capacitance : 0.00250418;
+      rise_capacitance : 0.00250418;
+      fall_capacitance : 0.00248507;
       max_transition : 1.2;
     }
     pin (X) {
@@ -110,40 +110,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0760178, 0.202372, 0.477797, 1.71631", \
-            "0.106879, 0.233443, 0.508976, 1.74754", \
-            "0.178073, 0.30722, 0.582814, 1.82134", \
-            "0.271878, 0.410243, 0.685576, 1.92421" \
+            "0.0757424, 0.202076, 0.477508, 1.71602", \
+            "0.106587, 0.233134, 0.508669, 1.74724", \
+            "0.177504, 0.306566, 0.582159, 1.82068", \
+            "0.270994, 0.409155, 0.684467, 1.92308" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0340549, 0.210064, 0.609586, 2.40786", \
-            "0.0344912, 0.210126, 0.609581, 2.40785", \
-            "0.044161, 0.211669, 0.609814, 2.40786", \
-            "0.0654734, 0.215753, 0.612108, 2.40822" \
+            "0.0340521, 0.210126, 0.609656, 2.4079", \
+            "0.0345055, 0.210194, 0.609651, 2.40792", \
+            "0.0441958, 0.211751, 0.609883, 2.40793", \
+            "0.0655107, 0.215826, 0.612193, 2.40829" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0645944, 0.165581, 0.384811, 1.37065", \
-            "0.097423, 0.198868, 0.418192, 1.40408", \
-            "0.165401, 0.271064, 0.490381, 1.47602", \
-            "0.247181, 0.365109, 0.584225, 1.56964" \
+            "0.0643772, 0.165342, 0.384574, 1.37042", \
+            "0.0971617, 0.198588, 0.417917, 1.4038", \
+            "0.164868, 0.270434, 0.489737, 1.47537", \
+            "0.246343, 0.364042, 0.583129, 1.56851" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0267326, 0.157046, 0.453691, 1.78927", \
-            "0.0276999, 0.157136, 0.453728, 1.78929", \
-            "0.0383577, 0.159407, 0.454174, 1.7893", \
-            "0.0589806, 0.166611, 0.456891, 1.78995" \
+            "0.0267625, 0.157114, 0.45374, 1.78933", \
+            "0.0276914, 0.157198, 0.453793, 1.78936", \
+            "0.0382595, 0.159481, 0.454247, 1.78936", \
+            "0.0591854, 0.166665, 0.456977, 1.79001" \
           );
         }
       }
@@ -156,40 +156,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0801605, 0.206604, 0.481981, 1.72051", \
-            "0.109472, 0.235974, 0.511472, 1.75001", \
-            "0.178894, 0.308208, 0.583724, 1.82224", \
-            "0.272214, 0.411519, 0.687005, 1.92533" \
+            "0.0799313, 0.206354, 0.481729, 1.72026", \
+            "0.109209, 0.235709, 0.511207, 1.74974", \
+            "0.178416, 0.307679, 0.583193, 1.82171", \
+            "0.271398, 0.41057, 0.68604, 1.92436" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0341187, 0.210123, 0.609564, 2.40786", \
-            "0.0341065, 0.210106, 0.609581, 2.40786", \
-            "0.0421026, 0.211141, 0.60971, 2.40786", \
-            "0.0615007, 0.215663, 0.611408, 2.40805" \
+            "0.0341223, 0.21019, 0.609633, 2.40792", \
+            "0.0341415, 0.210177, 0.609649, 2.40793", \
+            "0.0421725, 0.211226, 0.60978, 2.40793", \
+            "0.0615598, 0.215736, 0.611482, 2.40812" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0685968, 0.170111, 0.389546, 1.37561", \
-            "0.102449, 0.204266, 0.423778, 1.40987", \
-            "0.177334, 0.28277, 0.502327, 1.48828", \
-            "0.269292, 0.385168, 0.604568, 1.59037" \
+            "0.0684129, 0.169904, 0.389339, 1.3754", \
+            "0.102239, 0.204034, 0.423548, 1.40964", \
+            "0.176863, 0.282213, 0.501771, 1.48772", \
+            "0.268519, 0.384178, 0.603561, 1.58935" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.027165, 0.157417, 0.453961, 1.78948", \
-            "0.027635, 0.157398, 0.453984, 1.78951", \
-            "0.037612, 0.159288, 0.454432, 1.78954", \
-            "0.0562185, 0.16556, 0.456947, 1.79024" \
+            "0.0271041, 0.157475, 0.454024, 1.78954", \
+            "0.0276732, 0.157452, 0.454046, 1.78957", \
+            "0.0376007, 0.159334, 0.454494, 1.78961", \
+            "0.0562739, 0.165615, 0.457042, 1.79031" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00398825, 0.00425959, 0.00429463, 0.00430666", \
-            "0.00370344, 0.00398609, 0.00405942, 0.00408945", \
-            "0.00420449, 0.00441491, 0.00453336, 0.00460419", \
-            "0.0064017, 0.00641683, 0.00652999, 0.00663682" \
+            "0.00398545, 0.00425875, 0.00429463, 0.00430666", \
+            "0.00369904, 0.00398417, 0.00405822, 0.00408825", \
+            "0.00420126, 0.00441527, 0.00453456, 0.00460659", \
+            "0.00640134, 0.00642007, 0.00653599, 0.00664402" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00819413, 0.00837719, 0.00839599, 0.00840332", \
-            "0.00794007, 0.00822365, 0.00827487, 0.00829549", \
-            "0.00836181, 0.0086112, 0.00871121, 0.00876228", \
-            "0.0105825, 0.0106563, 0.0107722, 0.0108563" \
+            "0.00816938, 0.00835326, 0.00837203, 0.00837949", \
+            "0.00791747, 0.00820397, 0.00825564, 0.00827643", \
+            "0.00833999, 0.00859259, 0.00869351, 0.00874502", \
+            "0.0105624, 0.0106402, 0.0107577, 0.0108427" \
           );
         }
       }
@@ -226,20 +226,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00402023, 0.00428947, 0.00432223, 0.00433426", \
-            "0.0037866, 0.00407369, 0.00413142, 0.00415305", \
-            "0.00393463, 0.00418343, 0.00429216, 0.00434979", \
-            "0.0056211, 0.00568759, 0.00580879, 0.00591082" \
+            "0.00401619, 0.00428719, 0.00431983, 0.00433186", \
+            "0.00377921, 0.00406829, 0.00412542, 0.00414825", \
+            "0.0039272, 0.00417971, 0.00428976, 0.00434739", \
+            "0.00561666, 0.00568651, 0.00580999, 0.00591202" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00931086, 0.00951795, 0.0095442, 0.00955455", \
-            "0.00910961, 0.00939182, 0.0094477, 0.00947131", \
-            "0.00952152, 0.00976967, 0.00987356, 0.00992837", \
-            "0.0116792, 0.011741, 0.0118572, 0.0119451" \
+            "0.00929322, 0.00950167, 0.00952803, 0.00953841", \
+            "0.00909205, 0.00937717, 0.00943351, 0.00945728", \
+            "0.00950286, 0.00975481, 0.00985973, 0.00991501", \
+            "0.0116623, 0.0117276, 0.0118454, 0.0119343" \
           );
         }
       }
@@ -251,7 +251,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 15.7704;
+    cell_leakage_power : 15.7703;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -276,9 +276,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.00250213;
-      rise_capacitance : 0.0025001;
-      fall_capacitance : 0.00250213;
+      capacitance : 0.00242508;
+      rise_capacitance : 0.0024232;
+      fall_capacitance : 0.00242508;
       max_transition : 1.2;
     }
     pin (X) {
@@ -297,40 +297,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.124429, 0.574897, 1.5738, 6.07015", \
-            "0.139916, 0.591991, 1.59105, 6.0874", \
-            "0.100553, 0.565909, 1.56521, 6.06153", \
-            "-0.117261, 0.34909, 1.35896, 5.85508" \
+            "0.115679, 0.565648, 1.56464, 6.06104", \
+            "0.130232, 0.581482, 1.58056, 6.07696", \
+            "0.0863009, 0.549932, 1.54918, 6.04554", \
+            "-0.138109, 0.326166, 1.33509, 5.83132" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0907286, 0.72819, 2.14695, 8.53133", \
-            "0.0914398, 0.728191, 2.14695, 8.53133", \
-            "0.100905, 0.73316, 2.14697, 8.53133", \
-            "0.110373, 0.743282, 2.1569, 8.53133" \
+            "0.0880198, 0.725553, 2.14432, 8.52871", \
+            "0.0890938, 0.725548, 2.14432, 8.52871", \
+            "0.097107, 0.730453, 2.14433, 8.52871", \
+            "0.10591, 0.738736, 2.15335, 8.52871" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.423884, 0.698004, 1.24741, 3.71799", \
-            "0.426738, 0.700343, 1.24979, 3.72044", \
-            "0.618735, 0.892195, 1.44168, 3.91233", \
-            "1.18922, 1.46265, 2.01224, 4.48292" \
+            "0.383368, 0.653872, 1.20306, 3.67362", \
+            "0.392678, 0.662888, 1.21211, 3.68273", \
+            "0.58869, 0.858809, 1.40806, 3.87867", \
+            "1.16078, 1.43096, 1.9803, 4.45092" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.093973, 0.404139, 1.15212, 4.54185", \
-            "0.0939336, 0.404253, 1.15215, 4.54185", \
-            "0.0939481, 0.404271, 1.15217, 4.54185", \
-            "0.0940779, 0.404292, 1.15216, 4.54186" \
+            "0.0863637, 0.398368, 1.14745, 4.53731", \
+            "0.0863341, 0.398479, 1.14747, 4.53731", \
+            "0.0863211, 0.398501, 1.14749, 4.53732", \
+            "0.0863765, 0.39851, 1.1475, 4.53732" \
           );
         }
       }
@@ -341,20 +341,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.000239823, 0.000258245, 0.00022873, 0.00021291", \
-            "2.35937e-05, 0.000161284, 0.000143528, 0.000127709", \
-            "-0.000234423, -4.0681e-05, -2.80764e-05, -3.78958e-05", \
-            "-0.000448204, -0.000271814, -0.000218889, -0.000210229" \
+            "-0.000469413, -0.000470875, -0.00049247, -0.00050349", \
+            "-0.000662374, -0.000570956, -0.000586072, -0.000597091", \
+            "-0.000885519, -0.000747001, -0.000739676, -0.000748296", \
+            "-0.00106851, -0.000942974, -0.000906489, -0.000901429" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00884256, 0.00904229, 0.00902525, 0.00900154", \
-            "0.00796813, 0.00813216, 0.00812653, 0.00811481", \
-            "0.00758356, 0.00773807, 0.00773998, 0.00773019", \
-            "0.00741266, 0.00755824, 0.00757636, 0.00757206" \
+            "0.0084626, 0.00858654, 0.00856715, 0.00854876", \
+            "0.00768514, 0.00778585, 0.007775, 0.00776408", \
+            "0.00735891, 0.0074575, 0.00745146, 0.00743994", \
+            "0.00721132, 0.0073089, 0.00731718, 0.00730806" \
           );
         }
       }
@@ -387,7 +387,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 1.4838;
+      value : 1.48371;
     }
     leakage_power () {
       when : "A";
@@ -405,9 +405,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00583128;
-      rise_capacitance : 0.00583128;
-      fall_capacitance : 0.00530002;
+      capacitance : 0.00583117;
+      rise_capacitance : 0.00583117;
+      fall_capacitance : 0.00530138;
       max_transition : 1.2;
     }
     pin (X) {
@@ -426,40 +426,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.04479, 1.25997, 1.78707, 4.35318", \
-            "1.08677, 1.30196, 1.82905, 4.39516", \
-            "1.24357, 1.45875, 1.98586, 4.55199", \
-            "1.68176, 1.89694, 2.42413, 4.99055" \
+            "1.02782, 1.24378, 1.77344, 4.34534", \
+            "1.06982, 1.28577, 1.81543, 4.38732", \
+            "1.22673, 1.44269, 1.97235, 4.54427", \
+            "1.66549, 1.88143, 2.4112, 4.98339" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.12887, 0.459196, 1.28463, 5.01944", \
-            "0.128602, 0.459156, 1.28464, 5.01945", \
-            "0.128867, 0.459165, 1.28464, 5.01945", \
-            "0.128815, 0.459134, 1.28464, 5.01944" \
+            "0.123469, 0.457225, 1.28353, 5.01852", \
+            "0.123604, 0.457263, 1.28353, 5.01852", \
+            "0.123622, 0.457242, 1.28352, 5.01852", \
+            "0.123676, 0.457268, 1.28354, 5.01851" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.09428, 1.277, 1.5796, 2.6999", \
-            "1.10605, 1.28877, 1.59136, 2.71166", \
-            "1.13743, 1.32015, 1.62273, 2.74294", \
-            "1.02947, 1.21235, 1.51489, 2.63476" \
+            "1.05586, 1.23838, 1.53878, 2.65333", \
+            "1.06765, 1.25015, 1.55055, 2.66509", \
+            "1.09908, 1.28158, 1.58197, 2.69642", \
+            "0.990967, 1.17377, 1.47416, 2.5883" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.303418, 0.449187, 0.745393, 1.95592", \
-            "0.303415, 0.449234, 0.745396, 1.95592", \
-            "0.303344, 0.449126, 0.745249, 1.95565", \
-            "0.304673, 0.450104, 0.745517, 1.95511" \
+            "0.285522, 0.432178, 0.729199, 1.93627", \
+            "0.285503, 0.432161, 0.72922, 1.93628", \
+            "0.285392, 0.432051, 0.729075, 1.93602", \
+            "0.286895, 0.4332, 0.729443, 1.93551" \
           );
         }
       }
@@ -470,20 +470,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.00017159, -0.000171673, -0.000171632, -0.000171612", \
-            "-0.000171401, -0.000171391, -0.0001714, -0.000171342", \
-            "-0.000171608, -0.000171533, -0.00017157, -0.000171568", \
-            "-0.000171772, -0.000171766, -0.000171804, -0.000171806" \
+            "-0.000168236, -0.000168301, -0.000168338, -0.000168323", \
+            "-0.000168102, -0.000168065, -0.000168136, -0.000168116", \
+            "-0.000168004, -0.000167926, -0.000167917, -0.000167946", \
+            "-0.00016859, -0.000168612, -0.00016859, -0.000168614" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.000249185, 0.000249206, 0.00024926, 0.000249571", \
-            "0.000249637, 0.000249652, 0.000249694, 0.000250009", \
-            "0.000249611, 0.000249625, 0.000249691, 0.000250003", \
-            "0.000249402, 0.000249416, 0.000249468, 0.00024977" \
+            "0.000246103, 0.000246109, 0.000246167, 0.000246503", \
+            "0.000246552, 0.000246562, 0.000246624, 0.000246948", \
+            "0.000246548, 0.000246548, 0.000246601, 0.000246937", \
+            "0.000246313, 0.000246312, 0.000246374, 0.0002467" \
           );
         }
       }
@@ -494,20 +494,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.449668, 0.403656, 0.377556, 0.461795", \
-            "0.449055, 0.403013, 0.37691, 0.461166", \
-            "0.446708, 0.40067, 0.37457, 0.458846", \
-            "0.440999, 0.394951, 0.368947, 0.453506" \
+            "0.427551, 0.384546, 0.361205, 0.451532", \
+            "0.426941, 0.3839, 0.360559, 0.45087", \
+            "0.424588, 0.38157, 0.358239, 0.448583", \
+            "0.418876, 0.375861, 0.352642, 0.443276" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.679394, 0.759502, 0.91345, 1.42616", \
-            "0.679308, 0.759416, 0.913364, 1.42609", \
-            "0.680641, 0.760703, 0.914552, 1.42692", \
-            "0.687842, 0.767544, 0.920776, 1.43183" \
+            "0.659363, 0.740569, 0.895653, 1.40956", \
+            "0.659277, 0.740484, 0.89557, 1.40948", \
+            "0.660627, 0.741787, 0.896772, 1.41034", \
+            "0.667867, 0.748711, 0.903085, 1.41531" \
           );
         }
       }

@@ -221,14 +221,27 @@ def draw_path(grid, path, net):
     return shapes
 
 
+def metal1_terminals(groups):
+    return sorted((box for group in groups for layer, box in group if layer == "Metal1"),
+                  key=lambda box: (-box.area(), box.left, box.bottom))
+
+
+def has_access(grid, net, groups):
+    """Some Via1 position on the net's Metal1 has no other net's metal within the spacing of its pads."""
+    for box in metal1_terminals(groups):
+        for _, column, row in grid.nodes_in("Metal1", box):
+            if all(grid.inside(layer, column, row, grid.half_pad[layer])
+                   and grid.free(grid.via_block, layer, column, row, net) for layer in LAYERS):
+                return True
+    return False
+
+
 def reserve_access(grid, net, groups):
     """Keeps one Via1 position on the net's Metal1 free of other nets' Metal2, for the block's router.
 
     The position nearest the middle of the net's largest Metal1 terminal is taken.
     """
-    terminals = sorted((box for group in groups for layer, box in group if layer == "Metal1"),
-                       key=lambda box: (-box.area(), box.left, box.bottom))
-    for box in terminals:
+    for box in metal1_terminals(groups):
         centre = box.center()
         nodes = [node for node in grid.nodes_in("Metal1", box) if grid.via_ok(node[1], node[2], net)]
         if not nodes:
@@ -246,9 +259,22 @@ def route(rules, width, height, obstacles, nets, order=None, pins=()):
     """Routes each net of `nets` (net -> list of groups, a group being a list of (layer, box)).
 
     obstacles: list of (layer, box, net) drawn before routing, terminals included.
-    pins: nets that keep a free Via1 position on their Metal1 for the block's router.
+    pins: nets that must keep a free Via1 position on their Metal1 for the block's router. Each pin
+    that a routing leaves without one gets a position kept for it, and the cell is routed again.
     Returns the new shapes.
     """
+    reserved = []
+    while True:
+        grid, drawn = route_once(rules, width, height, obstacles, nets, order, reserved)
+        blocked = [net for net in sorted(pins) if not has_access(grid, net, nets[net])]
+        if not blocked:
+            return drawn
+        if set(blocked) <= set(reserved):
+            raise RouteError(f"pin {blocked[0]}: no Via1 position on its Metal1 is left clear of other nets")
+        reserved = sorted(set(reserved) | set(blocked))
+
+
+def route_once(rules, width, height, obstacles, nets, order, reserved):
     # terminal centres, on the drawing grid
     grid_nm = rules.grid_nm
     centres_x, centres_y = [], []
@@ -263,7 +289,8 @@ def route(rules, width, height, obstacles, nets, order=None, pins=()):
             grid.block(layer, box, net)
         elif layer == "Via1":
             grid.block_cut(box)
-    access = {net: reserve_access(grid, net, nets[net]) for net in sorted(pins)}
+    for net in reserved:
+        reserve_access(grid, net, nets[net])
 
     drawn = []
     for net in order or sorted(nets):
@@ -297,8 +324,4 @@ def route(rules, width, height, obstacles, nets, order=None, pins=()):
                 elif shape.layer == "Via1":
                     grid.block_cut(shape.box)
             drawn += shapes
-
-    for net, (column, row) in sorted(access.items()):
-        if not grid.free(grid.via_block, "Metal2", column, row, net):
-            raise RouteError(f"pin {net}: its reserved Via1 position at ({grid.x(column)}, {grid.y(row)}) was taken")
-    return drawn
+    return grid, drawn

@@ -69,3 +69,9 @@ def test_pin_without_free_position(closer, fails):
             route(RULES, 4000, 4000, obstacles, nets, pins=["A"])
     else:
         assert route(RULES, 4000, 4000, obstacles, nets, pins=["A"]) == []
+
+
+def test_pin_with_access_keeps_the_plain_routing():
+    plain = route_past_pin(pins=[])
+    assert [(shape.layer, shape.box) for shape in route_past_pin(pins=["B"])] == \
+        [(shape.layer, shape.box) for shape in plain]
