@@ -170,12 +170,14 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        ``signoff``'s lef check passed on all four.
      - high
      - The LEF writer puts into each pin every shape that touches it or that a via stack joins to
-       it, and refuses two pins joined by metal. The router keeps one Via1 position on each signal
-       pin free of other nets' Metal2 (Mn.b around a full via pad) and stops if it cannot, so
-       ``nx`` in iso_and_x1 now passes under the NMOS and round the right of the pads.
+       it, and refuses two pins joined by metal. Where a routing leaves a signal pin with no Via1
+       position clear of other nets' metal (Mn.b around a full via pad), the router keeps one for
+       it and routes the cell again, and stops if it cannot. In iso_and_x1 this moves ``nx`` under
+       the NMOS and round the right of the gate pads, and the other three cells keep their routing.
      - ``tests/test_lef.py`` (a jumper joined by a via is pin, the same jumper without the via is
        OBS, two pins joined stop the writer); ``tests/test_route.py`` (another net keeps Mn.b from
-       the kept position, an obstacle at the limit and 5 nm past it); ``make pin-access`` on every
+       the kept position, a pin with access keeps the plain routing, an obstacle at the limit and
+       5 nm past it); ``make pin-access`` on every
        cell in four orientations, with ``tests/test_pinaccess.py``; the routed block.
    * - D21
      - D2's fixed column is not needed, and the joins it named fail: ``add_pdn_connect`` to a

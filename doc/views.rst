@@ -99,7 +99,9 @@ Two kinds of value that look wrong are real and are kept:
 
 The leakage counts only the cell's supply pins. ``signoff``'s arcs check counts every source,
 input drivers included, so with both inputs high iso_and_x1 gives 123.4 pW here and 163.8 pW there
-(typ), inside the check's factor of 1.35. Gate leakage through the inputs is the difference.
+(typ), inside the check's factor of 1.35. Gate leakage through the inputs is the difference. A
+supply current under 1 fA is kept as 0, because a supply with no device on it (VDD of lsup_ccm_x1)
+reads about 1e-20 A of either sign, which is solver noise.
 
 Figures
 -------
@@ -119,11 +121,11 @@ views``):
      - input capacitance, typ (fF)
    * - iso_and_x1
      - A to X, EN high
-     - 0.232
-     - 0.198
-     - 0.348
-     - 0.301
-     - 2.55 (A), 2.48 (EN)
+     - 0.233
+     - 0.199
+     - 0.349
+     - 0.303
+     - 2.54 (A), 2.50 (EN)
    * - lsup_xc_x1
      - A to X
      - 0.744
