@@ -293,7 +293,11 @@ def run_corner(corner, files, sta, run_dir):
 
 
 def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    # the SPEF's *DATE line changes on every extraction, so it is left out of the digest
+    data = Path(path).read_bytes()
+    if Path(path).suffix == ".spef":
+        data = b"".join(line for line in data.splitlines(keepends=True) if not line.startswith(b"*DATE"))
+    return hashlib.sha256(data).hexdigest()
 
 
 def sta_version(sta):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stilt.blocksta import TimingError, main, parse_output, top_module, write_report
+from stilt.blocksta import TimingError, main, parse_output, sha256, top_module, write_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocksta"
@@ -241,3 +241,12 @@ def test_top_module(tmp_path):
     two.write_text("module a (x);\nendmodule\nmodule b (y);\nendmodule\n")
     with pytest.raises(TimingError, match="2 modules, name the top one with --top"):
         top_module(two)
+
+
+def test_spef_digest_leaves_out_its_date(tmp_path):
+    first, second = tmp_path / "first.spef", tmp_path / "second.spef"
+    first.write_text('*SPEF "ieee 1481-1999"\n*DATE "09:34:27 Sunday December 20, 2026"\n*D_NET a 1.0\n')
+    second.write_text('*SPEF "ieee 1481-1999"\n*DATE "10:01:15 Sunday December 20, 2026"\n*D_NET a 1.0\n')
+    assert sha256(first) == sha256(second)
+    second.write_text('*SPEF "ieee 1481-1999"\n*DATE "10:01:15 Sunday December 20, 2026"\n*D_NET a 1.1\n')
+    assert sha256(first) != sha256(second)
