@@ -10,12 +10,13 @@ from stilt.layers import layer_index
 from stilt.netlist import NetlistError, read_cdl
 from stilt.pcells.geometry import Shape, via_stack
 from stilt.pcells.library import LIBRARY_NAME, register
-from stilt.place import PlaceError, absolute, place, read_hint
-from stilt.route import RouteError, route
+from stilt.place import PlaceError, absolute, column_at, place, read_hint
+from stilt.route import Crossing, RoomError, RouteError, route
 from stilt.rules import RuleError, load_rules
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VSS", "VDD", "VDDH")
+MAX_WIDENINGS = 4
 CUTS = ({"Via1", "Metal1"}, {"Via1", "Metal2"}, {"Via2", "Metal2"}, {"Via2", "Metal3"})
 
 
@@ -183,6 +184,54 @@ def corner_fills(region, points, width):
             yield db.Box(min(xs), min(ys), max(xs), max(ys))
 
 
+def is_ntap(shape):
+    """Activ and contacts of the VDD band's n-tap strip, which lies centred on the VDD rail."""
+    box = shape.box
+    return shape.layer in ("Activ", "Cont") and box.bottom < template.ROW_HEIGHT < box.top \
+        and box.center().y == template.ROW_HEIGHT
+
+
+def open_ntap(rules, shapes, routed, source):
+    """Cuts the n-tap strip where a crossing's poly passes, keeping Gat.d, and moves its contacts.
+
+    A piece narrower than Act.a or smaller than Act.d goes, and each piece left gets one contact per
+    site where its contact fits.
+    """
+    strips = [s for s in routed if s.layer == "GatPoly" and s.box.bottom < template.ROW_HEIGHT < s.box.top]
+    taps = [s for s in shapes if s.layer == "Activ" and is_ntap(s)]
+    if not strips or not taps:
+        return shapes
+    kept = [s for s in shapes if not is_ntap(s)]
+    contact = rules.nm("Cnt_a")
+    enclosure = rules.nm("Cnt_c")
+    gaps = db.Region()
+    for strip in strips:
+        gaps.insert(strip.box.enlarged(rules.nm("Gat_d"), 0))
+    pieces = db.Region()
+    for tap in taps:
+        pieces.insert(tap.box)
+    pieces = pieces.merged() - gaps.extents()
+    count = 0
+    for polygon in sorted(pieces.each(), key=lambda p: p.bbox().left):
+        box = polygon.bbox()
+        if box.width() < rules.nm("Act_a") or box.area() < rules["Act_d"] * 1e6:
+            continue
+        kept.append(Shape("Activ", box, "tap"))
+        centres = [x for x in range(template.SITE_WIDTH // 2, box.right, template.SITE_WIDTH)
+                   if box.left + enclosure + contact // 2 <= x <= box.right - enclosure - contact // 2]
+        if not centres and box.width() >= contact + 2 * enclosure:
+            middle = box.center().x
+            centres = [middle - middle % 5]
+        for x in centres:
+            kept.append(Shape("Cont", db.Box(x - contact // 2, template.ROW_HEIGHT - contact // 2,
+                                             x + contact // 2, template.ROW_HEIGHT + contact // 2)))
+            count += 1
+    if count == 0:
+        raise BuildError(f"{source}: the rail crossings leave the n-tap strip under the VDD rail "
+                         "without a contact")
+    return kept
+
+
 def wire(rules, placement, hint_path, ports=()):
     """Terminal metal of each net, and the routes between its pieces."""
     owned = terminal_shapes(placement)
@@ -194,6 +243,16 @@ def wire(rules, placement, hint_path, ports=()):
             by_net.setdefault(net, []).append((shape.layer, shape.box))
     obstacles = [(layer, box, net) for net, items in by_net.items() for layer, box in items]
 
+    # diffusion, poly and contacts bound the rail crossings; the VDD band's n-tap strip is opened
+    # under each crossing afterwards, so it does not count
+    for shape in placement.shapes:
+        if shape.layer in ("Activ", "GatPoly", "Cont") and not is_ntap(shape):
+            obstacles.append((shape.layer, shape.box, None))
+    for segment in placement.segments:
+        for shape in segment.chain.shapes:
+            if shape.layer in ("Activ", "GatPoly", "Cont"):
+                obstacles.append((shape.layer, absolute(segment, shape.box), None))
+
     nets = {}
     for net in sorted(by_net):
         groups = components(by_net[net])
@@ -203,7 +262,12 @@ def wire(rules, placement, hint_path, ports=()):
                      for g in groups]
     try:
         pins = [port for port in ports if port not in SUPPLIES]
-        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, pins=pins)
+        edges = template.derive(rules)
+        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, pins=pins,
+                       bands=template.rail_bands(rules),
+                       crossing=Crossing(edges.cross_low, edges.cross_high))
+    except RoomError as error:
+        raise RoomError(f"{hint_path}: {error}", error.x) from None
     except RouteError as error:
         raise RouteError(f"{hint_path}: {error}") from None
     return owned, by_net, routed
@@ -215,8 +279,19 @@ def build(cell, rules, root=ROOT):
     hint_path = root / "cells" / f"{cell}.toml"
     hint = read_hint(hint_path)
 
-    placement = place(rules, subckt, hint, hint_path)
-    owned, by_net, routed = wire(rules, placement, hint_path, subckt.ports)
+    # a net or pin that finds no way through gets a site of room beside it, a bounded number of times
+    room = {}
+    while True:
+        placement = place(rules, subckt, hint, hint_path, room)
+        try:
+            owned, by_net, routed = wire(rules, placement, hint_path, subckt.ports)
+            break
+        except RoomError as error:
+            if sum(room.values()) >= MAX_WIDENINGS * template.SITE_WIDTH:
+                raise RouteError(f"{error} (after {MAX_WIDENINGS} sites of room)") from None
+            column = column_at(placement, error.x)
+            room[column] = room.get(column, 0) + template.SITE_WIDTH
+    placement.shapes = open_ntap(rules, placement.shapes, routed, hint_path)
 
     for shape in routed:
         net = shape.role[6:]

@@ -46,6 +46,7 @@ class Placement:
     segments: list = field(default_factory=list)
     strap_y: int = None
     dropped_cuts: list = field(default_factory=list)
+    spans: list = field(default_factory=list)         # (left, right) of each column
 
 
 def read_hint(path):
@@ -263,7 +264,14 @@ def absolute(segment, box):
     return box.moved(x, y)
 
 
-def place(rules, subckt, hint, source="placement hint"):
+def column_at(placement, x):
+    """Index of the column that holds x, or of the nearest one."""
+    return min(range(len(placement.spans)),
+               key=lambda k: (max(placement.spans[k][0] - x, 0, x - placement.spans[k][1]), k))
+
+
+def place(rules, subckt, hint, source="placement hint", room=None):
+    """room: extra nm per column, at the LV column's right or at an HV column's right edge."""
     edges = template.derive(rules)
     columns = (hint or {}).get("column")
     if not columns:
@@ -292,9 +300,12 @@ def place(rules, subckt, hint, source="placement hint"):
     lv_right = 0
     ntap_right = None
     band_psd_right = None
+    spans = []
 
-    for column in columns:
+    for index, column in enumerate(columns):
         kind = column.get("kind")
+        extra_room = (room or {}).get(index, 0)
+        column_left = x
         if kind == "lv":
             rows = {}
             for slot in LV_SLOTS:
@@ -332,7 +343,7 @@ def place(rules, subckt, hint, source="placement hint"):
                 fills, dropped = join_heads(rules, rows[first] + rows[second], source)
                 extra += fills
                 dropped_cuts += dropped
-            lv_right = left + length
+            lv_right = left + length + extra_room
             band_x = (x, lv_right + rules.nm("NW_c"))
             x = band_x[1]
             width_needs.append(lv_right + margin)
@@ -371,8 +382,8 @@ def place(rules, subckt, hint, source="placement hint"):
             ntap_right = lv_right
             band_x = (band_x[0], band_right)
             oxide_x = [oxide_left, None]
-            width_needs += [n_right + edges.neighbour_n,
-                            n_right + rules.nm("TGO_a") + edges.oxide_inset]
+            width_needs += [n_right + edges.neighbour_n + extra_room,
+                            n_right + rules.nm("TGO_a") + edges.oxide_inset + extra_room]
             x = n_right
 
         elif kind == "hv":
@@ -412,10 +423,11 @@ def place(rules, subckt, hint, source="placement hint"):
             extra += island_tap(rules, tap_left, tap_right, tap_y)
             oxide_left = min(n_left, p_left) - rules.nm("TGO_a")
             oxide_x = [oxide_left, None]
-            width_needs += [island_right + edges.island_side,
-                            n_left + n_length + edges.neighbour_n]
+            width_needs += [island_right + edges.island_side + extra_room,
+                            n_left + n_length + edges.neighbour_n + extra_room]
             strap_y = tap_y
             x = island_right
+        spans.append((column_left, max([x] + width_needs)))
 
     sites = -(-max(width_needs) // template.SITE_WIDTH)
     width = sites * template.SITE_WIDTH
@@ -425,7 +437,7 @@ def place(rules, subckt, hint, source="placement hint"):
         oxide_x[1] = width - edges.oxide_inset
 
     placement = Placement(width=width, segments=placement_segments, strap_y=strap_y,
-                          dropped_cuts=dropped_cuts)
+                          dropped_cuts=dropped_cuts, spans=spans)
     placement.shapes = template.frame_shapes(rules, edges, width, band_x, island, oxide_x, strap_y,
                                               margin, ntap_right, band_psd_right)
     placement.shapes += extra

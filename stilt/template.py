@@ -43,6 +43,8 @@ class Edges:
     hv_in_p_low: int         # NW.c1 inside the band
     strap_y: int             # lowest Metal3 track whose via pad on the island tap keeps M1.b from the VDD rail
     island_p_base: int       # pSD.d1 + pSD.i1, Act.b from the island tap
+    cross_low: int           # rail crossing's lower contact: M1.b from the VDD rail to its pad
+    cross_high: int          # and its upper contact
 
 
 def derive(rules):
@@ -90,6 +92,9 @@ def derive(rules):
         raise RuleError(f"{rule_source(rules)}: an island tap on the strap track at {strap_y} nm "
                         f"leaves no room for hv PMOS below NW_c1 from the island top")
 
+    # a crossing's contact pads keep M1.b from the VDD rail
+    cross_reach = RAIL_WIDTH // 2 + rules.nm("M1_b") + contact // 2 + rules.nm("M1_c1")
+
     return Edges(
         tap_half=tap_half, ptap_psd_top=ptap_psd_top, ntap_low=ntap_low,
         band_psd=(band_psd_low, band_psd_high), lv_n_base=lv_n_base,
@@ -99,7 +104,14 @@ def derive(rules):
         island_side=rules.nm("NW_b1") + BAND_OVERHANG, island_band=rules.nm("NW_b1"),
         neighbour_n=rules.nm("NW_d1") + BAND_OVERHANG,
         hv_in_p_top=hv_in_p_top, hv_in_p_low=BAND[0] + rules.nm("NW_c1"),
-        strap_y=strap_y, island_p_base=island_p_base)
+        strap_y=strap_y, island_p_base=island_p_base,
+        cross_low=ROW_HEIGHT - cross_reach, cross_high=ROW_HEIGHT + cross_reach)
+
+
+def rail_bands(rules):
+    """y ranges about each rail that hold no metal above Metal1: the rail's width plus M2.b each side."""
+    reach = RAIL_WIDTH // 2 + rules.nm("Mn_b")
+    return tuple((y - reach, y + reach) for y in (0, ROW_HEIGHT, CELL_HEIGHT))
 
 
 def rule_source(rules):

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from stilt.pcells.geometry import via_pad_half
-from stilt.route import Grid, RouteError, route
+from stilt.route import Crossing, Grid, RoomError, RouteError, access_footprint, route
 from stilt.rules import load_rules
 
 RULES = load_rules()
@@ -58,8 +58,9 @@ def test_other_net_keeps_spacing_from_reserved_position():
 
 @pytest.mark.parametrize("closer, fails", [(0, False), (5, True)])
 def test_pin_without_free_position(closer, fails):
-    # Metal2 of another net right of the pad, its edge Mn_b plus a pad's half from the pad's centre line
-    edge = 2000 + RULES.nm("Mn_b") + via_pad_half(RULES, "Metal2") - closer
+    # Metal2 of another net on both sides, its edge Mn_b plus half the block router's Via1 pad (Mn.a
+    # wide) from the pin's centre line
+    edge = 2000 + RULES.nm("Mn_b") + RULES.nm("Mn_a") // 2 - closer
     wall = [("Metal2", db.Box(edge, 1000, edge + 200, 3000), "C"),
             ("Metal2", db.Box(2000 - (edge - 2000) - 200, 1000, 2000 - (edge - 2000), 3000), "C")]
     nets = {"A": [[("Metal1", db.Box(1920, 1850, 2080, 2150))]]}
@@ -75,3 +76,95 @@ def test_pin_with_access_keeps_the_plain_routing():
     plain = route_past_pin(pins=[])
     assert [(shape.layer, shape.box) for shape in route_past_pin(pins=["B"])] == \
         [(shape.layer, shape.box) for shape in plain]
+
+
+def test_block_router_via_footprint():
+    cut, metal2, metal1 = access_footprint(RULES, 0, 0)
+    assert metal2.width() == RULES.nm("Mn_a")
+    assert metal2.height() == RULES.nm("V1_a") + 2 * RULES.nm("Mn_c1")
+    assert cut.width() == RULES.nm("V1_a")
+    assert sorted((pad.width(), pad.height()) for pad in metal1) == sorted(
+        [(RULES.nm("V1_a") + 2 * RULES.nm("V1_c1"), RULES.nm("V1_a") + 2 * RULES.nm("V1_c"))] * 1 +
+        [(RULES.nm("V1_a") + 2 * RULES.nm("V1_c"), RULES.nm("V1_a") + 2 * RULES.nm("V1_c1"))])
+
+
+# rail bands and GatPoly crossings of a rail at y = 3780
+
+BAND = (3350, 4210)
+CROSS = Crossing(3250, 4310)
+RAIL = [("Metal1", db.Box(0, 3560, 3200, 4000), "VDD")]
+SPLIT = {"A": [[("Metal1", db.Box(900, 1000, 1300, 1400))], [("Metal1", db.Box(900, 6200, 1300, 6600))]]}
+
+
+def route_split(crossing=CROSS, extra=(), width=2400):
+    obstacles = [("Metal1", box, net) for net, groups in SPLIT.items() for group in groups for _, box in group]
+    return route(RULES, width, 7560, obstacles + RAIL + list(extra), SPLIT, bands=[BAND], crossing=crossing)
+
+
+def test_band_holds_no_metal2_and_the_net_crosses_in_poly():
+    shapes = route_split()
+    metal2 = metal2_of(shapes)
+    assert (metal2 & db.Region(db.Box(0, BAND[0], 2400, BAND[1]))).is_empty()
+    poly = db.Region([shape.box for shape in shapes if shape.layer == "GatPoly"])
+    assert poly.bbox().bottom < BAND[0] and poly.bbox().top > BAND[1]
+    assert len([shape for shape in shapes if shape.layer == "Cont"]) == 2
+
+
+@pytest.mark.parametrize("inside, free", [(-5, True), (0, True), (5, False)])
+def test_band_edge_may_be_touched(inside, free):
+    # a Metal2 wire and a via pad whose edges meet the band's lower edge, or lie just inside it
+    wire = RULES.nm("Mn_a") // 2
+    pad = via_pad_half(RULES, "Metal2")
+    grid = Grid(2400, 7560, RULES, [1200], [BAND[0] - wire + inside, BAND[0] - pad + inside], bands=(BAND,))
+    assert grid.wire_ok("Metal2", 0, 0, "A") is free
+    assert grid.via_ok(0, 1, "A") is free
+
+
+def test_no_crossing_line_stops_the_net():
+    with pytest.raises(RoomError, match="net A: no path"):
+        route_split(crossing=None)
+
+
+@pytest.mark.parametrize("closer, crosses", [(0, True), (5, False)])
+def test_crossing_keeps_gat_d_from_diffusion(closer, crosses):
+    # diffusion over the whole height leaves one lane whose strip just keeps Gat.d
+    half = RULES.nm("Gat_a") // 2
+    head = RULES.nm("Cnt_a") // 2 + RULES.nm("Cnt_d")
+    x = 1200
+    reach = RULES.nm("Gat_d") - closer
+    walls = [("Activ", db.Box(0, 2000, x - head - reach, 5600), None),
+             ("Activ", db.Box(x + head + reach, 2000, 2400, 5600), None)]
+    nets = {"A": [[("Metal1", db.Box(x - 200, 1000, x + 200, 1400))], [("Metal1", db.Box(x - 200, 6200, x + 200, 6600))]]}
+    obstacles = [("Metal1", box, "A") for groups in nets.values() for group in groups for _, box in group] + RAIL
+    if crosses:
+        shapes = route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
+        strip = [shape.box for shape in shapes if shape.layer == "GatPoly" and shape.box.width() == 2 * half]
+        assert strip and strip[0].center().x == x
+    else:
+        with pytest.raises(RoomError):
+            route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
+
+
+@pytest.mark.parametrize("closer, crosses", [(0, True), (5, False)])
+def test_crossing_keeps_gat_b_from_other_poly(closer, crosses):
+    head = RULES.nm("Cnt_a") // 2 + RULES.nm("Cnt_d")
+    x = 1200
+    reach = RULES.nm("Gat_b") - closer
+    walls = [("GatPoly", db.Box(0, 2000, x - head - reach, 5600), None),
+             ("GatPoly", db.Box(x + head + reach, 2000, 2400, 5600), None)]
+    nets = {"A": [[("Metal1", db.Box(x - 200, 1000, x + 200, 1400))], [("Metal1", db.Box(x - 200, 6200, x + 200, 6600))]]}
+    obstacles = [("Metal1", box, "A") for groups in nets.values() for group in groups for _, box in group] + RAIL
+    if crosses:
+        assert route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
+    else:
+        with pytest.raises(RoomError):
+            route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
+
+
+def test_failing_net_is_routed_first_on_the_next_try():
+    # B's direct lane is A's only lane; routed first, A takes it and B goes round
+    nets = {"A": SPLIT["A"], "B": [[("Metal1", db.Box(1700, 1000, 2100, 1400))],
+                                   [("Metal1", db.Box(1700, 6200, 2100, 6600))]]}
+    obstacles = [("Metal1", box, net) for net, groups in nets.items() for group in groups for _, box in group] + RAIL
+    shapes = route(RULES, 3200, 7560, obstacles, nets, order=["B", "A"], bands=[BAND], crossing=CROSS)
+    assert len([shape for shape in shapes if shape.layer == "Cont"]) == 4
