@@ -148,9 +148,19 @@ class Rules(Mapping):
         return round(rule.value * 1000)
 
 
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
 def default_deck():
-    root = os.environ.get("PDK_ROOT") or "/opt/pdk"
-    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "ihp-sg13g2.drc"
+    return kit_root() / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "ihp-sg13g2.drc"
+
+
+def deck_files(deck=None):
+    """The deck's main file, its rule JSON and the extra deck, as load_rules finds them."""
+    deck = Path(deck if deck is not None else default_deck()).absolute()
+    main_text = _read(deck, deck, "deck main file")
+    return deck, _json_path(deck, main_text), deck.parent / EXTRA_DECK
 
 
 def load_rules(deck=None, margins=None, used=USED):
@@ -158,11 +168,7 @@ def load_rules(deck=None, margins=None, used=USED):
     main_text = _read(deck, deck, "deck main file")
 
     # rule values
-    reference = JSON_REFERENCE.search(main_text)
-    if reference is None:
-        raise RuleError(f"{deck}: names no rule JSON (no File.join(script_dir, '....json') "
-                        f"assigned to $drc_json_default)")
-    json_path = deck.parent / reference.group(2)
+    json_path = _json_path(deck, main_text)
     values = _read_json(json_path, deck)
     grid_nm = _grid(values, json_path)
 
@@ -189,6 +195,14 @@ def load_rules(deck=None, margins=None, used=USED):
         margins_path = None
 
     return Rules(deck, json_path, margins_path, entries, grid_nm)
+
+
+def _json_path(deck, main_text):
+    reference = JSON_REFERENCE.search(main_text)
+    if reference is None:
+        raise RuleError(f"{deck}: names no rule JSON (no File.join(script_dir, '....json') "
+                        f"assigned to $drc_json_default)")
+    return deck.parent / reference.group(2)
 
 
 def _read(path, deck, what):

@@ -27,6 +27,9 @@ A build that cannot draw a cell exactly as its CDL, hint and rule table give it 
 `build/fidelity/` and judges each variant with `signoff run signoff/stilt.toml --only drc,lvs,lef`,
 whose `-D gds=FOLDER -D lef=FOLDER` select a variant's own layout and LEF. It writes its table into
 `doc/rules.rst`, whose reference table comes from `python3 -m stilt.rules --table doc/rules.rst`.
+Beside the table it lists the SHA-256 of every file that decides a verdict (the modules of the
+generator, the LEF writer and the sweep, `cells/`, `rules/`, the sign-off configuration and the kit's
+rule deck), and the unit tests fail while any of those files differs from its listed digest.
 
 ## Routed block
 
