@@ -89,11 +89,16 @@ block:
 block-wells:
 	@$(call timed,block-wells,$(PYTHON) -m stilt.wells build/block/6_final.gds)
 
+# every built cell: no Metal2 or Metal3 within M2.b of a rail, nothing above Metal3
+.PHONY: rail-bands
+rail-bands:
+	@$(call timed,rail-bands,$(PYTHON) -m stilt.railbands $(CELLS:%=build/gds/%.gds))
+
 signoff:
 	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
 test: library
-	@$(MAKE) --no-print-directory unit wells corners views fidelity-six pin-access block block-wells block-sta signoff
+	@$(MAKE) --no-print-directory unit wells corners views fidelity-six pin-access block block-wells block-sta rail-bands signoff
 
 # the routed block from make block, timed at both Liberty corners into block/timing.rst
 .PHONY: block-sta

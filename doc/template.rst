@@ -195,3 +195,21 @@ Every device is drawn by the PCell with the build's own rule table (deck and mar
 build compares each PCell's shapes with the chain it placed, so a PCell that fails inside KLayout
 stops the build instead of leaving devices out. The cell can grow wider but never taller. A raised
 entry that the frame cannot honour stops the build with a message that names the entry.
+
+Rail bands
+----------
+
+In a block the power grid joins every Metal1 rail to each TopMetal1 stripe of the rail's net
+through a via stack centred on the rail, at whatever x the stripe crosses a placed cell. The stack
+carries a Metal2 pad of 1.84 by 0.29 um and a Metal5 pad of 1.46 by 0.62 um. A cell must therefore
+keep a band along each of its three rails free of Metal2 and Metal3 over its whole width. The band
+reaches the rail's half-width plus M2.b (entry ``Mn_b`` of the rule table) from the rail's centre
+line on each side, 0.43 um at the deck's values, so a margin on ``Mn_b`` widens it.
+
+No cell draws Metal4 or above anywhere, because the band is too narrow to keep Metal5 spacing from
+the stack's Metal5 pad. ``make rail-bands`` (``python3 -m stilt.railbands``) checks each built
+cell against both rules, with every datatype of Metal2 to TopMetal2, pins included. A shape that
+meets a band's edge from outside passes, and any overlap of positive area fails. Each failure is
+reported with the cell, the layer, the rail and the shape's x range. The bands lie on the
+template's rail heights, so a layout fails unless it has exactly one top cell and its prBoundary
+spans y = 0 to 7.56 um. A layout that cannot be read fails too.

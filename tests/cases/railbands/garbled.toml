@@ -1,0 +1,2 @@
+[margin]
+Mn_b = 0.25 um

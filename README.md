@@ -17,8 +17,8 @@ Two commands set up a fresh machine from a clone:
 `build/lef/`. `make test` runs the unit tests, the project's well check on every built cell, the
 corner test of the extracted cells, the characterisation and the Liberty and Verilog views
 (`make views`), six variants of the rule-table sweep, the pin-access check (`make pin-access`), the
-routed block (`make block`) with its well check and timing (`make block-sta`), and then the sign-off,
-`signoff run signoff/stilt.toml`.
+routed block (`make block`) with its well check and timing (`make block-sta`), the rail-band check
+of every built cell (`make rail-bands`), and then the sign-off, `signoff run signoff/stilt.toml`.
 
 A build that cannot draw a cell exactly as its CDL, hint and rule table give it stops with one line,
 `stilt: CELL: FILE[:LINE]: problem`, exit status 1, and leaves no layout of the cells asked for.
