@@ -28,7 +28,8 @@ Fixed frame
    * - p-tap strips
      - Activ 0.30 um high under each VSS rail, full width, in pSD, one contact per site
    * - n-tap strip
-     - Activ 0.30 um high under the VDD rail over the LV column, one contact per site
+     - Activ 0.30 um high under the VDD rail over the LV column, one contact per site, opened where
+       a rail crossing passes
    * - VDDH strap
      - Metal3, 0.44 um wide, full width, on one track for every cell (y = 4.62 um at the deck's values)
    * - cell boundary
@@ -102,6 +103,9 @@ Heights are given for the lower row; the upper row mirrors them about y = 3.78 u
    * - lowest hv PMOS diffusion in an HV-in band
      - 2.37
      - NW.c1 inside the band
+   * - contact centres of a rail crossing
+     - 3.25 and 4.31
+     - M1.b from the VDD rail to a pad of Cnt.a plus M1.c1 on each side
 
 Derived horizontal edges
 ------------------------
@@ -190,6 +194,8 @@ stack on its Metal1 under each VDDH tie joins it to the strap, so no device move
 shifters placed side by side share one strap. At the deck's values the island holds hv PMOS fingers
 up to 1.35 um (5.20 to 6.55 um). All other nets are routed by ``stilt/route.py`` on Metal1 and
 Metal2, and every Via1 it draws keeps V1.b from every other Via1, those of its own net included.
+No route enters a rail band, so a net with terminals in both halves of the cell crosses the VDD rail
+in GatPoly (see Rail crossings below).
 
 Every device is drawn by the PCell with the build's own rule table (deck and margins), and the
 build compares each PCell's shapes with the chain it placed, so a PCell that fails inside KLayout
@@ -213,3 +219,49 @@ meets a band's edge from outside passes, and any overlap of positive area fails.
 reported with the cell, the layer, the rail and the shape's x range. The bands lie on the
 template's rail heights, so a layout fails unless it has exactly one top cell and its prBoundary
 spans y = 0 to 7.56 um. A layout that cannot be read fails too.
+
+Rail crossings
+--------------
+
+A net that has terminals in both halves of a cell crosses the VDD rail in GatPoly. A crossing is a
+vertical poly strip Gat.a wide between two poly heads, each with one contact and a Metal1 pad of
+Cnt.a plus M1.c1 on every side. The pads sit at 3.25 and 4.31 um, so each keeps M1.b from the rail.
+The router treats a crossing as one step between these two lines and may place it at any x where
+the poly keeps Gat.d from every diffusion and Gat.b from every other poly, the contacts keep Cnt.e
+from diffusion and Cnt.b from other contacts, and the pads keep M1.b from Metal1 of other nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - where a crossing goes
+   * - LV
+     - beside the lv PMOS rows, through a gap in the n-tap strip. The gap keeps Gat.d from the
+       strip, so it is at least Gat.a plus twice Gat.d (0.27 um) wide. A piece of strip left
+       narrower than Act.a or smaller than Act.d is removed, and every piece left gets one contact
+       per site where a contact fits.
+   * - HV-in
+     - anywhere clear of the devices, because the column has no n-tap strip
+   * - HV-out
+     - outside the island tap's x range: in the NW.b1 gap beside the island, or past the tap's
+       end. Inside that range the upper pad would come within M1.b of the tap's Metal1 (4.465 um)
+       and the head within Gat.d of its diffusion (4.47 um).
+
+Pins
+----
+
+Each signal pin keeps one position on its Metal1 where the block router's Via1 fits: its cut keeps
+V1.b from every other Via1, its Metal2 pad (Mn.a wide, V1.a plus two M2.c1 endcaps long along
+Metal2, 0.20 by 0.29 um at the deck's values) keeps Mn.b from Metal2 of other nets and stays out of
+the rail bands, and its Metal1 pad (V1.a plus V1.c across and V1.c1 along) keeps M1.b from Metal1
+of other nets in at least one direction. Every node on the pin's Metal1 is tried, the middle of
+its largest piece first.
+
+Room
+----
+
+A net with no path, or a pin with no free position after routing, gets one site of room in the
+column that holds it, and the cell is placed and routed again. The room goes to the right of the
+LV column's rows, which widens its band, or to the right edge of an HV column. Before widening,
+the router routes the failing net first, once for each net. After four sites of room the build
+stops, naming the cell, the net or pin, and the hint file.

@@ -1,5 +1,3 @@
-"""Rail bands of a built cell: no Metal2 or Metal3 within M2.b of a rail, no Metal4 or above at all."""
-
 import argparse
 import sys
 from dataclasses import dataclass
