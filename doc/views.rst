@@ -107,7 +107,7 @@ Figures
 -------
 
 Delays at 0.1 ns input slew and 50 fF, from ``build/char`` of the run of 2026-12-20 (``make
-views``):
+views``) on the cells whose nets cross the VDD rail in GatPoly:
 
 .. list-table::
    :header-rows: 1
@@ -121,18 +121,18 @@ views``):
      - input capacitance, typ (fF)
    * - iso_and_x1
      - A to X, EN high
-     - 0.233
-     - 0.199
-     - 0.349
-     - 0.303
-     - 2.54 (A), 2.50 (EN)
+     - 0.238
+     - 0.203
+     - 0.358
+     - 0.309
+     - 2.54 (A), 2.52 (EN)
    * - lsup_xc_x1
      - A to X
-     - 0.744
-     - 0.792
-     - 1.582
-     - 1.566
-     - 6.55
+     - 0.790
+     - 0.885
+     - 1.731
+     - 1.787
+     - 5.42
    * - lsdn_x1
      - A to X
      - 0.581
@@ -142,11 +142,15 @@ views``):
      - 2.43
    * - lsup_ccm_x1
      - A to X
-     - 1.286
-     - 1.250
-     - 2.363
-     - 2.400
-     - 5.83
+     - 1.405
+     - 1.375
+     - 2.601
+     - 2.649
+     - 6.74
+
+The shifters are 6 % to 14 % slower than with the Metal2 jumpers they had before, because the
+latch and output nets reach crossings beside the VDDH island and gain about 1 fF of wiring each
+(lsup_xc_x1: q from 1.72 to 3.01 fF, qb from 2.44 to 3.39 fF in the signoff netlist).
 
 On this 8-core machine a corner takes 84 simulations and about 50 s with four workers, so both
 corners take about 100 s. ``signoff``'s arcs check compares the tables with its own ngspice runs at

@@ -66,20 +66,32 @@ MACRO iso_and_x1
       RECT 0.18 0.5 0.34 0.805 ;
       RECT 0.69 0.5 0.85 1.1 ;
       RECT 0.105 0.805 0.415 1.115 ;
+      RECT 1.405 2.005 1.715 2.08 ;
+      RECT 1.405 2.08 1.76 2.315 ;
+      RECT 1.6 2.315 1.76 3.12 ;
       RECT 0.69 2.58 0.85 2.605 ;
       RECT 0.615 2.605 0.925 2.915 ;
       RECT 0.69 2.915 0.85 3.18 ;
+      RECT 1.55 3.12 1.81 3.38 ;
+      RECT 1.55 4.18 1.81 4.23 ;
+      RECT 1.48 4.23 1.81 4.285 ;
+      RECT 1.405 4.285 1.81 4.44 ;
+      RECT 1.405 4.44 1.715 4.595 ;
       RECT 0.615 5.705 0.925 6.015 ;
     LAYER Metal2 ;
       RECT 0.115 0.815 0.405 1.06 ;
-      RECT 0.405 0.86 1.66 1.06 ;
+      RECT 0.405 0.86 1.54 1.06 ;
       RECT 0.115 1.06 0.405 1.105 ;
-      RECT 1.46 1.06 1.66 2.66 ;
+      RECT 1.34 1.06 1.54 2.66 ;
+      RECT 1.54 2.015 1.705 2.305 ;
       RECT 0.625 2.615 0.915 2.66 ;
       RECT 0.625 2.66 0.915 2.905 ;
-      RECT 0.915 2.66 1.66 2.86 ;
-      RECT 0.67 2.905 0.87 5.715 ;
-      RECT 0.625 5.715 0.915 6.005 ;
+      RECT 0.915 2.66 1.54 2.86 ;
+      RECT 1.415 4.295 1.705 4.585 ;
+      RECT 1.46 4.585 1.66 5.76 ;
+      RECT 0.625 5.715 0.915 5.76 ;
+      RECT 0.625 5.76 0.915 6.005 ;
+      RECT 0.915 5.76 1.66 5.96 ;
   END
 END iso_and_x1
 

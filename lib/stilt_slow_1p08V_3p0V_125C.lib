@@ -77,9 +77,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_data_pin : true;
-      capacitance : 0.00244365;
-      rise_capacitance : 0.00244365;
-      fall_capacitance : 0.00244259;
+      capacitance : 0.00244452;
+      rise_capacitance : 0.00244452;
+      fall_capacitance : 0.00244374;
       max_transition : 1.2;
     }
     pin (EN) {
@@ -88,9 +88,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_enable_pin : true;
-      capacitance : 0.00241443;
-      rise_capacitance : 0.00241443;
-      fall_capacitance : 0.00239222;
+      capacitance : 0.0024274;
+      rise_capacitance : 0.0024274;
+      fall_capacitance : 0.0024055;
       max_transition : 1.2;
     }
     pin (X) {
@@ -110,40 +110,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.119277, 0.317389, 0.748971, 2.68977", \
-            "0.151047, 0.349213, 0.780928, 2.72178", \
-            "0.248955, 0.449128, 0.88086, 2.8218", \
-            "0.387658, 0.595827, 1.02824, 2.96837" \
+            "0.127005, 0.325876, 0.757525, 2.69835", \
+            "0.158723, 0.357668, 0.789439, 2.73031", \
+            "0.260675, 0.461605, 0.893425, 2.83441", \
+            "0.407344, 0.617467, 1.04988, 2.99009" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0527553, 0.325494, 0.943008, 3.72242", \
-            "0.0525876, 0.325549, 0.943019, 3.72243", \
-            "0.0609162, 0.326328, 0.943019, 3.72244", \
-            "0.0875051, 0.3309, 0.945399, 3.72244" \
+            "0.0541098, 0.326057, 0.943488, 3.72292", \
+            "0.0541772, 0.326083, 0.943508, 3.7229", \
+            "0.0620094, 0.326721, 0.943493, 3.72292", \
+            "0.0895639, 0.331684, 0.945748, 3.72292" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0984551, 0.266643, 0.633318, 2.28239", \
-            "0.134081, 0.302591, 0.669352, 2.31845", \
-            "0.232207, 0.403685, 0.770274, 2.41934", \
-            "0.360878, 0.543151, 0.909883, 2.55788" \
+            "0.104523, 0.273385, 0.640111, 2.2892", \
+            "0.140224, 0.309379, 0.676192, 2.32531", \
+            "0.242942, 0.415176, 0.781878, 2.43099", \
+            "0.379899, 0.564149, 0.930971, 2.57899" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0427529, 0.260471, 0.752591, 2.96792", \
-            "0.0430031, 0.260473, 0.752596, 2.96792", \
-            "0.0528072, 0.261512, 0.752593, 2.96792", \
-            "0.0788198, 0.268048, 0.75527, 2.96793" \
+            "0.0440677, 0.260962, 0.753046, 2.96835", \
+            "0.0441652, 0.260957, 0.753055, 2.96837", \
+            "0.0538042, 0.261897, 0.753052, 2.96837", \
+            "0.0803974, 0.268973, 0.755591, 2.96837" \
           );
         }
       }
@@ -156,40 +156,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.12571, 0.323775, 0.755368, 2.69617", \
-            "0.158505, 0.356701, 0.788351, 2.72917", \
-            "0.255068, 0.455082, 0.886816, 2.82772", \
-            "0.399038, 0.60794, 1.03994, 2.98019" \
+            "0.133462, 0.332313, 0.763976, 2.7048", \
+            "0.166316, 0.365258, 0.796962, 2.7378", \
+            "0.265676, 0.466418, 0.898244, 2.83919", \
+            "0.417348, 0.627656, 1.05972, 3.00005" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0525455, 0.325534, 0.94301, 3.72242", \
-            "0.0527047, 0.325531, 0.943021, 3.72243", \
-            "0.0588459, 0.325926, 0.943018, 3.72243", \
-            "0.0808705, 0.330177, 0.944475, 3.72244" \
+            "0.0539859, 0.326076, 0.943501, 3.7229", \
+            "0.0542401, 0.326055, 0.943505, 3.72291", \
+            "0.0601512, 0.326432, 0.943508, 3.72291", \
+            "0.0823085, 0.330949, 0.944901, 3.72292" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.10448, 0.273451, 0.640501, 2.29", \
-            "0.14065, 0.309857, 0.676983, 2.32651", \
-            "0.245668, 0.417221, 0.784342, 2.43391", \
-            "0.387988, 0.568992, 0.936121, 2.58488" \
+            "0.110543, 0.280215, 0.647311, 2.29682", \
+            "0.146753, 0.316634, 0.683801, 2.33334", \
+            "0.255734, 0.428037, 0.795246, 2.44485", \
+            "0.405921, 0.588874, 0.956077, 2.60485" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0435098, 0.260985, 0.75308, 2.96836", \
-            "0.0435955, 0.260987, 0.753084, 2.96836", \
-            "0.0516235, 0.261786, 0.753168, 2.96839", \
-            "0.0756545, 0.267613, 0.755513, 2.96853" \
+            "0.0446681, 0.261431, 0.753526, 2.9688", \
+            "0.0447425, 0.261437, 0.753529, 2.96881", \
+            "0.052714, 0.262232, 0.753603, 2.96882", \
+            "0.0777024, 0.268523, 0.755858, 2.96896" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00329194, 0.00349321, 0.00351672, 0.00352352", \
-            "0.00312249, 0.00334114, 0.00338269, 0.00339812", \
-            "0.00315271, 0.00335455, 0.00343627, 0.00347763", \
-            "0.00392249, 0.00403804, 0.00413499, 0.00420767" \
+            "0.0038478, 0.00406907, 0.00409776, 0.00410672", \
+            "0.00368313, 0.00391506, 0.00396049, 0.00397808", \
+            "0.00370147, 0.00391086, 0.00399787, 0.00404463", \
+            "0.00444946, 0.00456703, 0.00467067, 0.00474767" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00660912, 0.00674955, 0.006762, 0.00676585", \
-            "0.00635533, 0.00655108, 0.0065783, 0.00658771", \
-            "0.00635859, 0.00658145, 0.00664877, 0.00667937", \
-            "0.00708395, 0.0072279, 0.00732122, 0.00737765" \
+            "0.0068051, 0.0069655, 0.00698132, 0.0069864", \
+            "0.00656026, 0.00676828, 0.00679835, 0.00680885", \
+            "0.00654154, 0.00677493, 0.00684749, 0.00688077", \
+            "0.00724401, 0.00739211, 0.00749146, 0.00755246" \
           );
         }
       }
@@ -226,20 +226,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00332649, 0.00352864, 0.00355128, 0.00355808", \
-            "0.00320309, 0.00341707, 0.00344965, 0.00345968", \
-            "0.00310505, 0.00332323, 0.00339199, 0.00342363", \
-            "0.00350795, 0.00365432, 0.00375159, 0.00381563" \
+            "0.00387847, 0.0041006, 0.004128, 0.00413696", \
+            "0.00375469, 0.00398461, 0.00402205, 0.00403424", \
+            "0.00365874, 0.00388526, 0.00396007, 0.00399495", \
+            "0.00404357, 0.00419389, 0.00429807, 0.00436643" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00749731, 0.00765805, 0.0076768, 0.00768335", \
-            "0.00731734, 0.00751271, 0.00754363, 0.00755525", \
-            "0.00731748, 0.00753777, 0.00760797, 0.00764132", \
-            "0.00800357, 0.00814362, 0.00823882, 0.00829841" \
+            "0.00769443, 0.00787398, 0.0078962, 0.00790398", \
+            "0.00752216, 0.00773056, 0.00776454, 0.00777725", \
+            "0.00750426, 0.00773577, 0.00781106, 0.00784702", \
+            "0.00817355, 0.00831762, 0.00841872, 0.00848278" \
           );
         }
       }
@@ -366,7 +366,7 @@ library (stilt_slow_1p08V_3p0V_125C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 803351;
+    cell_leakage_power : 803352;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -387,7 +387,7 @@ library (stilt_slow_1p08V_3p0V_125C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 155.549;
+      value : 157.884;
     }
     leakage_power () {
       when : "A";
@@ -405,9 +405,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00566235;
-      rise_capacitance : 0.00566235;
-      fall_capacitance : 0.00509546;
+      capacitance : 0.0065754;
+      rise_capacitance : 0.0065754;
+      fall_capacitance : 0.00591985;
       max_transition : 1.2;
     }
     pin (X) {
@@ -426,40 +426,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.98477, 2.31837, 3.14374, 7.16438", \
-            "2.02968, 2.36328, 3.18865, 7.20929", \
-            "2.1948, 2.52841, 3.35379, 7.37443", \
-            "2.63902, 2.97262, 3.79802, 7.8187" \
+            "2.22291, 2.55624, 3.37824, 7.3908", \
+            "2.26773, 2.60105, 3.42306, 7.43562", \
+            "2.43291, 2.76625, 3.58825, 7.60081", \
+            "2.87732, 3.21066, 4.03269, 8.04533" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.2104, 0.727383, 2.03035, 7.93544", \
-            "0.210476, 0.727398, 2.03037, 7.93544", \
-            "0.210586, 0.727372, 2.03039, 7.93544", \
-            "0.210479, 0.727369, 2.03038, 7.93544" \
+            "0.233891, 0.740714, 2.03956, 7.944", \
+            "0.233926, 0.740742, 2.03959, 7.944", \
+            "0.233861, 0.74074, 2.03959, 7.944", \
+            "0.233891, 0.740704, 2.03959, 7.944" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "2.07459, 2.38589, 2.91656, 4.87036", \
-            "2.08854, 2.39983, 2.9305, 4.88429", \
-            "2.15135, 2.46265, 2.99332, 4.94712", \
-            "2.20077, 2.51209, 3.0427, 4.99612" \
+            "2.31332, 2.63457, 3.17986, 5.1806", \
+            "2.32736, 2.64862, 3.19389, 5.19464", \
+            "2.3908, 2.71206, 3.25734, 5.25808", \
+            "2.47389, 2.79518, 3.3404, 5.34068" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.570135, 0.832386, 1.36413, 3.44329", \
-            "0.570083, 0.832402, 1.36413, 3.44328", \
-            "0.570134, 0.832384, 1.36413, 3.44327", \
-            "0.56967, 0.831864, 1.36341, 3.44211" \
+            "0.642315, 0.916678, 1.47221, 3.67266", \
+            "0.642286, 0.916682, 1.4722, 3.67267", \
+            "0.642314, 0.916668, 1.4722, 3.67265", \
+            "0.641573, 0.915905, 1.47115, 3.67082" \
           );
         }
       }
@@ -470,20 +470,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.00012833, -0.000128332, -0.000128332, -0.000128331", \
-            "-0.000128316, -0.000128315, -0.000128315, -0.000128314", \
-            "-0.000128298, -0.000128299, -0.000128299, -0.000128298", \
-            "-0.000128312, -0.000128315, -0.000128315, -0.000128314" \
+            "0.0001926, 0.000192607, 0.00019261, 0.000192617", \
+            "0.000192497, 0.000192498, 0.000192499, 0.000192505", \
+            "0.000192602, 0.000192606, 0.000192606, 0.000192612", \
+            "0.000192626, 0.000192629, 0.00019263, 0.000192635" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.000198474, 0.000198499, 0.000198624, 0.000199299", \
-            "0.000198548, 0.000198574, 0.000198698, 0.000199373", \
-            "0.000198522, 0.000198547, 0.000198671, 0.000199343", \
-            "0.00019841, 0.000198435, 0.000198557, 0.00019922" \
+            "1.55179e-06, 1.59598e-06, 1.94748e-06, 3.96884e-06", \
+            "1.58036e-06, 1.62646e-06, 1.97845e-06, 3.99737e-06", \
+            "1.51374e-06, 1.55953e-06, 1.90888e-06, 3.91928e-06", \
+            "1.22633e-06, 1.27193e-06, 1.61647e-06, 3.59982e-06" \
           );
         }
       }
@@ -494,20 +494,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.34813, 0.306772, 0.284101, 0.34997", \
-            "0.347955, 0.306597, 0.283926, 0.349816", \
-            "0.34729, 0.305932, 0.283264, 0.349132", \
-            "0.345562, 0.304204, 0.281545, 0.347438" \
+            "0.38116, 0.337087, 0.312679, 0.374243", \
+            "0.380979, 0.336906, 0.312501, 0.374057", \
+            "0.380317, 0.336247, 0.311839, 0.373404", \
+            "0.378574, 0.334504, 0.310114, 0.37171" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.604606, 0.67996, 0.824944, 1.29551", \
-            "0.604459, 0.679816, 0.8248, 1.29537", \
-            "0.6046, 0.679957, 0.824938, 1.2955", \
-            "0.605299, 0.680551, 0.825319, 1.29519" \
+            "0.743008, 0.828244, 0.995761, 1.55522", \
+            "0.742876, 0.828112, 0.995632, 1.55513", \
+            "0.743014, 0.828247, 0.995761, 1.55525", \
+            "0.743278, 0.828373, 0.995608, 1.55411" \
           );
         }
       }
@@ -558,9 +558,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00625894;
-      rise_capacitance : 0.00625894;
-      fall_capacitance : 0.00625071;
+      capacitance : 0.00511694;
+      rise_capacitance : 0.00511694;
+      fall_capacitance : 0.00510757;
       max_transition : 1.2;
     }
     pin (X) {
@@ -579,40 +579,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.02879, 1.54248, 2.65937, 7.77539", \
-            "1.06786, 1.58163, 2.69873, 7.81491", \
-            "1.22522, 1.7396, 2.85769, 7.97475", \
-            "1.75413, 2.26895, 3.38749, 8.50518" \
+            "1.16424, 1.69121, 2.80437, 7.91649", \
+            "1.20372, 1.73072, 2.84407, 7.95639", \
+            "1.35259, 1.87994, 2.9946, 8.10815", \
+            "1.87006, 2.39763, 3.51288, 8.62726" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.213177, 0.85842, 2.49873, 9.9069", \
-            "0.212959, 0.858409, 2.49873, 9.90691", \
-            "0.212186, 0.858249, 2.49873, 9.90691", \
-            "0.211214, 0.858154, 2.49873, 9.90691" \
+            "0.255858, 0.879771, 2.51269, 9.92076", \
+            "0.255663, 0.879676, 2.5127, 9.92077", \
+            "0.253983, 0.879236, 2.5127, 9.92077", \
+            "0.252581, 0.878891, 2.51269, 9.92077" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.21751, 1.55455, 2.13486, 4.70127", \
-            "1.2293, 1.56631, 2.14663, 4.71307", \
-            "1.32619, 1.663, 2.2433, 4.80979", \
-            "1.53712, 1.87385, 2.45414, 5.0207" \
+            "1.42467, 1.77135, 2.35594, 4.92174", \
+            "1.44053, 1.78725, 2.37185, 4.9377", \
+            "1.53859, 1.88501, 2.4696, 5.0355", \
+            "1.74194, 2.08834, 2.67291, 5.23889" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.130057, 0.449978, 1.1914, 4.66868", \
-            "0.130016, 0.449921, 1.19139, 4.66868", \
-            "0.13013, 0.44999, 1.1914, 4.66869", \
-            "0.129961, 0.449973, 1.19139, 4.66869" \
+            "0.151726, 0.472033, 1.20582, 4.67818", \
+            "0.151777, 0.472061, 1.20582, 4.67819", \
+            "0.151849, 0.472111, 1.20584, 4.67819", \
+            "0.15179, 0.472121, 1.20584, 4.67819" \
           );
         }
       }
@@ -623,20 +623,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.000170584, -0.000170495, -0.000170485, -0.000170466", \
-            "-0.000255612, -0.000255592, -0.000255586, -0.000255568", \
-            "-0.000285804, -0.0002858, -0.0002858, -0.000285785", \
-            "-6.48819e-05, -6.48807e-05, -6.48807e-05, -6.48658e-05" \
+            "-0.00173658, -0.00173619, -0.00173614, -0.001736", \
+            "-0.00182612, -0.00182599, -0.00182596, -0.00182583", \
+            "-0.00185159, -0.00185158, -0.00185157, -0.00185146", \
+            "-0.00162713, -0.00162712, -0.00162712, -0.00162701" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00695962, 0.0069597, 0.00695971, 0.0069597", \
-            "0.00686185, 0.00686189, 0.00686189, 0.00686187", \
-            "0.00687473, 0.00687473, 0.00687473, 0.00687472", \
-            "0.00713698, 0.00713698, 0.00713698, 0.00713695" \
+            "0.00839779, 0.00839805, 0.00839808, 0.00839797", \
+            "0.00829702, 0.00829714, 0.00829716, 0.00829705", \
+            "0.00831125, 0.00831126, 0.00831126, 0.00831115", \
+            "0.00857679, 0.0085768, 0.0085768, 0.00857669" \
           );
         }
       }
@@ -647,20 +647,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.188055, 0.169939, 0.160798, 0.155053", \
-            "0.186966, 0.168919, 0.159859, 0.154181", \
-            "0.184395, 0.166711, 0.158053, 0.152732", \
-            "0.196118, 0.17872, 0.170221, 0.165171" \
+            "0.22406, 0.205138, 0.194293, 0.186929", \
+            "0.222981, 0.204121, 0.193363, 0.186088", \
+            "0.218489, 0.200077, 0.189859, 0.183079", \
+            "0.228176, 0.210079, 0.200083, 0.193656" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.162966, 0.157026, 0.155506, 0.15458", \
-            "0.159108, 0.153155, 0.151633, 0.150721", \
-            "0.154655, 0.14865, 0.147123, 0.146242", \
-            "0.155343, 0.1493, 0.14777, 0.146942" \
+            "0.195904, 0.187964, 0.185287, 0.183398", \
+            "0.192688, 0.184736, 0.182053, 0.180184", \
+            "0.188493, 0.180474, 0.177778, 0.175947", \
+            "0.188503, 0.180453, 0.177751, 0.175972" \
           );
         }
       }

@@ -77,9 +77,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_data_pin : true;
-      capacitance : 0.00254426;
-      rise_capacitance : 0.00253615;
-      fall_capacitance : 0.00254426;
+      capacitance : 0.00254267;
+      rise_capacitance : 0.00253585;
+      fall_capacitance : 0.00254267;
       max_transition : 1.2;
     }
     pin (EN) {
@@ -88,9 +88,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_enable_pin : true;
-      capacitance : 0.00250418;
-      rise_capacitance : 0.00250418;
-      fall_capacitance : 0.00248507;
+      capacitance : 0.00251697;
+      rise_capacitance : 0.00251697;
+      fall_capacitance : 0.00249747;
       max_transition : 1.2;
     }
     pin (X) {
@@ -110,40 +110,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0757424, 0.202076, 0.477508, 1.71602", \
-            "0.106587, 0.233134, 0.508669, 1.74724", \
-            "0.177504, 0.306566, 0.582159, 1.82068", \
-            "0.270994, 0.409155, 0.684467, 1.92308" \
+            "0.0802057, 0.207141, 0.482575, 1.72112", \
+            "0.111444, 0.23835, 0.513963, 1.75255", \
+            "0.186287, 0.316122, 0.591713, 1.83028", \
+            "0.285035, 0.42474, 0.700098, 1.9387" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0340521, 0.210126, 0.609656, 2.4079", \
-            "0.0345055, 0.210194, 0.609651, 2.40792", \
-            "0.0441958, 0.211751, 0.609883, 2.40793", \
-            "0.0655107, 0.215826, 0.612193, 2.40829" \
+            "0.0349882, 0.210517, 0.609925, 2.4082", \
+            "0.035343, 0.210451, 0.609959, 2.4082", \
+            "0.0451521, 0.212065, 0.610105, 2.40822", \
+            "0.0669635, 0.216493, 0.612431, 2.40853" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0643772, 0.165342, 0.384574, 1.37042", \
-            "0.0971617, 0.198588, 0.417917, 1.4038", \
-            "0.164868, 0.270434, 0.489737, 1.47537", \
-            "0.246343, 0.364042, 0.583129, 1.56851" \
+            "0.0680894, 0.169614, 0.388883, 1.37474", \
+            "0.101424, 0.203291, 0.422643, 1.40853", \
+            "0.173262, 0.27966, 0.498973, 1.48465", \
+            "0.259957, 0.37947, 0.598613, 1.58398" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0267625, 0.157114, 0.45374, 1.78933", \
-            "0.0276914, 0.157198, 0.453793, 1.78936", \
-            "0.0382595, 0.159481, 0.454247, 1.78936", \
-            "0.0591854, 0.166665, 0.456977, 1.79001" \
+            "0.0273873, 0.157507, 0.454066, 1.78961", \
+            "0.0282444, 0.157452, 0.454065, 1.78963", \
+            "0.0388197, 0.159854, 0.454467, 1.78963", \
+            "0.0604222, 0.167602, 0.457204, 1.79025" \
           );
         }
       }
@@ -156,40 +156,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0799313, 0.206354, 0.481729, 1.72026", \
-            "0.109209, 0.235709, 0.511207, 1.74974", \
-            "0.178416, 0.307679, 0.583193, 1.82171", \
-            "0.271398, 0.41057, 0.68604, 1.92436" \
+            "0.0845713, 0.211404, 0.486864, 1.72539", \
+            "0.113988, 0.24094, 0.516476, 1.75503", \
+            "0.186309, 0.316217, 0.591765, 1.83032", \
+            "0.284562, 0.424777, 0.700321, 1.93866" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0341223, 0.21019, 0.609633, 2.40792", \
-            "0.0341415, 0.210177, 0.609649, 2.40793", \
-            "0.0421725, 0.211226, 0.60978, 2.40793", \
-            "0.0615598, 0.215736, 0.611482, 2.40812" \
+            "0.0349554, 0.210452, 0.609948, 2.40819", \
+            "0.0352448, 0.210508, 0.609958, 2.40822", \
+            "0.0430813, 0.211605, 0.610035, 2.40822", \
+            "0.0625129, 0.216325, 0.611769, 2.40839" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0684129, 0.169904, 0.389339, 1.3754", \
-            "0.102239, 0.204034, 0.423548, 1.40964", \
-            "0.176863, 0.282213, 0.501771, 1.48772", \
-            "0.268519, 0.384178, 0.603561, 1.58935" \
+            "0.0722169, 0.174196, 0.393656, 1.37973", \
+            "0.106242, 0.208543, 0.4281, 1.41422", \
+            "0.184726, 0.290892, 0.510468, 1.49646", \
+            "0.281439, 0.398991, 0.618419, 1.60419" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0271041, 0.157475, 0.454024, 1.78954", \
-            "0.0276732, 0.157452, 0.454046, 1.78957", \
-            "0.0376007, 0.159334, 0.454494, 1.78961", \
-            "0.0562739, 0.165615, 0.457042, 1.79031" \
+            "0.0284268, 0.157756, 0.454259, 1.78982", \
+            "0.0286176, 0.157818, 0.454311, 1.78984", \
+            "0.0381534, 0.159742, 0.454703, 1.78988", \
+            "0.0579706, 0.166584, 0.457287, 1.79055" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00398545, 0.00425875, 0.00429463, 0.00430666", \
-            "0.00369904, 0.00398417, 0.00405822, 0.00408825", \
-            "0.00420126, 0.00441527, 0.00453456, 0.00460659", \
-            "0.00640134, 0.00642007, 0.00653599, 0.00664402" \
+            "0.00465758, 0.00495463, 0.00499663, 0.00501106", \
+            "0.00439088, 0.00470045, 0.00478062, 0.00481545", \
+            "0.00487151, 0.00508463, 0.00521256, 0.00528939", \
+            "0.00702858, 0.00703867, 0.00715879, 0.00727402" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00816938, 0.00835326, 0.00837203, 0.00837949", \
-            "0.00791747, 0.00820397, 0.00825564, 0.00827643", \
-            "0.00833999, 0.00859259, 0.00869351, 0.00874502", \
-            "0.0105624, 0.0106402, 0.0107577, 0.0108427" \
+            "0.00842971, 0.00863916, 0.00866194, 0.00867065", \
+            "0.00814815, 0.00844808, 0.00850397, 0.00852662", \
+            "0.00854438, 0.00881218, 0.00892062, 0.0089765", \
+            "0.0107378, 0.0108102, 0.010934, 0.0110252" \
           );
         }
       }
@@ -226,20 +226,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00401619, 0.00428719, 0.00431983, 0.00433186", \
-            "0.00377921, 0.00406829, 0.00412542, 0.00414825", \
-            "0.0039272, 0.00417971, 0.00428976, 0.00434739", \
-            "0.00561666, 0.00568651, 0.00580999, 0.00591202" \
+            "0.00469117, 0.00498511, 0.00502423, 0.00503866", \
+            "0.00447704, 0.00479489, 0.00485982, 0.00488505", \
+            "0.00460691, 0.00486095, 0.00497856, 0.00504219", \
+            "0.00624522, 0.00631243, 0.00644119, 0.00655162" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00929322, 0.00950167, 0.00952803, 0.00953841", \
-            "0.00909205, 0.00937717, 0.00943351, 0.00945728", \
-            "0.00950286, 0.00975481, 0.00985973, 0.00991501", \
-            "0.0116623, 0.0117276, 0.0118454, 0.0119343" \
+            "0.00954062, 0.00977425, 0.0098043, 0.00981615", \
+            "0.00931907, 0.00962314, 0.00968397, 0.0097097", \
+            "0.00972686, 0.00998266, 0.0100947, 0.0101541", \
+            "0.0118543, 0.0119176, 0.0120417, 0.0121366" \
           );
         }
       }
@@ -387,7 +387,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 1.48371;
+      value : 1.57478;
     }
     leakage_power () {
       when : "A";
@@ -405,9 +405,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00583117;
-      rise_capacitance : 0.00583117;
-      fall_capacitance : 0.00530138;
+      capacitance : 0.00673996;
+      rise_capacitance : 0.00673996;
+      fall_capacitance : 0.00613243;
       max_transition : 1.2;
     }
     pin (X) {
@@ -426,40 +426,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.02782, 1.24378, 1.77344, 4.34534", \
-            "1.06982, 1.28577, 1.81543, 4.38732", \
-            "1.22673, 1.44269, 1.97235, 4.54427", \
-            "1.66549, 1.88143, 2.4112, 4.98339" \
+            "1.14761, 1.36275, 1.88965, 4.45483", \
+            "1.18957, 1.4047, 1.93159, 4.49677", \
+            "1.34651, 1.56166, 2.08856, 4.65378", \
+            "1.78397, 1.99911, 2.52616, 5.09183" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.123469, 0.457225, 1.28353, 5.01852", \
-            "0.123604, 0.457263, 1.28353, 5.01852", \
-            "0.123622, 0.457242, 1.28352, 5.01852", \
-            "0.123676, 0.457268, 1.28354, 5.01851" \
+            "0.136768, 0.464604, 1.28923, 5.02393", \
+            "0.136839, 0.464608, 1.28923, 5.02393", \
+            "0.136862, 0.464602, 1.28922, 5.02393", \
+            "0.136946, 0.464601, 1.28922, 5.02392" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.05586, 1.23838, 1.53878, 2.65333", \
-            "1.06765, 1.25015, 1.55055, 2.66509", \
-            "1.09908, 1.28158, 1.58197, 2.69642", \
-            "0.990967, 1.17377, 1.47416, 2.5883" \
+            "1.17457, 1.36356, 1.67282, 2.81128", \
+            "1.18634, 1.37532, 1.68458, 2.82304", \
+            "1.22543, 1.41442, 1.72367, 2.86204", \
+            "1.14335, 1.33221, 1.64132, 2.77922" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.285522, 0.432178, 0.729199, 1.93627", \
-            "0.285503, 0.432161, 0.72922, 1.93628", \
-            "0.285392, 0.432051, 0.729075, 1.93602", \
-            "0.286895, 0.4332, 0.729443, 1.93551" \
+            "0.318089, 0.471566, 0.778901, 2.0442", \
+            "0.318001, 0.471532, 0.778922, 2.04419", \
+            "0.31792, 0.471413, 0.77876, 2.0439", \
+            "0.318898, 0.471862, 0.778569, 2.04277" \
           );
         }
       }
@@ -470,20 +470,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.000168236, -0.000168301, -0.000168338, -0.000168323", \
-            "-0.000168102, -0.000168065, -0.000168136, -0.000168116", \
-            "-0.000168004, -0.000167926, -0.000167917, -0.000167946", \
-            "-0.00016859, -0.000168612, -0.00016859, -0.000168614" \
+            "0.00022663, 0.000226628, 0.000226637, 0.000226597", \
+            "0.000226649, 0.000226445, 0.000226498, 0.00022647", \
+            "0.000226313, 0.000226054, 0.000226066, 0.000226097", \
+            "0.000226751, 0.000226726, 0.000226738, 0.000226774" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.000246103, 0.000246109, 0.000246167, 0.000246503", \
-            "0.000246552, 0.000246562, 0.000246624, 0.000246948", \
-            "0.000246548, 0.000246548, 0.000246601, 0.000246937", \
-            "0.000246313, 0.000246312, 0.000246374, 0.0002467" \
+            "-1.11809e-05, -1.11931e-05, -1.10482e-05, -1.00777e-05", \
+            "-1.09892e-05, -1.10355e-05, -1.08925e-05, -9.9141e-06", \
+            "-1.10486e-05, -1.10831e-05, -1.09387e-05, -9.96726e-06", \
+            "-1.13677e-05, -1.13757e-05, -1.12302e-05, -1.02745e-05" \
           );
         }
       }
@@ -494,20 +494,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.427551, 0.384546, 0.361205, 0.451532", \
-            "0.426941, 0.3839, 0.360559, 0.45087", \
-            "0.424588, 0.38157, 0.358239, 0.448583", \
-            "0.418876, 0.375861, 0.352642, 0.443276" \
+            "0.471227, 0.424951, 0.398861, 0.482255", \
+            "0.470567, 0.424298, 0.398208, 0.481593", \
+            "0.468205, 0.421929, 0.395852, 0.479273", \
+            "0.462251, 0.415962, 0.390041, 0.473933" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.659363, 0.740569, 0.895653, 1.40956", \
-            "0.659277, 0.740484, 0.89557, 1.40948", \
-            "0.660627, 0.741787, 0.896772, 1.41034", \
-            "0.667867, 0.748711, 0.903085, 1.41531" \
+            "0.79723, 0.890116, 1.06918, 1.67802", \
+            "0.797158, 0.89004, 1.0691, 1.67793", \
+            "0.798428, 0.891251, 1.0702, 1.67878", \
+            "0.805075, 0.897336, 1.07548, 1.68213" \
           );
         }
       }
@@ -550,7 +550,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.34068;
+      value : 1.34069;
     }
     pin (A) {
       direction : input;
@@ -558,9 +558,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00654542;
-      rise_capacitance : 0.00654542;
-      fall_capacitance : 0.00654294;
+      capacitance : 0.00541538;
+      rise_capacitance : 0.00541538;
+      fall_capacitance : 0.00541255;
       max_transition : 1.2;
     }
     pin (X) {
@@ -579,40 +579,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.374064, 0.702834, 1.42569, 4.69929", \
-            "0.414848, 0.743639, 1.4666, 4.74028", \
-            "0.594545, 0.923082, 1.64618, 4.92015", \
-            "1.1307, 1.45568, 2.17661, 5.4495" \
+            "0.418685, 0.750854, 1.47301, 4.74608", \
+            "0.457909, 0.789886, 1.51224, 4.78545", \
+            "0.633114, 0.964626, 1.68718, 4.96076", \
+            "1.16502, 1.49295, 2.21337, 5.48596" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.114431, 0.538015, 1.57352, 6.24032", \
-            "0.114115, 0.537959, 1.57351, 6.24032", \
-            "0.112967, 0.537912, 1.57351, 6.24033", \
-            "0.108465, 0.537806, 1.57352, 6.24033" \
+            "0.132269, 0.54729, 1.5822, 6.24897", \
+            "0.131281, 0.547211, 1.5822, 6.24899", \
+            "0.129704, 0.547073, 1.5822, 6.24899", \
+            "0.125423, 0.546835, 1.5822, 6.24899" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.543963, 0.767672, 1.17028, 2.96867", \
-            "0.567953, 0.791538, 1.19416, 2.99256", \
-            "0.664825, 0.888394, 1.29102, 3.08944", \
-            "0.818072, 1.04209, 1.4448, 3.24323" \
+            "0.631026, 0.859807, 1.26387, 3.06161", \
+            "0.656064, 0.884795, 1.28887, 3.08665", \
+            "0.750612, 0.97924, 1.38332, 3.18111", \
+            "0.901684, 1.13059, 1.5347, 3.3325" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0820542, 0.29864, 0.811666, 3.19698", \
-            "0.0821313, 0.298704, 0.811668, 3.19698", \
-            "0.0819313, 0.298737, 0.811653, 3.19698", \
-            "0.082387, 0.299124, 0.811739, 3.19698" \
+            "0.0944748, 0.311376, 0.819524, 3.20282", \
+            "0.0945337, 0.311396, 0.819519, 3.20283", \
+            "0.094535, 0.311364, 0.819529, 3.20283", \
+            "0.0948717, 0.311627, 0.819546, 3.20283" \
           );
         }
       }
@@ -623,20 +623,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.000278635, -0.000278296, -0.000278225, -0.000278179", \
-            "-0.000392929, -0.000393021, -0.000392997, -0.000393006", \
-            "-0.000290202, -0.000290256, -0.000290278, -0.000290241", \
-            "0.000491942, 0.000491853, 0.000491873, 0.000491835" \
+            "-0.0021924, -0.00219216, -0.00219208, -0.00219203", \
+            "-0.00231144, -0.00231129, -0.00231127, -0.00231123", \
+            "-0.0022006, -0.00220056, -0.00220053, -0.00220057", \
+            "-0.00141592, -0.00141579, -0.00141579, -0.0014158" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00890709, 0.00890712, 0.00890713, 0.00890713", \
-            "0.00881544, 0.00881552, 0.00881553, 0.00881553", \
-            "0.00902364, 0.00902368, 0.00902368, 0.00902369", \
-            "0.00994164, 0.00994158, 0.00994158, 0.00994157" \
+            "0.0106631, 0.0106628, 0.0106629, 0.0106629", \
+            "0.0105676, 0.0105679, 0.0105679, 0.0105679", \
+            "0.0107814, 0.0107816, 0.0107816, 0.0107816", \
+            "0.0117041, 0.0117034, 0.0117035, 0.0117035" \
           );
         }
       }
@@ -647,20 +647,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.170845, 0.158166, 0.154384, 0.152493", \
-            "0.169844, 0.157308, 0.153615, 0.1518", \
-            "0.178178, 0.165832, 0.162238, 0.160644", \
-            "0.227022, 0.213533, 0.208204, 0.205788" \
+            "0.203786, 0.19177, 0.187595, 0.185394", \
+            "0.201488, 0.189687, 0.185665, 0.183579", \
+            "0.207295, 0.195716, 0.191842, 0.190047", \
+            "0.254155, 0.241385, 0.235785, 0.233211" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.167205, 0.160185, 0.158219, 0.156955", \
-            "0.162298, 0.155208, 0.153251, 0.15201", \
-            "0.161405, 0.15425, 0.152302, 0.151079", \
-            "0.166247, 0.158913, 0.156953, 0.155731" \
+            "0.201944, 0.19267, 0.189288, 0.186947", \
+            "0.197547, 0.188182, 0.184808, 0.182503", \
+            "0.19607, 0.186627, 0.183259, 0.180979", \
+            "0.200419, 0.190848, 0.187477, 0.185195" \
           );
         }
       }
