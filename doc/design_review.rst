@@ -9,7 +9,9 @@ then read by one fresh helper who saw only the requirements, the plan and the li
 R4-1 to R4-7 are its findings. R5-1 to R5-9 were found while the generator was made to draw the CDL
 exactly with the build's own rule table, and while the first rule-table sweep ran, and R5-10 to
 R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change
-again, and R6-1 and R6-2 while the routed block was first built. Each row gives the failing case,
+again, and R6-1 and R6-2 while the routed block was first built. D27 to D33 come from the plan's
+fourth review, of the cells under the platform's power grid, and R7-1 to R7-4 were found while
+the rail crossings were built. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -227,6 +229,71 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        origin from ``block/config.mk``.
      - ``make pin-access`` and ``tests/test_pinaccess.py`` (a missing or garbled configuration
        stops it).
+   * - D27
+     - The platform's grid drops a Metal1-to-TopMetal1 via stack with a Metal2 pad on every rail
+       under each TopMetal1 stripe. iso_and_x1, lsup_xc_x1 and lsup_ccm_x1 ran Metal2 across their
+       VDD rail (1, 3 and 8 pieces), and lsup_ccm_x1 a bar inside the band of its lower VSS rail.
+     - high
+     - A band of the rail's half-width plus M2.b (0.43 um) on each side of every rail holds no
+       Metal2 or Metal3, and no cell draws Metal4 or above. The router keeps Metal2 wires and via
+       pads out of the bands, and nets that join the two halves cross the VDD rail in GatPoly.
+       The block keeps the platform's VDD and VSS grid.
+     - ``make rail-bands`` on every built cell in ``make test``, with ``tests/test_railbands.py``
+       (5 nm inside, on the edge and 5 nm outside each rail's band, Metal3 inside, Metal5 at
+       0.45 um, missing and garbled GDS); ``tests/test_route.py`` (band edges, GatPoly crossing);
+       the routed block on the platform's grid.
+   * - D28
+     - With Mn_c1 raised from 0.05 to 0.06 um the build stopped at iso_and_x1's EN, while the sweep
+       table, from a run before the router kept a Via1 position on each pin, still showed Mn_c1
+       passing.
+     - high
+     - The router keeps the block router's Via1 footprint (D33) and widens the blocked column
+       before it stops. The sweep table carries a digest of every file that decides a verdict,
+       and a unit test fails while the checked-out files differ from it.
+     - ``tests/test_raised_rules.py`` (Mn_c1 at 0.06 um: iso_and_x1 keeps 4 sites, drc and lvs
+       pass); the full sweep in ``doc/rules.rst``; ``tests/test_sweep_digest.py``.
+   * - D29
+     - A TopMetal1 stripe drops stacks only on rails of its own net, so a cell under a VSS stripe
+       never has its VDD rail judged, and the 1.84 um pad cannot cover lsup_ccm_x1's crossings.
+     - high
+     - Two instances of each drawn cell are fixed before the grid is drawn, one under a VDD stripe
+       and one under a VSS stripe, and ``make block`` checks in the ODB that each has a stack's
+       Via1 on its rails of the stripe's net. ``make rail-bands`` covers every other position.
+     - ``make block`` with its ODB check, and ``tests/test_block.py``; the routed LVS.
+   * - D30
+     - A digest of the files that the build imports leaves out the LEF writer, the sweep, the
+       signoff configuration and the deck files, so a LEF-writer change like D20's would leave a
+       stale table unmarked.
+     - high
+     - The digest lists by name the modules that the build, the LEF writer and the sweep import,
+       every file under ``cells/`` and ``rules/``, the signoff configuration and limits, and the
+       deck's main file, JSON and extra deck.
+     - ``tests/test_sweep_digest.py`` (an edit of the LEF writer and of a CDL fail, an unchanged
+       tree passes, a table without or with a garbled digest fails).
+   * - D31
+     - In an HV-out column the island's n-tap and strap Metal1 sit just above the VDD rail, so no
+       upper poly contact fits inside the tap's x range.
+     - medium
+     - The router's crossing check keeps the poly Gat.d from every diffusion (the island tap's
+       included) and the pads M1.b from other Metal1, so HV-out crossings land beside the island
+       tap. ``doc/template.rst`` gives the reason with its entries.
+     - lsup_xc_x1 and lsup_ccm_x1 through ``signoff``'s drc and lvs; ``tests/test_crossings.py``;
+       ``tests/test_route.py`` (Gat.d from diffusion and Gat.b from poly, just kept and 5 nm short).
+   * - D32
+     - One 0.43 um band for every metal passes a Metal5 shape 0.45 um from a rail's centre, 0.14 um
+       from the stack's Metal5 pad.
+     - low
+     - The band applies to Metal2 and Metal3; any Metal4 or higher shape in a cell fails.
+     - ``tests/test_railbands.py`` (Metal5 at 0.45 um).
+   * - D33
+     - With Mn_c1 at 0.06 um the router's square 0.31 um pad per pin needs 0.52 um between
+       iso_and_x1's A and EN heads, which are 0.51 um apart, and a wider cell does not move them.
+     - medium
+     - Each pin keeps the block router's Via1 footprint (Metal2 Mn.a wide with M2.c1 endcaps along
+       Metal2, its Metal1 pad in either direction, V1.b from other cuts), every node of its Metal1
+       is tried, and only then is the column widened.
+     - ``tests/test_route.py`` (the footprint, a pin just clear and 5 nm short);
+       ``tests/test_raised_rules.py`` (Mn_c1 at 0.06 um, 4 sites); ``make pin-access``.
    * - R2-1
      - No pass condition covers the fast and skew corners, where a weak lv-driven NMOS must overpower
        a strong hv PMOS, so a shifter that sticks at skew sf could be released.
@@ -454,12 +521,9 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
        lsup_xc_x1 shorted to VDD through the Metal2 of a grid via, while the router reported no
        violation.
      - high
-     - In the block, TopMetal1 carries only VDDH inside the core and the rails are fed from the ring
-       at the core's sides (3.3 mV worst drop on VDD). A double-height cell must cross its VDD rail
-       on Metal2, so a large core needs either cells with via-free windows on their rails or a grid
-       that keeps its rail vias clear of the cells' Metal2.
-     - ``block/pdn.tcl``; ``signoff``'s routed LVS of the block. The scaling is open
-       (``plan:block:rail_vias``).
+     - First the rails were fed from the ring at the core's sides. Replaced by D27 and D29: the
+       cells keep their rail bands free and the block uses the platform's grid.
+     - See D27 and D29.
    * - R6-2
      - A leakage state of lsup_ccm_x1, which has no device on VDD, read -3.5e-8 pW from VDD at the
        slow corner once its routing changed, and the Liberty writer refused it, although the value
@@ -468,3 +532,31 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - A supply current under 1 fA is kept as 0 by the characteriser. The writer's refusal of a
        negative leakage is unchanged.
      - ``tests/test_char_liberty.py`` (1 fA less and more than the floor, both signs).
+   * - R7-1
+     - With Act_b at 0.4 um or Cnt_f at 0.15 um, lsup_ccm_x1 stopped at n5 or n6 even after four
+       sites of room, because nets routed earlier in name order took the crossing lanes it needed.
+     - medium
+     - A net that finds no path is routed first and the cell is routed again, once for each net,
+       before any room is added.
+     - ``tests/test_route.py`` (a net whose only lane another net takes); the full sweep.
+   * - R7-2
+     - With Cnt_f at 0.15 um iso_and_x1 grew to 5 sites, and its crossing left a piece of n-tap
+       strip wider than Act.a but smaller than Act.d, which the kit's DRC flagged.
+     - medium
+     - A piece of n-tap strip narrower than Act.a or smaller than Act.d is removed.
+     - ``tests/test_crossings.py`` (a piece 5 nm under and exactly at its least size);
+       ``tests/test_raised_rules.py`` (Cnt_f at 0.15 um through drc and lvs).
+   * - R7-3
+     - The shifters became 6 % to 14 % slower (lsup_xc_x1 falls in 0.885 ns at typ, 0.792 ns
+       before), because q and qb reach crossings beside the VDDH island and gain about 1 fF each.
+     - medium
+     - None yet. Crossings through an opened island tap, or a crossing that continues a gate of
+       its own net, would shorten these nets.
+     - The Liberty figures in ``doc/views.rst``; ``plan:spec:delay_x1`` in ``signoff/pending``.
+   * - R7-4
+     - The sweep digest covers the deck's main file, JSON and extra deck, but not the rule files
+       that the main deck includes, whose rule texts set each entry's sense.
+     - low
+     - None yet. A kit update that changed only an included rule file would leave the table
+       unmarked.
+     - Not covered.

@@ -41,7 +41,7 @@ def sites(text):
     return widths
 
 
-@pytest.mark.parametrize("margins", ["cnt_f_150.toml", "act_b_400.toml", "m1_b_185.toml"])
+@pytest.mark.parametrize("margins", ["cnt_f_150.toml", "act_b_400.toml", "m1_b_185.toml", "mn_c1_60.toml"])
 def test_raised_entry_gives_a_clean_cell(tmp_path, margins):
     cells = sorted(BASE_SITES)
     result = build(cells, tmp_path / "gds", CASES / margins)

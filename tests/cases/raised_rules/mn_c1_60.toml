@@ -1,0 +1,2 @@
+[margin]
+Mn_c1 = 0.06

@@ -4,7 +4,9 @@ STILT generates double-height level-shifter and isolation cells for the IHP SG13
 starts as a hand-written CDL subcircuit in `cells/`. The generator reads the rule table out of the
 kit's KLayout DRC deck, places the devices into the double-height template with its own PCells
 (library `STILT`), routes them on Metal1 and Metal2, and writes the GDS and LEF. The cells abut
-sg13g2_stdcell and sit on two of its rows.
+sg13g2_stdcell and sit on two of its rows. No cell draws metal above Metal1 within M2.b of a rail,
+so the platform's power grid may drop its rail via stacks anywhere on it, and nets that join the
+two halves of a cell cross the VDD rail in GatPoly.
 
 ## Set-up
 
