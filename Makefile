@@ -76,15 +76,20 @@ fidelity-six:
 rules-doc:
 	$(PYTHON) -m stilt.rules --table doc/rules.rst
 
-# the routed block: a clean ORFS run, then its results kept in build/block and judged
+# the routed block: the fixed instances, a clean ORFS run, then its results kept in build/block and judged
 BLOCK_WORK := $(CURDIR)/build/block-work
+BLOCK_FIXED := build/block-place/fixed_cells.tcl
+# centres of the first VDD and VSS TopMetal1 stripes of block/pdn.tcl in the block's core
+BLOCK_STRIPES := VDD=77.32 VSS=39.52
 
 block:
-	@rm -rf build/block-work build/block
+	@rm -rf build/block-work build/block build/block-place
 	@mkdir -p build/block-work
+	@$(call timed,block-place,$(PYTHON) -m stilt.blockplace $(CELLS) --gds-dir build/gds \
+	  --netlist block/stilt_block.v --config block/config.mk $(BLOCK_STRIPES:%=--stripe %) -o $(BLOCK_FIXED))
 	@$(call timed,block,$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1; \
-	  $(PYTHON) -m stilt.block --work $(BLOCK_WORK) --out build/block --flow-status $$?)
+	  $(PYTHON) -m stilt.block --work $(BLOCK_WORK) --out build/block --fixed $(BLOCK_FIXED) --flow-status $$?)
 
 block-wells:
 	@$(call timed,block-wells,$(PYTHON) -m stilt.wells build/block/6_final.gds)

@@ -23,6 +23,11 @@ export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
 export DONT_USE_CELLS += $(STILT_CELLS)
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
+# two instances of each STILT cell fixed under the stripes before the grid is drawn, at the
+# positions that make block writes first
+export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/fixed_cells.tcl
+export STILT_FIXED_CELLS = $(STILT_ROOT)/build/block-place/fixed_cells.tcl
+
 # geometry
 export DIE_AREA = 0 0 152.64 151.2
 export CORE_AREA = 25.92 26.46 126.72 124.74

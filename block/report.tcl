@@ -22,11 +22,36 @@ puts $out "design [$block getName]"
 puts $out "die [rect [$block getDieArea]]"
 puts $out "core [rect [$block getCoreArea]]"
 
+set masters {}
 foreach inst [$block getInsts] {
   set master [$inst getMaster]
   set origin [$inst getLocation]
   puts $out "inst [$inst getName] [$master getName] [$master getType] [$inst getOrient]\
-    [um $origin]"
+    [um $origin] [$inst getPlacementStatus]"
+  dict set masters [$master getName] [um [list [$master getWidth] [$master getHeight]]]
+}
+dict for {name size} $masters {
+  puts $out "master $name $size"
+}
+
+# via cuts, moved to the via's position
+proc cuts { out net box } {
+  set via [$box getTechVia]
+  if { $via eq "NULL" } {
+    set via [$box getBlockVia]
+  }
+  if { [$via isViaRotated] } {
+    error "via [$via getName] of $net is rotated"
+  }
+  lassign [$box getViaXY] x y
+  foreach shape [$via getBoxes] {
+    set layer [$shape getTechLayer]
+    if { [$layer getType] ne "CUT" } {
+      continue
+    }
+    puts $out "cut $net [$layer getName] [um [list [expr {$x + [$shape xMin]}] [expr {$y + [$shape yMin]}] \
+      [expr {$x + [$shape xMax]}] [expr {$y + [$shape yMax]}]]]"
+  }
 }
 
 foreach net [$block getNets] {
@@ -37,9 +62,10 @@ foreach net [$block getNets] {
   foreach swire [$net getSWires] {
     foreach box [$swire getWires] {
       if { [$box isVia] } {
-        continue
+        cuts $out [$net getName] $box
+      } else {
+        puts $out "shape [$net getName] [[$box getTechLayer] getName] [rect $box]"
       }
-      puts $out "shape [$net getName] [[$box getTechLayer] getName] [rect $box]"
     }
   }
 }

@@ -1,15 +1,29 @@
-// 1.2 V counter whose count enable arrives at 3.3 V and whose count leaves at 3.3 V
+// 1.2 V counter whose count enable and reset arrive at 3.3 V and whose count leaves at 3.3 V
 module stilt_block (
     input  wire       clk,
-    input  wire       rst_n,
+    input  wire       rst_n_h,
     input  wire       iso_en,
     input  wire       count_en_h,
     output wire [3:0] count_h
 );
 
+  wire       rst_n_low;
+  wire       rst_n;
   wire       count_en_low;
   wire       count_en;
   reg  [3:0] count;
+
+  // reset: 3.3 V to 1.2 V, then held asserted while iso_en is low
+  lsdn_x1 reset_down (
+      .A(rst_n_h),
+      .X(rst_n_low)
+  );
+
+  iso_and_x1 reset_clamp (
+      .A (rst_n_low),
+      .EN(iso_en),
+      .X (rst_n)
+  );
 
   // count enable: 3.3 V to 1.2 V, then clamped low while iso_en is low
   lsdn_x1 enable_down (

@@ -10,6 +10,8 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from stilt.blockplace import PlaceError, nm, read_plan
+
 ROOT = Path(__file__).resolve().parent.parent
 REPORT_SCRIPT = ROOT / "block" / "report.tcl"
 
@@ -27,6 +29,10 @@ PDN_LOG = "2_4_floorplan_pdn.log"
 PDN_MESSAGES = ("PDN-0200", "PDN-0213")
 SUPPLY = "VDDH"
 STRAP_LAYER = "Metal3"
+STACK_CUT = "Via1"
+FIXED = "FIRM"    # OpenDB's name for DEF's FIXED
+# rails of a double-height cell, as a fraction of its height, by net
+RAILS = {"VSS": (("bottom", 0.0), ("top", 1.0)), "VDD": (("middle", 0.5),)}
 
 COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$")
 ITERATION = re.compile(r"Start (\d+)(?:st|nd|rd|th) [a-z ]*iteration")
@@ -63,9 +69,11 @@ class Report:
     design: str = ""
     die: tuple = ()
     core: tuple = ()
-    instances: list = field(default_factory=list)    # (name, master, type, orient, x, y)
+    instances: list = field(default_factory=list)    # (name, master, type, orient, x, y, status)
+    masters: dict = field(default_factory=dict)      # master -> (width, height)
     nets: dict = field(default_factory=dict)         # net -> signal type
     shapes: list = field(default_factory=list)       # (net, layer, box)
+    cuts: list = field(default_factory=list)         # (net, layer, box)
     pins: list = field(default_factory=list)         # (instance, master, pin, net, layer, box)
 
 
@@ -161,12 +169,20 @@ def read_report(path):
             elif kind in ("die", "core"):
                 setattr(report, kind, box(words[1:5]))
             elif kind == "inst":
+                if len(words) != 8:
+                    raise ValueError(words)
                 report.instances.append((words[1], words[2], words[3], words[4],
-                                         float(words[5]), float(words[6])))
+                                         float(words[5]), float(words[6]), words[7]))
+            elif kind == "master":
+                if len(words) != 4:
+                    raise ValueError(words)
+                report.masters[words[1]] = (float(words[2]), float(words[3]))
             elif kind == "net":
                 report.nets[words[1]] = words[2]
             elif kind == "shape":
                 report.shapes.append((words[1], words[2], box(words[3:7])))
+            elif kind == "cut":
+                report.cuts.append((words[1], words[2], box(words[3:7])))
             elif kind == "pin":
                 report.pins.append((words[1], words[2], words[3], words[4], words[5], box(words[6:10])))
             else:
@@ -209,6 +225,48 @@ def covers(stripe, strap):
     same_line = abs((stripe[1] + stripe[3]) - (strap[1] + strap[3])) / 2 <= TOLERANCE
     return (same_line and stripe[3] - stripe[1] >= strap[3] - strap[1] - TOLERANCE
             and stripe[0] <= strap[0] + TOLERANCE and stripe[2] >= strap[2] - TOLERANCE)
+
+
+# rail stacks over the fixed instances
+
+def check_stacks(report, plan):
+    """Every fixed instance sits where the plan put it and has a stack's Via1 of its stripe's net on
+    each of its rails of that net. Returns the problems and a line for each rail."""
+    problems = []
+    lines = []
+    placed = {instance[0]: instance for instance in report.instances}
+    for fixed in plan:
+        title = f"{fixed.instance} ({fixed.master})"
+        if fixed.instance not in placed:
+            problems.append(f"{title}: not in the final database")
+            continue
+        _, master, _, orientation, x, y, status = placed[fixed.instance]
+        if master != fixed.master:
+            problems.append(f"{title}: is a {master} in the final database")
+            continue
+        if (status != FIXED or orientation != fixed.orientation or abs(x - fixed.x) > TOLERANCE
+                or abs(y - fixed.y) > TOLERANCE):
+            problems.append(f"{title}: {status} {orientation} at ({x:.3f}, {y:.3f}), not {FIXED} "
+                            f"{fixed.orientation} at ({fixed.x:.3f}, {fixed.y:.3f})")
+            continue
+        if master not in report.masters:
+            problems.append(f"{title}: no size of {master} in the block report")
+            continue
+        width, height = report.masters[master]
+
+        left, right = nm(x), nm(x + width)
+        for rail, fraction in RAILS[fixed.net]:
+            level = y + fraction * height
+            cuts = [cut for net, layer, cut in report.cuts
+                    if net == fixed.net and layer == STACK_CUT and nm(cut[1]) < nm(level) < nm(cut[3])
+                    and nm(cut[0]) < right and nm(cut[2]) > left]
+            where = f"{fixed.net} {STACK_CUT} on its {rail} rail at y = {level:.3f} um"
+            if cuts:
+                lines.append(f"{title} under the {fixed.net} stripe: {len(cuts)} {where}, "
+                             f"x {min(cut[0] for cut in cuts):.3f} to {max(cut[2] for cut in cuts):.3f} um")
+            else:
+                problems.append(f"{title} under the {fixed.net} stripe: no {where}")
+    return problems, lines
 
 
 # results
@@ -302,6 +360,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="judge an ORFS run of the routed block")
     parser.add_argument("--work", required=True, help="ORFS WORK_HOME of the run")
     parser.add_argument("--out", required=True, help="folder for the final results")
+    parser.add_argument("--fixed", required=True, help="instances fixed under the stripes, from stilt.blockplace")
     parser.add_argument("--flow-status", type=int, default=0, help="exit status of the ORFS make")
     parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--platform", default=PLATFORM)
@@ -311,6 +370,11 @@ def main(argv=None):
     folders = Folders.of(arguments.work, arguments.platform, arguments.design)
     out = Path(arguments.out)
     problems = []
+    try:
+        plan = read_plan(arguments.fixed)
+    except PlaceError as error:
+        problems.append(str(error))
+        plan = None
 
     print("block: ORFS steps")
     for step, seconds in stage_times(folders.logs):
@@ -341,6 +405,11 @@ def main(argv=None):
             for line in summary(report):
                 print(f"block: {line}")
             problems += check_supply(report)
+            if plan is not None:
+                stacks, lines = check_stacks(report, plan)
+                for line in lines:
+                    print(f"block: {line}")
+                problems += stacks
 
     for problem in problems:
         print(f"block: {problem}")

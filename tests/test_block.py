@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from stilt.block import (BlockError, Folders, check_pdn, check_routing, check_supply, collect, flow_errors,
-                         main, read_report, route_counts, stage_times, summary, write_report)
+from stilt.block import (BlockError, Folders, check_pdn, check_routing, check_stacks, check_supply, collect,
+                         flow_errors, main, read_report, route_counts, stage_times, summary, write_report)
+from stilt.blockplace import Fixed, PlaceError, read_plan
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "block"
@@ -116,6 +117,111 @@ def test_summary_counts_cells():
     assert lines[1] == "instances 10: 6 STILT, 2 kit logic, 2 kit fill and decap"
 
 
+# rail stacks over the fixed instances
+
+def stacks(name, plan="stacks_plan.tcl"):
+    return check_stacks(read_report(CASES / name), read_plan(CASES / plan))
+
+
+def one_cut(report, net, box, layer="Via1"):
+    report.cuts = [cut for cut in report.cuts if cut[0] != net] + [(net, layer, box)]
+    return report
+
+
+def test_instances_with_their_stacks_pass():
+    problems, lines = stacks("stacks_clean.rpt")
+    assert problems == []
+    assert lines == [
+        "reset_clamp (iso_and_x1) under the VDD stripe: 5 VDD Via1 on its middle rail at y = 60.480 um, "
+        "x 76.405 to 78.235 um",
+        "enable_clamp (iso_and_x1) under the VSS stripe: 5 VSS Via1 on its bottom rail at y = 64.260 um, "
+        "x 38.605 to 40.435 um",
+        "enable_clamp (iso_and_x1) under the VSS stripe: 5 VSS Via1 on its top rail at y = 71.820 um, "
+        "x 38.605 to 40.435 um"]
+
+
+def test_instance_without_its_stack_fails():
+    assert stacks("stacks_no_top.rpt")[0] == [
+        "enable_clamp (iso_and_x1) under the VSS stripe: no VSS Via1 on its top rail at y = 71.820 um"]
+
+
+def test_stack_on_the_other_nets_rail_does_not_count():
+    assert stacks("stacks_other_net.rpt")[0] == [
+        "reset_clamp (iso_and_x1) under the VDD stripe: no VDD Via1 on its middle rail at y = 60.480 um"]
+
+
+def test_cut_of_the_other_net_on_the_rail_does_not_count():
+    report = read_report(CASES / "stacks_clean.rpt")
+    report.cuts = [("VSS" if net == "VDD" else net, layer, box) for net, layer, box in report.cuts]
+    assert check_stacks(report, read_plan(CASES / "stacks_plan.tcl"))[0] == [
+        "reset_clamp (iso_and_x1) under the VDD stripe: no VDD Via1 on its middle rail at y = 60.480 um"]
+
+
+def test_missing_fixed_instance_fails():
+    assert stacks("stacks_no_instance.rpt")[0] == ["enable_clamp (iso_and_x1): not in the final database"]
+
+
+# reset_clamp spans x 76.320 to 78.240 um, its VDD rail lies at y = 60.480 um
+@pytest.mark.parametrize("box, passes", [
+    ((76.130, 60.385, 76.320, 60.575), False),
+    ((76.135, 60.385, 76.325, 60.575), True),
+    ((78.240, 60.385, 78.430, 60.575), False),
+    ((78.235, 60.385, 78.425, 60.575), True),
+    ((77.225, 60.480, 77.415, 60.670), False),
+    ((77.225, 60.475, 77.415, 60.665), True),
+    ((77.225, 60.290, 77.415, 60.480), False),
+    ((77.225, 60.295, 77.415, 60.485), True),
+])
+def test_cut_just_on_and_just_off_the_instances_rail(box, passes):
+    report = one_cut(read_report(CASES / "stacks_clean.rpt"), "VDD", box)
+    problems = check_stacks(report, read_plan(CASES / "stacks_plan.tcl"))[0]
+    assert problems == ([] if passes else [
+        "reset_clamp (iso_and_x1) under the VDD stripe: no VDD Via1 on its middle rail at y = 60.480 um"])
+
+
+def test_cut_of_another_layer_does_not_count():
+    report = one_cut(read_report(CASES / "stacks_clean.rpt"), "VDD", (77.225, 60.385, 77.415, 60.575), "Via2")
+    assert len(check_stacks(report, read_plan(CASES / "stacks_plan.tcl"))[0]) == 1
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"status": "PLACED"}, "reset_clamp (iso_and_x1): PLACED R0 at (76.320, 56.700), not FIRM R0 at (76.320, 56.700)"),
+    ({"x": 76.8}, "reset_clamp (iso_and_x1): FIRM R0 at (76.800, 56.700), not FIRM R0 at (76.320, 56.700)"),
+    ({"orientation": "MY"}, "reset_clamp (iso_and_x1): FIRM MY at (76.320, 56.700), not FIRM R0 at (76.320, 56.700)"),
+    ({"master": "lsdn_x1"}, "reset_clamp (iso_and_x1): is a lsdn_x1 in the final database"),
+])
+def test_moved_or_swapped_instance_fails(change, message):
+    report = read_report(CASES / "stacks_clean.rpt")
+    fields = ("name", "master", "type", "orientation", "x", "y", "status")
+    report.instances = [tuple(change.get(key, value) for key, value in zip(fields, instance))
+                        if instance[0] == "reset_clamp" else instance for instance in report.instances]
+    assert check_stacks(report, read_plan(CASES / "stacks_plan.tcl"))[0] == [message]
+
+
+def test_master_without_size_fails():
+    report = read_report(CASES / "stacks_clean.rpt")
+    del report.masters["iso_and_x1"]
+    assert check_stacks(report, read_plan(CASES / "stacks_plan.tcl"))[0] == [
+        "reset_clamp (iso_and_x1): no size of iso_and_x1 in the block report",
+        "enable_clamp (iso_and_x1): no size of iso_and_x1 in the block report"]
+
+
+def test_garbled_or_missing_plan_fails(tmp_path):
+    with pytest.raises(PlaceError, match="stacks_plan_garbled.tcl:2: unreadable line"):
+        read_plan(CASES / "stacks_plan_garbled.tcl")
+    with pytest.raises(PlaceError, match="fixed_cells.tcl: No such file"):
+        read_plan(tmp_path / "fixed_cells.tcl")
+
+
+@pytest.mark.parametrize("line", ["cut VDD Via1 77.225 60.385 77.415", "inst reset_clamp iso_and_x1 CORE R0 1 2",
+                                  "master iso_and_x1 1.920", "cut VDD Via1 77.225 60.385 77.415 wide"])
+def test_garbled_cut_instance_or_master_line_fails(tmp_path, line):
+    path = tmp_path / "block.rpt"
+    path.write_text((CASES / "stacks_clean.rpt").read_text() + line + "\n")
+    with pytest.raises(BlockError, match="unreadable line"):
+        read_report(path)
+
+
 # a small database through the report script
 
 DEF = """\
@@ -142,11 +248,11 @@ STRIPES = "  + ROUTED Metal3 440 + SHAPE STRIPE ( 0 4620 ) ( 12480 4620 )\n" \
           "    NEW Metal3 440 + SHAPE STRIPE ( 0 {odd} ) ( 12480 {odd} )"
 
 
-def database(tmp_path, routes):
+def database(tmp_path, routes, design=DEF):
     openroad = shutil.which("openroad")
     assert openroad is not None, "openroad is not on PATH"
     assert TECH_LEF.is_file(), f"{TECH_LEF}: missing"
-    (tmp_path / "demo.def").write_text(DEF.format(routes=routes))
+    (tmp_path / "demo.def").write_text(design.format(routes=routes))
     script = tmp_path / "demo.tcl"
     script.write_text(f"read_lef {TECH_LEF}\nread_lef {REPO / 'lef' / 'stilt_site.lef'}\n"
                       f"read_lef {REPO / 'lef' / 'lsup_xc_x1.lef'}\nread_def {tmp_path / 'demo.def'}\n"
@@ -172,6 +278,59 @@ def test_database_with_a_stripe_one_track_off_fails(tmp_path):
 def test_database_without_vddh_metal3_fails(tmp_path):
     routes = "  + ROUTED TopMetal1 2200 + SHAPE STRIPE ( 6000 0 ) ( 6000 15120 )"
     assert check_supply(database(tmp_path, routes)) == ["VDDH has no Metal3 shape in the final database"]
+
+
+STACKS = """\
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN stack_demo ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 12480 15120 ) ;
+ROW row_0 CoreSiteDH 0 0 N DO 26 BY 1 STEP 480 0 ;
+ROW row_1 CoreSiteDH 0 7560 FS DO 26 BY 1 STEP 480 0 ;
+VIAS 1 ;
+- rail_via1 + RECT Metal1 ( -965 -220 ) ( 965 220 ) + RECT Via1 ( -915 -95 ) ( -725 95 )
+  + RECT Via1 ( -95 -95 ) ( 95 95 ) + RECT Via1 ( 725 -95 ) ( 915 95 ) + RECT Metal2 ( -920 -145 ) ( 920 145 ) ;
+END VIAS
+COMPONENTS 2 ;
+- under_vdd lsup_xc_x1 + FIXED ( 960 0 ) N ;
+- under_vss lsup_xc_x1 + FIXED ( 1440 7560 ) FS ;
+END COMPONENTS
+SPECIALNETS 2 ;
+- VDD ( under_vdd VDD ) ( under_vss VDD ) + USE POWER
+  + ROUTED Metal1 440 + SHAPE FOLLOWPIN ( 0 3780 ) ( 12480 3780 )
+    NEW Metal1 440 + SHAPE FOLLOWPIN ( 0 11340 ) ( 12480 11340 )
+    NEW Metal1 0 + SHAPE STRIPE ( 6000 3780 ) rail_via1 ;
+- VSS ( under_vdd VSS ) ( under_vss VSS ) + USE GROUND
+  + ROUTED Metal1 440 + SHAPE FOLLOWPIN ( 0 0 ) ( 12480 0 )
+    NEW Metal1 440 + SHAPE FOLLOWPIN ( 0 7560 ) ( 12480 7560 )
+    NEW Metal1 440 + SHAPE FOLLOWPIN ( 0 15120 ) ( 12480 15120 )
+{routes} ;
+END SPECIALNETS
+END DESIGN
+"""
+
+PLAN = [Fixed("under_vdd", "lsup_xc_x1", "VDD", "R0", 0.96, 0.0),
+        Fixed("under_vss", "lsup_xc_x1", "VSS", "MX", 1.44, 7.56)]
+
+
+def test_database_with_stacks_on_every_rail_passes(tmp_path):
+    routes = "    NEW Metal1 0 + SHAPE STRIPE ( 6000 7560 ) rail_via1\n" \
+             "    NEW Metal1 0 + SHAPE STRIPE ( 6000 15120 ) rail_via1"
+    report = database(tmp_path, routes, STACKS)
+    assert report.masters["lsup_xc_x1"] == (9.6, 7.56)
+    assert ("under_vss", "lsup_xc_x1", "CORE", "MX", 1.44, 7.56, "FIRM") in report.instances
+    assert ("VDD", "Via1", (5.085, 3.685, 5.275, 3.875)) in report.cuts
+    problems, lines = check_stacks(report, PLAN)
+    assert problems == []
+    assert len(lines) == 3
+
+
+def test_database_without_the_top_stack_fails(tmp_path):
+    report = database(tmp_path, "    NEW Metal1 0 + SHAPE STRIPE ( 6000 7560 ) rail_via1", STACKS)
+    assert check_stacks(report, PLAN)[0] == [
+        "under_vss (lsup_xc_x1) under the VSS stripe: no VSS Via1 on its top rail at y = 15.120 um"]
 
 
 # the run as a whole
@@ -221,7 +380,8 @@ def test_collect_reports_missing_results_and_drops_stale_copies(tmp_path):
 def test_stopped_flow_fails_with_its_errors(tmp_path, capsys):
     folders = make_run(tmp_path, route="route_stopped.txt")
     (folders.logs / "5_1_grt.log").write_text("[ERROR GRT-0118] Routing congestion too high.\n")
-    assert main(["--work", str(tmp_path / "work"), "--out", str(tmp_path / "block"), "--flow-status", "2"]) == 1
+    assert main(["--work", str(tmp_path / "work"), "--out", str(tmp_path / "block"), "--flow-status", "2",
+                 "--fixed", str(CASES / "stacks_plan.tcl")]) == 1
     printed = capsys.readouterr().out
     assert "ORFS stopped with status 2" in printed
     assert "[ERROR GRT-0118]" in printed
@@ -229,3 +389,10 @@ def test_stopped_flow_fails_with_its_errors(tmp_path, capsys):
     assert printed.rstrip().endswith("problems")
     assert flow_errors(folders.logs) == [f"{folders.logs / '5_1_grt.log'}:1: [ERROR GRT-0118] Routing congestion "
                                          "too high."]
+
+
+def test_run_without_its_plan_fails(tmp_path, capsys):
+    make_run(tmp_path)
+    plan = tmp_path / "fixed_cells.tcl"
+    assert main(["--work", str(tmp_path / "work"), "--out", str(tmp_path / "block"), "--fixed", str(plan)]) == 1
+    assert f"block: {plan}: No such file or directory" in capsys.readouterr().out.splitlines()

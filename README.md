@@ -30,15 +30,65 @@ whose `-D gds=FOLDER -D lef=FOLDER` select a variant's own layout and LEF. It wr
 
 ## Routed block
 
-`block/` holds a 1.2 V counter of kit cells whose count enable comes in at 3.3 V through lsdn_x1 and
-iso_and_x1 and whose four count bits leave at 3.3 V through two lsup_xc_x1 and two lsup_ccm_x1.
+`block/` holds a 1.2 V counter of kit cells. Its count enable and its reset come in at 3.3 V, each
+through lsdn_x1 and iso_and_x1, and its four count bits leave at 3.3 V through two lsup_xc_x1 and
+two lsup_ccm_x1. While `iso_en` is low the count enable is held low and the counter is held in reset.
+
+| port | direction | level | function |
+|---|---|---|---|
+| `clk` | input | 1.2 V | clock |
+| `rst_n_h` | input | 3.3 V | asynchronous reset, active low |
+| `iso_en` | input | 1.2 V | isolation, active low |
+| `count_en_h` | input | 3.3 V | count enable |
+| `count_h[3:0]` | output | 3.3 V | count |
+
 `make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on it, with `WORK_HOME=build/block-work`,
-copies the final database, GDS, netlist, SDC and SPEF to `build/block/`, and fails on a routing
-violation, on PDN-0200 or PDN-0213, and on a VDDH strap that no Metal3 stripe covers. VDDH reaches
-the cells through Metal3 stripes on the strap heights (`block/pdn.tcl`), and every layer from
-Metal1 to Metal5 uses the 0.48 by 0.42 um grid of `block/tracks.tcl`. `signoff`'s routed check
-judges the block's DRC and LVS. `make block-sta` times it with OpenSTA at both Liberty corners and
-writes `block/timing.rst`.
+and copies the final database, GDS, netlist, SDC and SPEF to `build/block/`. Every layer from Metal1
+to Metal5 uses the 0.48 by 0.42 um grid of `block/tracks.tcl`. `signoff`'s routed check judges the
+block's DRC and LVS. `make block-sta` times it with OpenSTA at both Liberty corners and writes
+`block/timing.rst`.
+
+### Power grid
+
+VDD and VSS use the platform's grid (`block/pdn.tcl`). Every Metal1 rail is joined by a via stack to
+each TopMetal1 stripe of its own net, and TopMetal2 stripes and the core ring lie above. The stack
+puts five Via1 cuts and a Metal2 pad of 1.84 by 0.29 um on the rail, so a cell is safe at any x under
+a stripe only if it draws no Metal2 or Metal3 within 0.43 um of a rail's centre line.
+
+| stripes | layer | width (um) | centre lines in the core (um) |
+|---|---|---|---|
+| VSS, VDD | TopMetal1 | 2.2 | x = 39.52 (VSS), 77.32 (VDD), 115.12 (VSS) |
+| VSS, VDD | TopMetal2 | 2.2 | y = 40.06 (VSS), 77.86 (VDD), 115.66 (VSS) |
+| VDDH | TopMetal1 | 2.2 | x = 58.42, 96.22 |
+| VDDH | Metal3 | 0.44 | 4.62 um above each R0 row's bottom edge, 2.94 um above each MX row's |
+
+The VDDH straps of the cells lie on the Metal3 stripes, which are joined to the VDDH TopMetal1
+stripes halfway between those of VDD and VSS. VDD, VSS and VDDH all reach the ring.
+
+### Cells under the stripes
+
+Two instances of each STILT cell are placed fixed before the grid is drawn, so that pdngen draws its
+stacks over them: the first instance of each cell in `block/stilt_block.v` under the VDD stripe and
+the second under the first VSS stripe. `python3 -m stilt.blockplace` reads each cell's rail
+crossings from its GDS (Metal2 in the VDD rail's band and GatPoly across the rail's centre line),
+and chooses the site where the stack's pad covers the most crossings, then the most of their length.
+Each cell gets one R0 instance in an even row and one MX instance in an odd row, from the fifth
+double-height row up. `make block` writes the positions to `build/block-place/fixed_cells.tcl`
+before it starts ORFS, whose post-floorplan hook (`block/fixed_cells.tcl`) places the instances
+before `cut_rows` and pdngen run. The hook stops the flow if a position is off the site grid or in
+an orientation that its row does not allow.
+
+`make block` fails on any of these:
+
+- a routing violation left after detailed routing
+- PDN-0200 or PDN-0213 in the power grid log
+- a VDDH strap that no Metal3 stripe covers
+- a fixed instance that is missing, moved or no longer fixed
+- a rail of a fixed instance without a Via1 of the stripe's net, where the rails are VSS at the
+  cell's bottom and top edges and VDD in its middle
+
+The block's static IR drop at `PWR_NETS_VOLTAGES` is in ORFS's final report
+(`build/block-work/logs/ihp-sg13g2/stilt_block/base/6_report.log`).
 
 `make pin-access` places every cell in R0, MX, MY and R180 on the block's rows, tracks and core
 origin, runs the detailed router's pin access, and fails a cell whose signal pin has no access point.
