@@ -254,8 +254,15 @@ Each signal pin keeps one position on its Metal1 where the block router's Via1 f
 V1.b from every other Via1, its Metal2 pad (Mn.a wide, V1.a plus two M2.c1 endcaps long along
 Metal2, 0.20 by 0.29 um at the deck's values) keeps Mn.b from Metal2 of other nets and stays out of
 the rail bands, and its Metal1 pad (V1.a plus V1.c across and V1.c1 along) keeps M1.b from Metal1
-of other nets in at least one direction. Every node on the pin's Metal1 is tried, the middle of
-its largest piece first.
+of other nets in at least one direction. A position where the block router's Via2 fits over that
+Via1 is preferred (its Metal3 pad, V1.a plus two M3.c1 endcaps along Metal3 and Mn.a across,
+keeps M3.b from the VDDH strap and stays out of the rail bands), because the router can then leave
+the pin on Metal3 above the cell's Metal2. Every node on the pin's Metal1 is tried, the middle of
+its largest piece first. A pin that a routing leaves without such a position gets one kept for it,
+and the cell is routed again.
+
+The nets inside the cell are routed before the nets of its pins, so that a pin's route lies outside
+them and is not walled in by their Metal2.
 
 Room
 ----

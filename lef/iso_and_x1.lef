@@ -30,11 +30,15 @@ MACRO iso_and_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.945 4.35 1.105 5.08 ;
-        RECT 0.945 5.08 1.28 5.29 ;
-        RECT 1.12 5.29 1.28 6.41 ;
-        RECT 0.945 6.41 1.28 6.68 ;
-        RECT 0.945 6.68 1.105 7.01 ;
+        RECT 0.945 4.35 1.105 5.005 ;
+        RECT 0.87 5.005 1.18 5.315 ;
+        RECT 0.945 6.41 1.105 6.445 ;
+        RECT 0.87 6.445 1.18 6.755 ;
+        RECT 0.945 6.755 1.105 7.01 ;
+      LAYER Metal2 ;
+        RECT 0.88 5.015 1.17 5.305 ;
+        RECT 0.925 5.305 1.125 6.455 ;
+        RECT 0.88 6.455 1.17 6.745 ;
     END
   END X
   PIN VDD
@@ -73,11 +77,11 @@ MACRO iso_and_x1
       RECT 0.615 2.605 0.925 2.915 ;
       RECT 0.69 2.915 0.85 3.18 ;
       RECT 1.55 3.12 1.81 3.38 ;
-      RECT 1.55 4.18 1.81 4.23 ;
-      RECT 1.48 4.23 1.81 4.285 ;
-      RECT 1.405 4.285 1.81 4.44 ;
-      RECT 1.405 4.44 1.715 4.595 ;
-      RECT 0.615 5.705 0.925 6.015 ;
+      RECT 1.55 4.18 1.81 4.44 ;
+      RECT 1.6 4.44 1.76 5.78 ;
+      RECT 0.615 5.71 0.925 5.78 ;
+      RECT 0.615 5.78 0.925 6.01 ;
+      RECT 0.925 5.78 1.76 5.94 ;
     LAYER Metal2 ;
       RECT 0.115 0.815 0.405 1.06 ;
       RECT 0.405 0.86 1.54 1.06 ;
@@ -87,11 +91,6 @@ MACRO iso_and_x1
       RECT 0.625 2.615 0.915 2.66 ;
       RECT 0.625 2.66 0.915 2.905 ;
       RECT 0.915 2.66 1.54 2.86 ;
-      RECT 1.415 4.295 1.705 4.585 ;
-      RECT 1.46 4.585 1.66 5.76 ;
-      RECT 0.625 5.715 0.915 5.76 ;
-      RECT 0.625 5.76 0.915 6.005 ;
-      RECT 0.915 5.76 1.66 5.96 ;
   END
 END iso_and_x1
 

@@ -14,11 +14,14 @@ MACRO lsdn_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.19 1.23 4.5 1.53 ;
-        RECT 4.265 1.53 4.425 2.27 ;
-        RECT 1.845 2.04 2.155 2.11 ;
-        RECT 1.845 2.11 2.155 2.34 ;
-        RECT 2.155 2.11 4.265 2.27 ;
+        RECT 4.19 1.225 4.5 1.535 ;
+        RECT 1.845 2.035 2.155 2.345 ;
+      LAYER Metal2 ;
+        RECT 4.2 1.235 4.49 1.525 ;
+        RECT 4.245 1.525 4.445 2.29 ;
+        RECT 1.855 2.045 2.145 2.09 ;
+        RECT 1.855 2.09 2.145 2.335 ;
+        RECT 2.145 2.09 4.245 2.29 ;
     END
   END A
   PIN X
@@ -59,23 +62,15 @@ MACRO lsdn_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.68 0.79 4.84 1.765 ;
-      RECT 2.235 1.545 2.545 1.855 ;
-      RECT 0.36 1.55 0.67 1.62 ;
-      RECT 0.36 1.62 2.235 1.78 ;
-      RECT 4.605 1.765 4.915 2.075 ;
+      RECT 4.68 0.79 4.84 1.88 ;
+      RECT 0.36 1.55 0.67 1.72 ;
+      RECT 0.67 1.62 2.6 1.72 ;
+      RECT 0.36 1.72 2.44 1.78 ;
+      RECT 2.44 1.72 2.6 2.55 ;
+      RECT 2.6 1.72 4.68 1.88 ;
       RECT 0.36 1.78 0.67 1.85 ;
-      RECT 2.31 2.55 2.47 2.605 ;
-      RECT 2.235 2.605 2.545 2.915 ;
-      RECT 2.31 2.915 2.47 3.15 ;
-    LAYER Metal2 ;
-      RECT 2.245 1.555 2.535 1.82 ;
-      RECT 4.615 1.775 4.905 1.845 ;
-      RECT 2.245 1.82 4.615 1.845 ;
-      RECT 2.29 1.845 4.615 2.02 ;
-      RECT 4.615 1.845 4.905 2.065 ;
-      RECT 2.29 2.02 2.49 2.615 ;
-      RECT 2.245 2.615 2.535 2.905 ;
+      RECT 2.31 2.55 2.6 2.72 ;
+      RECT 2.31 2.72 2.47 3.15 ;
   END
 END lsdn_x1
 

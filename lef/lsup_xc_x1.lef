@@ -14,13 +14,16 @@ MACRO lsup_xc_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.36 1.55 0.67 1.875 ;
+        RECT 0.36 1.55 0.67 1.64 ;
+        RECT 1.165 1.565 1.475 1.875 ;
+        RECT 0.36 1.64 1.165 1.8 ;
+        RECT 0.36 1.8 0.67 1.85 ;
         RECT 3.09 2.825 3.4 3.135 ;
       LAYER Metal2 ;
-        RECT 0.37 1.575 0.66 1.82 ;
-        RECT 0.66 1.62 3.145 1.82 ;
+        RECT 1.175 1.575 1.465 1.82 ;
+        RECT 1.465 1.62 3.145 1.82 ;
         RECT 3.145 1.62 3.345 2.835 ;
-        RECT 0.37 1.82 0.66 1.865 ;
+        RECT 1.175 1.82 1.465 1.865 ;
         RECT 3.1 2.835 3.39 3.125 ;
     END
   END A
@@ -29,14 +32,21 @@ MACRO lsup_xc_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.92 0.87 5.08 3.17 ;
-        RECT 7.07 3.12 7.33 3.38 ;
-        RECT 4.92 3.17 7.07 3.33 ;
-        RECT 7.07 4.18 7.33 4.44 ;
-        RECT 7.12 4.44 7.28 5.44 ;
-        RECT 6.67 5.375 6.83 5.44 ;
-        RECT 6.67 5.44 6.83 5.975 ;
-        RECT 6.83 5.44 7.28 5.6 ;
+        RECT 4.92 0.87 5.08 1.345 ;
+        RECT 5.08 1.185 7.6 1.345 ;
+        RECT 7.6 1.185 7.76 3.12 ;
+        RECT 4.92 1.345 5.08 1.47 ;
+        RECT 7.55 3.12 7.81 3.38 ;
+        RECT 7.55 4.18 7.81 4.285 ;
+        RECT 7.525 4.285 7.835 4.595 ;
+        RECT 6.595 5.365 6.905 5.675 ;
+        RECT 6.67 5.675 6.83 5.975 ;
+      LAYER Metal2 ;
+        RECT 7.535 4.295 7.825 4.585 ;
+        RECT 7.58 4.585 7.78 5.42 ;
+        RECT 6.605 5.375 6.895 5.42 ;
+        RECT 6.605 5.42 6.895 5.665 ;
+        RECT 6.895 5.42 7.78 5.62 ;
     END
   END X
   PIN VDD
@@ -83,61 +93,48 @@ MACRO lsup_xc_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 3.505 0.475 3.815 0.785 ;
-      RECT 0.69 0.5 0.85 0.76 ;
-      RECT 0.85 0.55 1.04 0.76 ;
-      RECT 0.88 0.76 1.04 2.9 ;
-      RECT 3.58 0.785 3.74 1.8 ;
-      RECT 1.92 0.91 2.08 1.11 ;
-      RECT 1.845 1.11 2.155 1.42 ;
-      RECT 1.92 1.42 2.08 2.53 ;
+      RECT 0.615 0.475 0.925 0.785 ;
+      RECT 1.92 0.91 2.08 3.12 ;
+      RECT 3.58 0.91 3.74 1.8 ;
       RECT 4.43 1.73 4.74 2.03 ;
       RECT 3.58 1.8 4.43 1.96 ;
       RECT 3.58 1.96 3.74 2.53 ;
-      RECT 8.005 2.365 8.315 2.675 ;
-      RECT 8.08 2.675 8.24 3.12 ;
-      RECT 2.26 2.83 2.57 2.945 ;
-      RECT 0.88 2.9 2.26 2.945 ;
-      RECT 7.525 2.92 7.835 3.23 ;
-      RECT 0.69 2.945 2.26 3.06 ;
-      RECT 2.26 2.945 2.57 3.13 ;
-      RECT 0.69 3.06 0.85 3.205 ;
-      RECT 0.85 3.06 1.04 3.155 ;
-      RECT 8.03 3.12 8.29 3.38 ;
-      RECT 7.55 3.23 7.81 3.38 ;
-      RECT 7.55 4.18 7.81 4.285 ;
-      RECT 8.03 4.18 8.29 4.44 ;
-      RECT 7.525 4.285 7.835 4.595 ;
-      RECT 8.08 4.44 8.24 6.54 ;
-      RECT 3.645 5.14 3.955 5.45 ;
+      RECT 4.55 2.03 4.71 3.17 ;
+      RECT 2.26 2.825 2.57 3.135 ;
+      RECT 0.615 2.92 0.925 3.23 ;
+      RECT 1.67 3.12 1.93 3.38 ;
+      RECT 1.93 3.12 2.08 3.33 ;
+      RECT 7.07 3.12 7.33 3.38 ;
+      RECT 4.55 3.17 7.07 3.33 ;
+      RECT 1.67 4.18 1.93 4.44 ;
+      RECT 7.07 4.18 7.33 4.44 ;
+      RECT 1.72 4.44 1.88 5.27 ;
+      RECT 7.12 4.44 7.28 6.38 ;
+      RECT 3.72 5.22 3.88 5.48 ;
       RECT 5.38 5.22 5.54 6.38 ;
-      RECT 3.72 5.45 3.88 5.48 ;
+      RECT 1.72 5.27 3.64 5.43 ;
+      RECT 3.64 5.27 3.72 5.655 ;
+      RECT 3.72 5.48 3.875 5.655 ;
+      RECT 3.565 5.655 3.875 5.965 ;
       RECT 4.89 5.655 5.2 5.965 ;
       RECT 4.06 5.66 4.37 5.96 ;
       RECT 4.135 5.96 4.295 6.16 ;
       RECT 4.135 6.16 5.38 6.32 ;
       RECT 6.205 6.31 6.515 6.38 ;
-      RECT 5.38 6.38 8.08 6.54 ;
+      RECT 5.38 6.38 7.28 6.54 ;
       RECT 6.205 6.54 6.515 6.61 ;
     LAYER Metal2 ;
-      RECT 3.515 0.485 3.805 0.73 ;
-      RECT 3.805 0.53 8.06 0.73 ;
-      RECT 8.06 0.53 8.26 2.375 ;
-      RECT 3.515 0.73 3.805 0.775 ;
-      RECT 1.855 1.12 2.145 1.365 ;
-      RECT 2.145 1.165 4.485 1.365 ;
-      RECT 4.485 1.165 4.685 2.975 ;
-      RECT 1.855 1.365 2.145 1.41 ;
-      RECT 8.015 2.375 8.305 2.665 ;
-      RECT 7.535 2.93 7.825 3.22 ;
-      RECT 4.485 2.975 7.535 3.175 ;
-      RECT 7.535 4.295 7.825 4.585 ;
-      RECT 7.58 4.585 7.78 5.91 ;
-      RECT 3.655 5.15 3.945 5.44 ;
-      RECT 3.7 5.44 3.9 5.71 ;
-      RECT 4.9 5.665 5.19 5.71 ;
-      RECT 3.7 5.71 7.58 5.91 ;
-      RECT 4.9 5.91 5.19 5.955 ;
+      RECT 0.625 0.485 0.915 0.775 ;
+      RECT 0.67 0.775 0.87 2.88 ;
+      RECT 2.27 2.835 2.56 2.93 ;
+      RECT 0.67 2.88 2.27 2.93 ;
+      RECT 0.625 2.93 2.27 3.08 ;
+      RECT 2.27 2.93 2.56 3.125 ;
+      RECT 0.625 3.08 0.915 3.22 ;
+      RECT 3.575 5.665 3.865 5.71 ;
+      RECT 4.9 5.665 5.19 5.955 ;
+      RECT 3.575 5.71 4.9 5.91 ;
+      RECT 3.575 5.91 3.865 5.955 ;
   END
 END lsup_xc_x1
 

@@ -77,9 +77,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_data_pin : true;
-      capacitance : 0.00244452;
-      rise_capacitance : 0.00244452;
-      fall_capacitance : 0.00244374;
+      capacitance : 0.00244455;
+      rise_capacitance : 0.00244455;
+      fall_capacitance : 0.00244369;
       max_transition : 1.2;
     }
     pin (EN) {
@@ -88,9 +88,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_enable_pin : true;
-      capacitance : 0.0024274;
-      rise_capacitance : 0.0024274;
-      fall_capacitance : 0.0024055;
+      capacitance : 0.00242664;
+      rise_capacitance : 0.00242664;
+      fall_capacitance : 0.00240474;
       max_transition : 1.2;
     }
     pin (X) {
@@ -110,40 +110,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.127005, 0.325876, 0.757525, 2.69835", \
-            "0.158723, 0.357668, 0.789439, 2.73031", \
-            "0.260675, 0.461605, 0.893425, 2.83441", \
-            "0.407344, 0.617467, 1.04988, 2.99009" \
+            "0.126521, 0.325288, 0.756936, 2.69776", \
+            "0.158223, 0.357086, 0.788852, 2.72972", \
+            "0.259796, 0.460594, 0.892413, 2.83339", \
+            "0.405796, 0.615473, 1.04788, 2.98807" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0541098, 0.326057, 0.943488, 3.72292", \
-            "0.0541772, 0.326083, 0.943508, 3.7229", \
-            "0.0620094, 0.326721, 0.943493, 3.72292", \
-            "0.0895639, 0.331684, 0.945748, 3.72292" \
+            "0.0543242, 0.326401, 0.943833, 3.72326", \
+            "0.0543806, 0.326417, 0.943852, 3.72324", \
+            "0.0622967, 0.327077, 0.943841, 3.72326", \
+            "0.0895797, 0.332022, 0.946118, 3.72326" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.104523, 0.273385, 0.640111, 2.2892", \
-            "0.140224, 0.309379, 0.676192, 2.32531", \
-            "0.242942, 0.415176, 0.781878, 2.43099", \
-            "0.379899, 0.564149, 0.930971, 2.57899" \
+            "0.104173, 0.272945, 0.639672, 2.28876", \
+            "0.139861, 0.308934, 0.675747, 2.32487", \
+            "0.242149, 0.414236, 0.780928, 2.43004", \
+            "0.378365, 0.562206, 0.929001, 2.577" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0440677, 0.260962, 0.753046, 2.96835", \
-            "0.0441652, 0.260957, 0.753055, 2.96837", \
-            "0.0538042, 0.261897, 0.753052, 2.96837", \
-            "0.0803974, 0.268973, 0.755591, 2.96837" \
+            "0.0442031, 0.261234, 0.753326, 2.96863", \
+            "0.0442929, 0.261228, 0.753336, 2.96865", \
+            "0.0539481, 0.262187, 0.753326, 2.96865", \
+            "0.0806269, 0.26918, 0.755887, 2.96865" \
           );
         }
       }
@@ -156,40 +156,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.133462, 0.332313, 0.763976, 2.7048", \
-            "0.166316, 0.365258, 0.796962, 2.7378", \
-            "0.265676, 0.466418, 0.898244, 2.83919", \
-            "0.417348, 0.627656, 1.05972, 3.00005" \
+            "0.132968, 0.331717, 0.763377, 2.7042", \
+            "0.165827, 0.364664, 0.796364, 2.7372", \
+            "0.264913, 0.465532, 0.897351, 2.83829", \
+            "0.415903, 0.625867, 1.05793, 2.99824" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0539859, 0.326076, 0.943501, 3.7229", \
-            "0.0542401, 0.326055, 0.943505, 3.72291", \
-            "0.0601512, 0.326432, 0.943508, 3.72291", \
-            "0.0823085, 0.330949, 0.944901, 3.72292" \
+            "0.0541617, 0.326411, 0.943845, 3.72324", \
+            "0.0544116, 0.326384, 0.943846, 3.72325", \
+            "0.0603088, 0.326765, 0.94385, 3.72326", \
+            "0.0825746, 0.331288, 0.945261, 3.72326" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.110543, 0.280215, 0.647311, 2.29682", \
-            "0.146753, 0.316634, 0.683801, 2.33334", \
-            "0.255734, 0.428037, 0.795246, 2.44485", \
-            "0.405921, 0.588874, 0.956077, 2.60485" \
+            "0.110197, 0.279773, 0.646865, 2.29637", \
+            "0.146399, 0.31619, 0.683353, 2.33289", \
+            "0.255005, 0.42717, 0.794368, 2.44397", \
+            "0.404488, 0.587041, 0.954225, 2.60298" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0446681, 0.261431, 0.753526, 2.9688", \
-            "0.0447425, 0.261437, 0.753529, 2.96881", \
-            "0.052714, 0.262232, 0.753603, 2.96882", \
-            "0.0777024, 0.268523, 0.755858, 2.96896" \
+            "0.0448003, 0.261711, 0.753807, 2.96908", \
+            "0.0448664, 0.261717, 0.753809, 2.96909", \
+            "0.052926, 0.262497, 0.753885, 2.9691", \
+            "0.0778622, 0.268794, 0.756165, 2.96924" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0038478, 0.00406907, 0.00409776, 0.00410672", \
-            "0.00368313, 0.00391506, 0.00396049, 0.00397808", \
-            "0.00370147, 0.00391086, 0.00399787, 0.00404463", \
-            "0.00444946, 0.00456703, 0.00467067, 0.00474767" \
+            "0.00388989, 0.00411043, 0.0041388, 0.00414776", \
+            "0.00372404, 0.0039562, 0.00400153, 0.00401912", \
+            "0.0037422, 0.00395298, 0.00404107, 0.00408675", \
+            "0.00449142, 0.0046112, 0.00471495, 0.00479303" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0068051, 0.0069655, 0.00698132, 0.0069864", \
-            "0.00656026, 0.00676828, 0.00679835, 0.00680885", \
-            "0.00654154, 0.00677493, 0.00684749, 0.00688077", \
-            "0.00724401, 0.00739211, 0.00749146, 0.00755246" \
+            "0.00676492, 0.00692371, 0.00693931, 0.0069443", \
+            "0.00651822, 0.00672611, 0.00675615, 0.00676666", \
+            "0.00650018, 0.00673452, 0.00680722, 0.00684055", \
+            "0.00720371, 0.00735397, 0.0074538, 0.00751497" \
           );
         }
       }
@@ -226,20 +226,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00387847, 0.0041006, 0.004128, 0.00413696", \
-            "0.00375469, 0.00398461, 0.00402205, 0.00403424", \
-            "0.00365874, 0.00388526, 0.00396007, 0.00399495", \
-            "0.00404357, 0.00419389, 0.00429807, 0.00436643" \
+            "0.00392109, 0.00414154, 0.00416796, 0.00417692", \
+            "0.00379658, 0.00402576, 0.00406201, 0.0040742", \
+            "0.00369892, 0.00392641, 0.00400111, 0.00403491", \
+            "0.00408415, 0.00423633, 0.00434019, 0.00440963" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00769443, 0.00787398, 0.0078962, 0.00790398", \
-            "0.00752216, 0.00773056, 0.00776454, 0.00777725", \
-            "0.00750426, 0.00773577, 0.00781106, 0.00784702", \
-            "0.00817355, 0.00831762, 0.00841872, 0.00848278" \
+            "0.00765558, 0.00783285, 0.00785463, 0.00786224", \
+            "0.00748182, 0.00768923, 0.0077228, 0.00773532", \
+            "0.00746359, 0.0076958, 0.00777088, 0.00780661", \
+            "0.00813342, 0.00827941, 0.00838078, 0.00844467" \
           );
         }
       }
@@ -276,9 +276,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.00236076;
-      rise_capacitance : 0.00235931;
-      fall_capacitance : 0.00236076;
+      capacitance : 0.0023122;
+      rise_capacitance : 0.00231093;
+      fall_capacitance : 0.0023122;
       max_transition : 1.2;
     }
     pin (X) {
@@ -297,40 +297,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.181806, 0.909969, 2.52763, 9.80879", \
-            "0.203589, 0.933513, 2.55124, 9.83236", \
-            "0.205862, 0.947464, 2.56538, 9.84644", \
-            "0.0510509, 0.807175, 2.42974, 9.71057" \
+            "0.174557, 0.901477, 2.51903, 9.80014", \
+            "0.195733, 0.924612, 2.54217, 9.82323", \
+            "0.192544, 0.932651, 2.55033, 9.83129", \
+            "0.0316598, 0.783949, 2.40604, 9.68673" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.141096, 1.16112, 3.43, 13.64", \
-            "0.141272, 1.16112, 3.43, 13.64", \
-            "0.155675, 1.16116, 3.43001, 13.64", \
-            "0.162946, 1.18094, 3.43236, 13.64" \
+            "0.140369, 1.16054, 3.42943, 13.6394", \
+            "0.140615, 1.16054, 3.42943, 13.6394", \
+            "0.153332, 1.16057, 3.42942, 13.6394", \
+            "0.160766, 1.17799, 3.43185, 13.6394" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.665936, 1.12526, 2.0628, 6.27594", \
-            "0.642332, 1.10119, 2.03881, 6.25212", \
-            "0.811996, 1.27065, 2.2083, 6.42215", \
-            "1.37226, 1.83087, 2.76862, 6.98374" \
+            "0.61432, 1.0689, 2.00599, 6.21893", \
+            "0.598531, 1.05265, 1.98985, 6.20297", \
+            "0.774779, 1.22881, 2.16602, 6.37962", \
+            "1.33786, 1.79203, 2.72936, 6.94413" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.144909, 0.676228, 1.94858, 7.70233", \
-            "0.144912, 0.676331, 1.94858, 7.70233", \
-            "0.14492, 0.676351, 1.94861, 7.70233", \
-            "0.144943, 0.676363, 1.94861, 7.70233" \
+            "0.138949, 0.673091, 1.94655, 7.70037", \
+            "0.139044, 0.673166, 1.94655, 7.70037", \
+            "0.139015, 0.673192, 1.94657, 7.70037", \
+            "0.139042, 0.673177, 1.94657, 7.70037" \
           );
         }
       }
@@ -341,20 +341,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.000294902, -0.000319843, -0.000337837, -0.000347587", \
-            "-0.000401979, -0.000357972, -0.000374563, -0.000384745", \
-            "-0.000558686, -0.000462968, -0.000467463, -0.000478509", \
-            "-0.0007167, -0.000610118, -0.000592797, -0.000596715" \
+            "-0.000223147, -0.000290035, -0.000312997, -0.000323395", \
+            "-0.000330472, -0.00032298, -0.000345403, -0.000357313", \
+            "-0.000485786, -0.000416636, -0.000429663, -0.000444597", \
+            "-0.000634879, -0.00054737, -0.000539877, -0.000550491" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00693745, 0.00705019, 0.00703172, 0.00704077", \
-            "0.00631981, 0.00641095, 0.00639963, 0.00641758", \
-            "0.00597586, 0.00606097, 0.00605374, 0.00609356", \
-            "0.00582759, 0.00591064, 0.00591057, 0.00599033" \
+            "0.00643375, 0.00649953, 0.00645987, 0.00645679", \
+            "0.00587237, 0.00591717, 0.00588544, 0.00589144", \
+            "0.00557529, 0.00562381, 0.00559347, 0.0056173", \
+            "0.00544593, 0.00550445, 0.00548382, 0.00554031" \
           );
         }
       }
@@ -387,7 +387,7 @@ library (stilt_slow_1p08V_3p0V_125C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 157.884;
+      value : 157.507;
     }
     leakage_power () {
       when : "A";
@@ -405,9 +405,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.0065754;
-      rise_capacitance : 0.0065754;
-      fall_capacitance : 0.00591985;
+      capacitance : 0.00470646;
+      rise_capacitance : 0.00470646;
+      fall_capacitance : 0.00414588;
       max_transition : 1.2;
     }
     pin (X) {
@@ -426,40 +426,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "2.22291, 2.55624, 3.37824, 7.3908", \
-            "2.26773, 2.60105, 3.42306, 7.43562", \
-            "2.43291, 2.76625, 3.58825, 7.60081", \
-            "2.87732, 3.21066, 4.03269, 8.04533" \
+            "2.25024, 2.57872, 3.40021, 7.41388", \
+            "2.29505, 2.62354, 3.44502, 7.45869", \
+            "2.46037, 2.78885, 3.61033, 7.62402", \
+            "2.90631, 3.2348, 4.05631, 8.07005" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.233891, 0.740714, 2.03956, 7.944", \
-            "0.233926, 0.740742, 2.03959, 7.944", \
-            "0.233861, 0.74074, 2.03959, 7.944", \
-            "0.233891, 0.740704, 2.03959, 7.944" \
+            "0.276279, 0.780839, 2.07701, 7.98106", \
+            "0.276247, 0.780816, 2.077, 7.98106", \
+            "0.27632, 0.780839, 2.07701, 7.98106", \
+            "0.276324, 0.780845, 2.07701, 7.98106" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "2.31332, 2.63457, 3.17986, 5.1806", \
-            "2.32736, 2.64862, 3.19389, 5.19464", \
-            "2.3908, 2.71206, 3.25734, 5.25808", \
-            "2.47389, 2.79518, 3.3404, 5.34068" \
+            "2.46994, 2.76931, 3.30295, 5.2956", \
+            "2.48434, 2.78375, 3.31738, 5.31004", \
+            "2.54741, 2.84688, 3.38052, 5.37317", \
+            "2.61008, 2.90972, 3.44332, 5.43546" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.642315, 0.916678, 1.47221, 3.67266", \
-            "0.642286, 0.916682, 1.4722, 3.67267", \
-            "0.642314, 0.916668, 1.4722, 3.67265", \
-            "0.641573, 0.915905, 1.47115, 3.67082" \
+            "0.761986, 1.01551, 1.5535, 3.74437", \
+            "0.761973, 1.01551, 1.55349, 3.74437", \
+            "0.761978, 1.0155, 1.55348, 3.74435", \
+            "0.7611, 1.01461, 1.55234, 3.74238" \
           );
         }
       }
@@ -470,20 +470,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0001926, 0.000192607, 0.00019261, 0.000192617", \
-            "0.000192497, 0.000192498, 0.000192499, 0.000192505", \
-            "0.000192602, 0.000192606, 0.000192606, 0.000192612", \
-            "0.000192626, 0.000192629, 0.00019263, 0.000192635" \
+            "0.000173649, 0.000173734, 0.000173749, 0.000173758", \
+            "0.000173704, 0.000173705, 0.000173704, 0.00017371", \
+            "0.000173741, 0.00017374, 0.00017374, 0.000173746", \
+            "0.000173787, 0.000173784, 0.000173784, 0.000173789" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.55179e-06, 1.59598e-06, 1.94748e-06, 3.96884e-06", \
-            "1.58036e-06, 1.62646e-06, 1.97845e-06, 3.99737e-06", \
-            "1.51374e-06, 1.55953e-06, 1.90888e-06, 3.91928e-06", \
-            "1.22633e-06, 1.27193e-06, 1.61647e-06, 3.59982e-06" \
+            "2.61986e-05, 2.62409e-05, 2.66045e-05, 2.87237e-05", \
+            "2.62625e-05, 2.63277e-05, 2.66921e-05, 2.88085e-05", \
+            "2.6204e-05, 2.62651e-05, 2.66274e-05, 2.87351e-05", \
+            "2.59012e-05, 2.59605e-05, 2.63172e-05, 2.83943e-05" \
           );
         }
       }
@@ -494,20 +494,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.38116, 0.337087, 0.312679, 0.374243", \
-            "0.380979, 0.336906, 0.312501, 0.374057", \
-            "0.380317, 0.336247, 0.311839, 0.373404", \
-            "0.378574, 0.334504, 0.310114, 0.37171" \
+            "0.406045, 0.359857, 0.336019, 0.398725", \
+            "0.40587, 0.359676, 0.335841, 0.398571", \
+            "0.405208, 0.359017, 0.335179, 0.397916", \
+            "0.403492, 0.357301, 0.333484, 0.396252" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.743008, 0.828244, 0.995761, 1.55522", \
-            "0.742876, 0.828112, 0.995632, 1.55513", \
-            "0.743014, 0.828247, 0.995761, 1.55525", \
-            "0.743278, 0.828373, 0.995608, 1.55411" \
+            "0.812059, 0.887464, 1.04444, 1.5874", \
+            "0.811948, 0.887359, 1.04433, 1.58729", \
+            "0.812113, 0.887527, 1.04451, 1.58746", \
+            "0.811981, 0.88732, 1.04405, 1.58597" \
           );
         }
       }
@@ -540,7 +540,7 @@ library (stilt_slow_1p08V_3p0V_125C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 138.309;
+      value : 138.308;
     }
     leakage_power () {
       when : "A";
@@ -558,9 +558,9 @@ library (stilt_slow_1p08V_3p0V_125C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00511694;
-      rise_capacitance : 0.00511694;
-      fall_capacitance : 0.00510757;
+      capacitance : 0.00591919;
+      rise_capacitance : 0.00591919;
+      fall_capacitance : 0.00591008;
       max_transition : 1.2;
     }
     pin (X) {
@@ -579,40 +579,40 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.16424, 1.69121, 2.80437, 7.91649", \
-            "1.20372, 1.73072, 2.84407, 7.95639", \
-            "1.35259, 1.87994, 2.9946, 8.10815", \
-            "1.87006, 2.39763, 3.51288, 8.62726" \
+            "1.03168, 1.53621, 2.65454, 7.77277", \
+            "1.07036, 1.57503, 2.69362, 7.81205", \
+            "1.22573, 1.73111, 2.85076, 7.97008", \
+            "1.7493, 2.25523, 3.37527, 8.49522" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.255858, 0.879771, 2.51269, 9.92076", \
-            "0.255663, 0.879676, 2.5127, 9.92077", \
-            "0.253983, 0.879236, 2.5127, 9.92077", \
-            "0.252581, 0.878891, 2.51269, 9.92077" \
+            "0.223981, 0.869279, 2.51078, 9.91895", \
+            "0.223673, 0.869264, 2.51079, 9.91895", \
+            "0.222601, 0.869109, 2.51078, 9.91895", \
+            "0.221485, 0.869015, 2.51079, 9.91895" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.42467, 1.77135, 2.35594, 4.92174", \
-            "1.44053, 1.78725, 2.37185, 4.9377", \
-            "1.53859, 1.88501, 2.4696, 5.0355", \
-            "1.74194, 2.08834, 2.67291, 5.23889" \
+            "1.17273, 1.51403, 2.09763, 4.66489", \
+            "1.19058, 1.53192, 2.11554, 4.68284", \
+            "1.29492, 1.63599, 2.2196, 4.78695", \
+            "1.51559, 1.85652, 2.44011, 5.00754" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.151726, 0.472033, 1.20582, 4.67818", \
-            "0.151777, 0.472061, 1.20582, 4.67819", \
-            "0.151849, 0.472111, 1.20584, 4.67819", \
-            "0.15179, 0.472121, 1.20584, 4.67819" \
+            "0.146709, 0.46761, 1.20626, 4.68132", \
+            "0.146697, 0.467628, 1.20626, 4.68133", \
+            "0.14679, 0.467612, 1.20625, 4.68133", \
+            "0.146787, 0.467656, 1.20627, 4.68133" \
           );
         }
       }
@@ -623,20 +623,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.00173658, -0.00173619, -0.00173614, -0.001736", \
-            "-0.00182612, -0.00182599, -0.00182596, -0.00182583", \
-            "-0.00185159, -0.00185158, -0.00185157, -0.00185146", \
-            "-0.00162713, -0.00162712, -0.00162712, -0.00162701" \
+            "0.000337253, 0.000337427, 0.00033745, 0.000337496", \
+            "0.000238434, 0.000238489, 0.000238503, 0.000238546", \
+            "0.000189564, 0.000189575, 0.000189577, 0.000189617", \
+            "0.000400222, 0.000400222, 0.000400225, 0.000400264" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00839779, 0.00839805, 0.00839808, 0.00839797", \
-            "0.00829702, 0.00829714, 0.00829716, 0.00829705", \
-            "0.00831125, 0.00831126, 0.00831126, 0.00831115", \
-            "0.00857679, 0.0085768, 0.0085768, 0.00857669" \
+            "0.0066898, 0.00668991, 0.00668992, 0.00668989", \
+            "0.00657499, 0.00657503, 0.00657503, 0.00657498", \
+            "0.00657199, 0.006572, 0.006572, 0.00657196", \
+            "0.00682519, 0.00682519, 0.0068252, 0.00682516" \
           );
         }
       }
@@ -647,20 +647,20 @@ library (stilt_slow_1p08V_3p0V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.22406, 0.205138, 0.194293, 0.186929", \
-            "0.222981, 0.204121, 0.193363, 0.186088", \
-            "0.218489, 0.200077, 0.189859, 0.183079", \
-            "0.228176, 0.210079, 0.200083, 0.193656" \
+            "0.18619, 0.168775, 0.160906, 0.156407", \
+            "0.184982, 0.167656, 0.159889, 0.155445", \
+            "0.18201, 0.165118, 0.157762, 0.153666", \
+            "0.192987, 0.176395, 0.16915, 0.165325" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.195904, 0.187964, 0.185287, 0.183398", \
-            "0.192688, 0.184736, 0.182053, 0.180184", \
-            "0.188493, 0.180474, 0.177778, 0.175947", \
-            "0.188503, 0.180453, 0.177751, 0.175972" \
+            "0.158361, 0.151787, 0.150389, 0.149562", \
+            "0.155451, 0.148865, 0.147468, 0.146657", \
+            "0.151893, 0.14524, 0.14384, 0.143061", \
+            "0.153371, 0.146664, 0.145261, 0.14454" \
           );
         }
       }

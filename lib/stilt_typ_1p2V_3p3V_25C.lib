@@ -77,9 +77,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_data_pin : true;
-      capacitance : 0.00254267;
-      rise_capacitance : 0.00253585;
-      fall_capacitance : 0.00254267;
+      capacitance : 0.00254288;
+      rise_capacitance : 0.0025359;
+      fall_capacitance : 0.00254288;
       max_transition : 1.2;
     }
     pin (EN) {
@@ -88,9 +88,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       isolation_cell_enable_pin : true;
-      capacitance : 0.00251697;
-      rise_capacitance : 0.00251697;
-      fall_capacitance : 0.00249747;
+      capacitance : 0.00251623;
+      rise_capacitance : 0.00251623;
+      fall_capacitance : 0.00249678;
       max_transition : 1.2;
     }
     pin (X) {
@@ -110,40 +110,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0802057, 0.207141, 0.482575, 1.72112", \
-            "0.111444, 0.23835, 0.513963, 1.75255", \
-            "0.186287, 0.316122, 0.591713, 1.83028", \
-            "0.285035, 0.42474, 0.700098, 1.9387" \
+            "0.0799408, 0.206809, 0.482238, 1.72078", \
+            "0.111146, 0.237997, 0.513606, 1.75219", \
+            "0.185623, 0.315302, 0.590894, 1.82946", \
+            "0.283896, 0.423291, 0.698623, 1.93722" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0349882, 0.210517, 0.609925, 2.4082", \
-            "0.035343, 0.210451, 0.609959, 2.4082", \
-            "0.0451521, 0.212065, 0.610105, 2.40822", \
-            "0.0669635, 0.216493, 0.612431, 2.40853" \
+            "0.0350987, 0.210737, 0.610148, 2.40842", \
+            "0.0354301, 0.210669, 0.610179, 2.40842", \
+            "0.0452054, 0.212294, 0.610325, 2.40844", \
+            "0.0670792, 0.216648, 0.612664, 2.40876" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0680894, 0.169614, 0.388883, 1.37474", \
-            "0.101424, 0.203291, 0.422643, 1.40853", \
-            "0.173262, 0.27966, 0.498973, 1.48465", \
-            "0.259957, 0.37947, 0.598613, 1.58398" \
+            "0.0678726, 0.169326, 0.388594, 1.37445", \
+            "0.101163, 0.202963, 0.422313, 1.4082", \
+            "0.172628, 0.27885, 0.498153, 1.48383", \
+            "0.258864, 0.378004, 0.597124, 1.58248" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0273873, 0.157507, 0.454066, 1.78961", \
-            "0.0282444, 0.157452, 0.454065, 1.78963", \
-            "0.0388197, 0.159854, 0.454467, 1.78963", \
-            "0.0604222, 0.167602, 0.457204, 1.79025" \
+            "0.0273968, 0.157667, 0.45424, 1.78976", \
+            "0.0283502, 0.157607, 0.454232, 1.7898", \
+            "0.0388776, 0.160024, 0.454649, 1.7898", \
+            "0.0603554, 0.167678, 0.457379, 1.79042" \
           );
         }
       }
@@ -156,40 +156,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0845713, 0.211404, 0.486864, 1.72539", \
-            "0.113988, 0.24094, 0.516476, 1.75503", \
-            "0.186309, 0.316217, 0.591765, 1.83032", \
-            "0.284562, 0.424777, 0.700321, 1.93866" \
+            "0.0842961, 0.211067, 0.486519, 1.72504", \
+            "0.113699, 0.24058, 0.516116, 1.75467", \
+            "0.185729, 0.315506, 0.591051, 1.8296", \
+            "0.283492, 0.423472, 0.698992, 1.93732" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0349554, 0.210452, 0.609948, 2.40819", \
-            "0.0352448, 0.210508, 0.609958, 2.40822", \
-            "0.0430813, 0.211605, 0.610035, 2.40822", \
-            "0.0625129, 0.216325, 0.611769, 2.40839" \
+            "0.0350369, 0.210673, 0.610166, 2.40841", \
+            "0.035391, 0.210721, 0.610178, 2.40844", \
+            "0.0431698, 0.211828, 0.610252, 2.40844", \
+            "0.0627122, 0.216489, 0.611995, 2.40861" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0722169, 0.174196, 0.393656, 1.37973", \
-            "0.106242, 0.208543, 0.4281, 1.41422", \
-            "0.184726, 0.290892, 0.510468, 1.49646", \
-            "0.281439, 0.398991, 0.618419, 1.60419" \
+            "0.0719899, 0.173903, 0.393362, 1.37944", \
+            "0.105996, 0.208226, 0.427784, 1.4139", \
+            "0.18414, 0.29014, 0.509705, 1.49569", \
+            "0.280395, 0.397587, 0.616997, 1.60275" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0284268, 0.157756, 0.454259, 1.78982", \
-            "0.0286176, 0.157818, 0.454311, 1.78984", \
-            "0.0381534, 0.159742, 0.454703, 1.78988", \
-            "0.0579706, 0.166584, 0.457287, 1.79055" \
+            "0.0285129, 0.157925, 0.454437, 1.78999", \
+            "0.0286627, 0.157983, 0.454483, 1.79001", \
+            "0.0380483, 0.159918, 0.454885, 1.79004", \
+            "0.0579302, 0.166652, 0.45746, 1.79072" \
           );
         }
       }
@@ -201,20 +201,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00465758, 0.00495463, 0.00499663, 0.00501106", \
-            "0.00439088, 0.00470045, 0.00478062, 0.00481545", \
-            "0.00487151, 0.00508463, 0.00521256, 0.00528939", \
-            "0.00702858, 0.00703867, 0.00715879, 0.00727402" \
+            "0.00471047, 0.00500671, 0.00504823, 0.00506266", \
+            "0.00443996, 0.00474953, 0.00482982, 0.00486345", \
+            "0.00492191, 0.00513803, 0.00526536, 0.00534339", \
+            "0.00708174, 0.00709627, 0.00721759, 0.00733402" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00842971, 0.00863916, 0.00866194, 0.00867065", \
-            "0.00814815, 0.00844808, 0.00850397, 0.00852662", \
-            "0.00854438, 0.00881218, 0.00892062, 0.0089765", \
-            "0.0107378, 0.0108102, 0.010934, 0.0110252" \
+            "0.0083779, 0.00858586, 0.00860845, 0.00861694", \
+            "0.00809771, 0.0083982, 0.00845413, 0.0084768", \
+            "0.00849425, 0.0087639, 0.00887264, 0.00892862", \
+            "0.0106899, 0.0107661, 0.0108909, 0.0109824" \
           );
         }
       }
@@ -226,20 +226,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00469117, 0.00498511, 0.00502423, 0.00503866", \
-            "0.00447704, 0.00479489, 0.00485982, 0.00488505", \
-            "0.00460691, 0.00486095, 0.00497856, 0.00504219", \
-            "0.00624522, 0.00631243, 0.00644119, 0.00655162" \
+            "0.00474385, 0.00503599, 0.00507463, 0.00508786", \
+            "0.00452572, 0.00484253, 0.00490662, 0.00493065", \
+            "0.00465586, 0.00491243, 0.00503016, 0.00509259", \
+            "0.0062973, 0.00636847, 0.00649879, 0.00660802" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00954062, 0.00977425, 0.0098043, 0.00981615", \
-            "0.00931907, 0.00962314, 0.00968397, 0.0097097", \
-            "0.00972686, 0.00998266, 0.0100947, 0.0101541", \
-            "0.0118543, 0.0119176, 0.0120417, 0.0121366" \
+            "0.00949215, 0.00972307, 0.00975261, 0.00976426", \
+            "0.00927082, 0.00957398, 0.0096344, 0.0096599", \
+            "0.00967679, 0.00993469, 0.0100467, 0.0101059", \
+            "0.0118053, 0.0118726, 0.0119974, 0.0120923" \
           );
         }
       }
@@ -251,7 +251,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     level_shifter_type : HL;
     input_voltage_range (3, 3.6);
     output_voltage_range (1.08, 1.32);
-    cell_leakage_power : 15.7703;
+    cell_leakage_power : 15.7704;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -276,9 +276,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDDH;
       level_shifter_data_pin : true;
-      capacitance : 0.00242508;
-      rise_capacitance : 0.0024232;
-      fall_capacitance : 0.00242508;
+      capacitance : 0.002376;
+      rise_capacitance : 0.00237469;
+      fall_capacitance : 0.002376;
       max_transition : 1.2;
     }
     pin (X) {
@@ -297,40 +297,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.115679, 0.565648, 1.56464, 6.06104", \
-            "0.130232, 0.581482, 1.58056, 6.07696", \
-            "0.0863009, 0.549932, 1.54918, 6.04554", \
-            "-0.138109, 0.326166, 1.33509, 5.83132" \
+            "0.111031, 0.560263, 1.55917, 6.05554", \
+            "0.124229, 0.57485, 1.57382, 6.07017", \
+            "0.077026, 0.538884, 1.53799, 6.03428", \
+            "-0.152285, 0.310122, 1.31769, 5.81385" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0880198, 0.725553, 2.14432, 8.52871", \
-            "0.0890938, 0.725548, 2.14432, 8.52871", \
-            "0.097107, 0.730453, 2.14433, 8.52871", \
-            "0.10591, 0.738736, 2.15335, 8.52871" \
+            "0.0875039, 0.72521, 2.14399, 8.52838", \
+            "0.0893648, 0.725219, 2.144, 8.52838", \
+            "0.095883, 0.729738, 2.144, 8.52838", \
+            "0.104509, 0.736583, 2.1519, 8.52838" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.383368, 0.653872, 1.20306, 3.67362", \
-            "0.392678, 0.662888, 1.21211, 3.68273", \
-            "0.58869, 0.858809, 1.40806, 3.87867", \
-            "1.16078, 1.43096, 1.9803, 4.45092" \
+            "0.354201, 0.621778, 1.17073, 3.64121", \
+            "0.369068, 0.63635, 1.18534, 3.65586", \
+            "0.568143, 0.835467, 1.38444, 3.8549", \
+            "1.14146, 1.40894, 1.95806, 4.42847" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0863637, 0.398368, 1.14745, 4.53731", \
-            "0.0863341, 0.398479, 1.14747, 4.53731", \
-            "0.0863211, 0.398501, 1.14749, 4.53732", \
-            "0.0863765, 0.39851, 1.1475, 4.53732" \
+            "0.0827653, 0.396554, 1.14632, 4.53624", \
+            "0.0827617, 0.396631, 1.14634, 4.53624", \
+            "0.082845, 0.39663, 1.14637, 4.53625", \
+            "0.0830643, 0.396599, 1.14637, 4.53625" \
           );
         }
       }
@@ -341,20 +341,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.000469413, -0.000470875, -0.00049247, -0.00050349", \
-            "-0.000662374, -0.000570956, -0.000586072, -0.000597091", \
-            "-0.000885519, -0.000747001, -0.000739676, -0.000748296", \
-            "-0.00106851, -0.000942974, -0.000906489, -0.000901429" \
+            "-0.000373221, -0.000428275, -0.00045527, -0.00046869", \
+            "-0.00057445, -0.000524636, -0.000547672, -0.000562291", \
+            "-0.000792939, -0.000683641, -0.000688076, -0.000701496", \
+            "-0.000963952, -0.000858254, -0.000833289, -0.000839029" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0084626, 0.00858654, 0.00856715, 0.00854876", \
-            "0.00768514, 0.00778585, 0.007775, 0.00776408", \
-            "0.00735891, 0.0074575, 0.00745146, 0.00743994", \
-            "0.00721132, 0.0073089, 0.00731718, 0.00730806" \
+            "0.00785939, 0.00792351, 0.00788022, 0.00785147", \
+            "0.00716408, 0.00720938, 0.00717367, 0.00715048", \
+            "0.00688275, 0.00694221, 0.0069078, 0.00687589", \
+            "0.00675038, 0.00682431, 0.00681136, 0.00677264" \
           );
         }
       }
@@ -387,7 +387,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     leakage_power () {
       when : "!A";
       related_pg_pin : VDDH;
-      value : 1.57478;
+      value : 1.56014;
     }
     leakage_power () {
       when : "A";
@@ -405,9 +405,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00673996;
-      rise_capacitance : 0.00673996;
-      fall_capacitance : 0.00613243;
+      capacitance : 0.00488242;
+      rise_capacitance : 0.00488242;
+      fall_capacitance : 0.00436052;
       max_transition : 1.2;
     }
     pin (X) {
@@ -426,40 +426,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.14761, 1.36275, 1.88965, 4.45483", \
-            "1.18957, 1.4047, 1.93159, 4.49677", \
-            "1.34651, 1.56166, 2.08856, 4.65378", \
-            "1.78397, 1.99911, 2.52616, 5.09183" \
+            "1.16702, 1.37956, 1.90635, 4.47263", \
+            "1.20898, 1.42152, 1.9483, 4.51459", \
+            "1.36679, 1.57933, 2.10613, 4.67245", \
+            "1.80919, 2.02173, 2.54865, 5.11527" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.136768, 0.464604, 1.28923, 5.02393", \
-            "0.136839, 0.464608, 1.28923, 5.02393", \
-            "0.136862, 0.464602, 1.28922, 5.02393", \
-            "0.136946, 0.464601, 1.28922, 5.02392" \
+            "0.161775, 0.489472, 1.31289, 5.04746", \
+            "0.161959, 0.489498, 1.31289, 5.04746", \
+            "0.161963, 0.48951, 1.31289, 5.04746", \
+            "0.161861, 0.489451, 1.31289, 5.04746" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "1.17457, 1.36356, 1.67282, 2.81128", \
-            "1.18634, 1.37532, 1.68458, 2.82304", \
-            "1.22543, 1.41442, 1.72367, 2.86204", \
-            "1.14335, 1.33221, 1.64132, 2.77922" \
+            "1.24859, 1.42573, 1.72946, 2.8622", \
+            "1.26072, 1.43789, 1.74161, 2.87435", \
+            "1.29542, 1.47266, 1.7764, 2.90904", \
+            "1.19998, 1.37712, 1.68071, 2.8129" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.318089, 0.471566, 0.778901, 2.0442", \
-            "0.318001, 0.471532, 0.778922, 2.04419", \
-            "0.31792, 0.471413, 0.77876, 2.0439", \
-            "0.318898, 0.471862, 0.778569, 2.04277" \
+            "0.37503, 0.517341, 0.816381, 2.07471", \
+            "0.374997, 0.517368, 0.816374, 2.07471", \
+            "0.374897, 0.517192, 0.816186, 2.07434", \
+            "0.375545, 0.517414, 0.81587, 2.07313" \
           );
         }
       }
@@ -470,20 +470,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.00022663, 0.000226628, 0.000226637, 0.000226597", \
-            "0.000226649, 0.000226445, 0.000226498, 0.00022647", \
-            "0.000226313, 0.000226054, 0.000226066, 0.000226097", \
-            "0.000226751, 0.000226726, 0.000226738, 0.000226774" \
+            "0.000201499, 0.000201448, 0.000201488, 0.000201457", \
+            "0.000201541, 0.000201515, 0.000201551, 0.000201526", \
+            "0.000202004, 0.000202036, 0.000202018, 0.000202052", \
+            "0.000201792, 0.000201845, 0.000201815, 0.000201835" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-1.11809e-05, -1.11931e-05, -1.10482e-05, -1.00777e-05", \
-            "-1.09892e-05, -1.10355e-05, -1.08925e-05, -9.9141e-06", \
-            "-1.10486e-05, -1.10831e-05, -1.09387e-05, -9.96726e-06", \
-            "-1.13677e-05, -1.13757e-05, -1.12302e-05, -1.02745e-05" \
+            "1.95246e-05, 1.95175e-05, 1.9659e-05, 2.06699e-05", \
+            "1.97431e-05, 1.977e-05, 1.99054e-05, 2.09128e-05", \
+            "1.95802e-05, 1.95862e-05, 1.97227e-05, 2.07248e-05", \
+            "1.92871e-05, 1.92917e-05, 1.94426e-05, 2.04146e-05" \
           );
         }
       }
@@ -494,20 +494,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.471227, 0.424951, 0.398861, 0.482255", \
-            "0.470567, 0.424298, 0.398208, 0.481593", \
-            "0.468205, 0.421929, 0.395852, 0.479273", \
-            "0.462251, 0.415962, 0.390041, 0.473933" \
+            "0.500643, 0.452199, 0.426492, 0.511196", \
+            "0.500013, 0.451559, 0.425852, 0.510567", \
+            "0.4977, 0.449246, 0.423556, 0.508313", \
+            "0.4921, 0.443633, 0.418091, 0.503204" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.79723, 0.890116, 1.06918, 1.67802", \
-            "0.797158, 0.89004, 1.0691, 1.67793", \
-            "0.798428, 0.891251, 1.0702, 1.67878", \
-            "0.805075, 0.897336, 1.07548, 1.68213" \
+            "0.869507, 0.951637, 1.11954, 1.70896", \
+            "0.869494, 0.951631, 1.11953, 1.70895", \
+            "0.870616, 0.9527, 1.12052, 1.70953", \
+            "0.876269, 0.95795, 1.12509, 1.71232" \
           );
         }
       }
@@ -519,7 +519,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     level_shifter_type : LH;
     input_voltage_range (1.08, 1.32);
     output_voltage_range (3, 3.6);
-    cell_leakage_power : 20.1877;
+    cell_leakage_power : 20.1878;
     pg_pin (VDD) {
       voltage_name : VDD;
       pg_type : primary_power;
@@ -550,7 +550,7 @@ library (stilt_typ_1p2V_3p3V_25C) {
     leakage_power () {
       when : "A";
       related_pg_pin : VDDH;
-      value : 1.34069;
+      value : 1.3407;
     }
     pin (A) {
       direction : input;
@@ -558,9 +558,9 @@ library (stilt_typ_1p2V_3p3V_25C) {
       related_ground_pin : VSS;
       input_signal_level : VDD;
       level_shifter_data_pin : true;
-      capacitance : 0.00541538;
-      rise_capacitance : 0.00541538;
-      fall_capacitance : 0.00541255;
+      capacitance : 0.00620798;
+      rise_capacitance : 0.00620798;
+      fall_capacitance : 0.00620658;
       max_transition : 1.2;
     }
     pin (X) {
@@ -579,40 +579,40 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.418685, 0.750854, 1.47301, 4.74608", \
-            "0.457909, 0.789886, 1.51224, 4.78545", \
-            "0.633114, 0.964626, 1.68718, 4.96076", \
-            "1.16502, 1.49295, 2.21337, 5.48596" \
+            "0.389684, 0.713562, 1.43705, 4.71133", \
+            "0.430072, 0.753998, 1.47762, 4.752", \
+            "0.607133, 0.930956, 1.65471, 4.92943", \
+            "1.13726, 1.4582, 2.17978, 5.4536" \
           );
         }
         rise_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.132269, 0.54729, 1.5822, 6.24897", \
-            "0.131281, 0.547211, 1.5822, 6.24899", \
-            "0.129704, 0.547073, 1.5822, 6.24899", \
-            "0.125423, 0.546835, 1.5822, 6.24899" \
+            "0.120033, 0.544836, 1.58095, 6.24775", \
+            "0.119472, 0.544834, 1.58095, 6.24775", \
+            "0.118351, 0.544785, 1.58095, 6.24775", \
+            "0.114364, 0.54471, 1.58095, 6.24775" \
           );
         }
         cell_fall (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.631026, 0.859807, 1.26387, 3.06161", \
-            "0.656064, 0.884795, 1.28887, 3.08665", \
-            "0.750612, 0.97924, 1.38332, 3.18111", \
-            "0.901684, 1.13059, 1.5347, 3.3325" \
+            "0.542392, 0.768526, 1.17246, 2.97106", \
+            "0.56816, 0.794196, 1.19814, 2.99676", \
+            "0.667793, 0.893737, 1.29769, 3.09632", \
+            "0.824831, 1.05106, 1.45508, 3.25371" \
           );
         }
         fall_transition (delay_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0944748, 0.311376, 0.819524, 3.20282", \
-            "0.0945337, 0.311396, 0.819519, 3.20283", \
-            "0.094535, 0.311364, 0.819529, 3.20283", \
-            "0.0948717, 0.311627, 0.819546, 3.20283" \
+            "0.0925524, 0.309017, 0.819759, 3.20411", \
+            "0.0925465, 0.309029, 0.819755, 3.20412", \
+            "0.0925408, 0.30904, 0.819753, 3.20412", \
+            "0.0929046, 0.309389, 0.819819, 3.20412" \
           );
         }
       }
@@ -623,20 +623,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "-0.0021924, -0.00219216, -0.00219208, -0.00219203", \
-            "-0.00231144, -0.00231129, -0.00231127, -0.00231123", \
-            "-0.0022006, -0.00220056, -0.00220053, -0.00220057", \
-            "-0.00141592, -0.00141579, -0.00141579, -0.0014158" \
+            "0.000340115, 0.000340489, 0.000340457, 0.000340469", \
+            "0.000198703, 0.000198066, 0.000198523, 0.000198691", \
+            "0.000282165, 0.000282801, 0.000282825, 0.000283153", \
+            "0.00105163, 0.00105215, 0.00105231, 0.00105253" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.0106631, 0.0106628, 0.0106629, 0.0106629", \
-            "0.0105676, 0.0105679, 0.0105679, 0.0105679", \
-            "0.0107814, 0.0107816, 0.0107816, 0.0107816", \
-            "0.0117041, 0.0117034, 0.0117035, 0.0117035" \
+            "0.0085742, 0.00857432, 0.00857436, 0.00857436", \
+            "0.00845373, 0.00845378, 0.00845377, 0.00845378", \
+            "0.00864863, 0.00864863, 0.00864862, 0.00864863", \
+            "0.00955419, 0.00955428, 0.00955429, 0.00955429" \
           );
         }
       }
@@ -647,20 +647,20 @@ library (stilt_typ_1p2V_3p3V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.203786, 0.19177, 0.187595, 0.185394", \
-            "0.201488, 0.189687, 0.185665, 0.183579", \
-            "0.207295, 0.195716, 0.191842, 0.190047", \
-            "0.254155, 0.241385, 0.235785, 0.233211" \
+            "0.173542, 0.161499, 0.158558, 0.157344", \
+            "0.172256, 0.1604, 0.157558, 0.15642", \
+            "0.179514, 0.167871, 0.165119, 0.164241", \
+            "0.226274, 0.213464, 0.208969, 0.207405" \
           );
         }
         fall_power (energy_4x4) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.005, 0.05, 0.15, 0.6");
           values ( \
-            "0.201944, 0.19267, 0.189288, 0.186947", \
-            "0.197547, 0.188182, 0.184808, 0.182503", \
-            "0.19607, 0.186627, 0.183259, 0.180979", \
-            "0.200419, 0.190848, 0.187477, 0.185195" \
+            "0.166839, 0.158727, 0.156799, 0.155579", \
+            "0.162803, 0.154614, 0.1527, 0.151504", \
+            "0.162396, 0.154125, 0.15222, 0.151046", \
+            "0.167992, 0.159547, 0.157631, 0.156463" \
           );
         }
       }

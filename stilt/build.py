@@ -263,7 +263,9 @@ def wire(rules, placement, hint_path, ports=()):
     try:
         pins = [port for port in ports if port not in SUPPLIES]
         edges = template.derive(rules)
-        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, pins=pins,
+        # inner nets first, so that the pins' routes lie outside theirs and stay reachable
+        order = sorted(nets, key=lambda net: (net in pins, net))
+        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, order, pins=pins,
                        bands=template.rail_bands(rules),
                        crossing=Crossing(edges.cross_low, edges.cross_high))
     except RoomError as error:

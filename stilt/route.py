@@ -112,6 +112,17 @@ def access_footprint(rules, x, y):
     return db.Box(x - half, y - half, x - half + cut, y - half + cut), metal2, metal1
 
 
+def stack_footprint(rules, x, y):
+    """The block router's Via2 over that Via1: its cut and a Metal3 pad Mn.a high with M3.c1
+    endcaps along Metal3."""
+    cut = rules.nm("Vn_a")
+    half = cut // 2
+    wide = rules.nm("Mn_a")
+    along = half + rules.nm("Mn_c1")
+    metal3 = db.Box(x - along, y - wide // 2, x + along, y - wide // 2 + wide)
+    return db.Box(x - half, y - half, x - half + cut, y - half + cut), metal3
+
+
 @dataclass
 class Grid:
     width: int
@@ -140,8 +151,9 @@ class Grid:
         self.edge = {"Metal1": (rules.nm("M1_b") + 1) // 2, "Metal2": (rules.nm("Mn_b") + 1) // 2}
         self.cut_block = [[False] * self.rows for _ in range(self.columns)]
         self.cut_reach = rules.nm("V1_a") + rules.nm("V1_b")
-        self.metal = {layer: Shelf() for layer in LAYERS}
+        self.metal = {layer: Shelf() for layer in LAYERS + ("Metal3",)}
         self.cuts = Shelf()
+        self.upper_cuts = Shelf()
         self.fixed = {layer: Shelf() for layer in ("Activ", "GatPoly", "Cont")}
         self.crossing_cache = {}
 
@@ -204,8 +216,12 @@ class Grid:
                 if (self.x(column), self.y(row)) != (centre.x, centre.y):
                     self.cut_block[column][row] = True
 
-    def add_fixed(self, layer, box):
-        if layer in self.fixed:
+    def add_fixed(self, layer, box, net=None):
+        if layer == "Metal3":
+            self.metal["Metal3"].add(box, net)
+        elif layer == "Via2":
+            self.upper_cuts.add(box)
+        elif layer in self.fixed:
             self.fixed[layer].add(box)
             self.crossing_cache.clear()
 
@@ -257,6 +273,19 @@ class Grid:
                 if not self.fixed[layer].clear_of(box, rules.nm(entry)):
                     return False
         return True
+
+    def stack_ok(self, column, row, net):
+        """The block router's Via2 fits over its Via1 here, so it can leave the pin on Metal3."""
+        rules = self.rules
+        cut, metal3 = stack_footprint(rules, self.x(column), self.y(row))
+        edge = self.edge["Metal2"]
+        if metal3.left < edge or metal3.right > self.width - edge:
+            return False
+        if any(metal3.top > low and metal3.bottom < high for low, high in self.bands):
+            return False
+        if not self.upper_cuts.clear_of(cut, rules.nm("Vn_b")):
+            return False
+        return self.metal["Metal3"].clear_of(metal3, rules.nm("Mn_b"), net)
 
     def access_ok(self, column, row, net):
         """The block router's Via1 fits here: its pads keep the spacing from other nets."""
@@ -389,21 +418,25 @@ def metal1_terminals(groups):
                   key=lambda box: (-box.area(), box.left, box.bottom))
 
 
-def access_nodes(grid, net, groups):
-    """Positions on the net's Metal1 where the block router's Via1 fits, the middle of the largest
-    terminal first."""
+def access_nodes(grid, net, groups, stacked=False):
+    """Positions on the net's Metal1 where the block router's Via1 fits, those where its Via2 fits
+    too first, then the middle of the largest terminal first. stacked: only those with a Via2."""
     found = []
     for rank, box in enumerate(metal1_terminals(groups)):
         centre = box.center()
         for _, column, row in grid.nodes_in("Metal1", box):
             if grid.access_ok(column, row, net):
-                found.append((rank, abs(grid.x(column) - centre.x) + abs(grid.y(row) - centre.y),
+                upward = grid.stack_ok(column, row, net)
+                if stacked and not upward:
+                    continue
+                found.append((not upward, rank, abs(grid.x(column) - centre.x) + abs(grid.y(row) - centre.y),
                               column, row))
-    return [(column, row) for _, _, column, row in sorted(set(found))]
+    return [(column, row) for _, _, _, column, row in sorted(set(found))]
 
 
 def reserve_access(grid, net, groups):
-    """Keeps one Via1 position on the net's Metal1 free of other nets' Metal2, for the block's router."""
+    """Keeps one position on the net's Metal1 free for the block router's Via1, and its Via2 where
+    one fits, so that the router can leave the pin on Metal3 over the cell's Metal2."""
     nodes = access_nodes(grid, net, groups)
     if not nodes:
         boxes = metal1_terminals(groups)
@@ -416,6 +449,10 @@ def reserve_access(grid, net, groups):
     pad = next(pad for pad in metal1 if grid.metal["Metal1"].clear_of(pad, grid.rules.nm("M1_b"), net))
     grid.block("Metal1", pad, net)
     grid.block_cut(cut)
+    if grid.stack_ok(column, row, net):
+        upper_cut, metal3 = stack_footprint(grid.rules, grid.x(column), grid.y(row))
+        grid.add_fixed("Metal3", metal3, net)
+        grid.add_fixed("Via2", upper_cut)
     return column, row
 
 
@@ -435,7 +472,9 @@ def route(rules, width, height, obstacles, nets, order=None, pins=(), bands=(), 
     while True:
         grid, drawn = route_in_some_order(rules, width, height, obstacles, nets, order, reserved, bands,
                                           crossing)
-        blocked = [net for net in sorted(pins) if not access_nodes(grid, net, nets[net])]
+        # a pin needs a position with room for the Via2 too, unless it has been kept one already
+        blocked = [net for net in sorted(pins)
+                   if not access_nodes(grid, net, nets[net], stacked=net not in reserved)]
         if not blocked:
             return drawn
         if set(blocked) <= set(reserved):
@@ -481,7 +520,7 @@ def route_once(rules, width, height, obstacles, nets, order, reserved, bands=(),
         elif layer == "Via1":
             grid.block_cut(box)
         else:
-            grid.add_fixed(layer, box)
+            grid.add_fixed(layer, box, net)
     for net in reserved:
         reserve_access(grid, net, nets[net])
 

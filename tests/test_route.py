@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from stilt.pcells.geometry import via_pad_half
-from stilt.route import Crossing, Grid, RoomError, RouteError, access_footprint, route
+from stilt.route import (Crossing, Grid, RoomError, RouteError, access_footprint, access_nodes, route,
+                         route_once, stack_footprint)
 from stilt.rules import load_rules
 
 RULES = load_rules()
@@ -168,3 +169,21 @@ def test_failing_net_is_routed_first_on_the_next_try():
     obstacles = [("Metal1", box, net) for net, groups in nets.items() for group in groups for _, box in group] + RAIL
     shapes = route(RULES, 3200, 7560, obstacles, nets, order=["B", "A"], bands=[BAND], crossing=CROSS)
     assert len([shape for shape in shapes if shape.layer == "Cont"]) == 4
+
+
+def test_block_router_via2_footprint():
+    cut, metal3 = stack_footprint(RULES, 0, 0)
+    assert cut.width() == RULES.nm("Vn_a")
+    assert (metal3.width(), metal3.height()) == (RULES.nm("Vn_a") + 2 * RULES.nm("Mn_c1"), RULES.nm("Mn_a"))
+
+
+@pytest.mark.parametrize("closer, stacked", [(0, True), (5, False)])
+def test_pin_position_with_room_for_a_via2(closer, stacked):
+    # a strap of another net on Metal3 above the pin leaves its Via2 pad Mn.b or 5 nm less
+    y = 2000
+    pin = db.Box(1900, y - 80, 2100, y + 80)
+    strap_bottom = y + RULES.nm("Mn_a") // 2 + RULES.nm("Mn_b") - closer
+    obstacles = [("Metal1", pin, "A"), ("Metal3", db.Box(0, strap_bottom, 4000, strap_bottom + 440), "VDDH")]
+    grid, _ = route_once(RULES, 4000, 4000, obstacles, {"A": [[("Metal1", pin)]]}, None, [])
+    assert bool(access_nodes(grid, "A", [[("Metal1", pin)]], stacked=True)) is stacked
+    assert access_nodes(grid, "A", [[("Metal1", pin)]])

@@ -16,10 +16,10 @@ module iso_and_x1 (A, EN, X
 
 	// cell_rise, cell_fall of stilt_typ_1p2V_3p3V_25C at the second input slew and 0.05 pF
 	specify
-		(posedge A => (X : A)) = (0.23835, 0.203291);
-		(negedge A => (X : A)) = (0.23835, 0.203291);
-		(posedge EN => (X : EN)) = (0.24094, 0.208543);
-		(negedge EN => (X : EN)) = (0.24094, 0.208543);
+		(posedge A => (X : A)) = (0.237997, 0.202963);
+		(negedge A => (X : A)) = (0.237997, 0.202963);
+		(posedge EN => (X : EN)) = (0.24058, 0.208226);
+		(negedge EN => (X : EN)) = (0.24058, 0.208226);
 	endspecify
 
 endmodule

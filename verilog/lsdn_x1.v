@@ -16,8 +16,8 @@ module lsdn_x1 (A, X
 
 	// cell_rise, cell_fall of stilt_typ_1p2V_3p3V_25C at the second input slew and 0.05 pF
 	specify
-		(posedge A => (X : A)) = (0.581482, 0.662888);
-		(negedge A => (X : A)) = (0.581482, 0.662888);
+		(posedge A => (X : A)) = (0.57485, 0.63635);
+		(negedge A => (X : A)) = (0.57485, 0.63635);
 	endspecify
 
 endmodule

@@ -16,8 +16,8 @@ module lsup_ccm_x1 (A, X
 
 	// cell_rise, cell_fall of stilt_typ_1p2V_3p3V_25C at the second input slew and 0.05 pF
 	specify
-		(posedge A => (X : A)) = (1.4047, 1.37532);
-		(negedge A => (X : A)) = (1.4047, 1.37532);
+		(posedge A => (X : A)) = (1.42152, 1.43789);
+		(negedge A => (X : A)) = (1.42152, 1.43789);
 	endspecify
 
 endmodule

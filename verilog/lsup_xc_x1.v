@@ -16,8 +16,8 @@ module lsup_xc_x1 (A, X
 
 	// cell_rise, cell_fall of stilt_typ_1p2V_3p3V_25C at the second input slew and 0.05 pF
 	specify
-		(posedge A => (X : A)) = (0.789886, 0.884795);
-		(negedge A => (X : A)) = (0.789886, 0.884795);
+		(posedge A => (X : A)) = (0.753998, 0.794196);
+		(negedge A => (X : A)) = (0.753998, 0.794196);
 	endspecify
 
 endmodule
