@@ -547,12 +547,17 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - ``tests/test_crossings.py`` (a piece 5 nm under and exactly at its least size);
        ``tests/test_raised_rules.py`` (Cnt_f at 0.15 um through drc and lvs).
    * - R7-3
-     - The shifters became 6 % to 14 % slower (lsup_xc_x1 falls in 0.885 ns at typ, 0.792 ns
-       before), because q and qb reach crossings beside the VDDH island and gain about 1 fF each.
+     - With the crossings, lsup_xc_x1 fell in 0.885 ns at typ (0.792 ns with Metal2 jumpers), because
+       q and qb, routed before X, walled X's pin in with Metal2, and the block router then left one
+       short on the fixed lsup_xc_x1 under the VDD stripe in every iteration. lsup_ccm_x1 is still
+       11 % to 16 % slower, because its eight crossings lie beside the VDDH island.
      - medium
-     - None yet. Crossings through an opened island tap, or a crossing that continues a gate of
-       its own net, would shorten these nets.
-     - The Liberty figures in ``doc/views.rst``; ``plan:spec:delay_x1`` in ``signoff/pending``.
+     - The nets inside a cell are routed before those of its pins, and a pin position where the
+       block router's Via2 fits is preferred. lsup_xc_x1 is back within 1.4 % and the block routes
+       clean after one iteration. For lsup_ccm_x1 none yet: crossings through an opened island tap
+       would shorten its nets.
+     - The Liberty figures in ``doc/views.rst``; ``make block``; ``tests/test_route.py`` (a pin with
+       and without room for a Via2); ``plan:spec:delay_x1`` in ``signoff/pending``.
    * - R7-4
      - The sweep digest covers the deck's main file, JSON and extra deck, but not the rule files
        that the main deck includes, whose rule texts set each entry's sense.

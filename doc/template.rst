@@ -270,5 +270,6 @@ Room
 A net with no path, or a pin with no free position after routing, gets one site of room in the
 column that holds it, and the cell is placed and routed again. The room goes to the right of the
 LV column's rows, which widens its band, or to the right edge of an HV column. Before widening,
-the router routes the failing net first, once for each net. After four sites of room the build
+the router routes the failing net first, once for each net, and then tries the nets in the order
+of their names, with the nets of the pins among them. After four sites of room the build
 stops, naming the cell, the net or pin, and the hint file.

@@ -123,34 +123,35 @@ views``) on the cells whose nets cross the VDD rail in GatPoly:
      - A to X, EN high
      - 0.238
      - 0.203
-     - 0.358
+     - 0.357
      - 0.309
      - 2.54 (A), 2.52 (EN)
    * - lsup_xc_x1
      - A to X
-     - 0.790
-     - 0.885
-     - 1.731
-     - 1.787
-     - 5.42
+     - 0.754
+     - 0.794
+     - 1.575
+     - 1.532
+     - 6.21
    * - lsdn_x1
      - A to X
-     - 0.581
-     - 0.663
-     - 0.934
-     - 1.101
-     - 2.43
+     - 0.575
+     - 0.636
+     - 0.925
+     - 1.053
+     - 2.38
    * - lsup_ccm_x1
      - A to X
-     - 1.405
-     - 1.375
-     - 2.601
-     - 2.649
-     - 6.74
+     - 1.422
+     - 1.438
+     - 2.624
+     - 2.784
+     - 4.88
 
-The shifters are 6 % to 14 % slower than with the Metal2 jumpers they had before, because the
-latch and output nets reach crossings beside the VDDH island and gain about 1 fF of wiring each
-(lsup_xc_x1: q from 1.72 to 3.01 fF, qb from 2.44 to 3.39 fF in the signoff netlist).
+Against the cells with Metal2 jumpers across the VDD rail, lsup_xc_x1 and iso_and_x1 are within
+2.3 % and lsdn_x1 is up to 4.4 % faster, but lsup_ccm_x1 is 11 % to 16 % slower. Its eight
+crossings lie beside the VDDH island, so its inner nets gain about 1 fF each and X 3.5 fF in the
+signoff netlist (n2 from 4.05 to 5.00 fF, n5 from 1.75 to 2.94 fF).
 
 On this 8-core machine a corner takes 84 simulations and about 50 s with four workers, so both
 corners take about 100 s. ``signoff``'s arcs check compares the tables with its own ngspice runs at

@@ -1,5 +1,3 @@
-"""Judges an ORFS run of the routed block and keeps its results."""
-
 import argparse
 import os
 import re

@@ -1,5 +1,3 @@
-"""Fixes two instances of each drawn cell under the block's VDD and VSS stripes."""
-
 import argparse
 import re
 import sys

@@ -263,11 +263,19 @@ def wire(rules, placement, hint_path, ports=()):
     try:
         pins = [port for port in ports if port not in SUPPLIES]
         edges = template.derive(rules)
-        # inner nets first, so that the pins' routes lie outside theirs and stay reachable
-        order = sorted(nets, key=lambda net: (net in pins, net))
-        routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, order, pins=pins,
-                       bands=template.rail_bands(rules),
-                       crossing=Crossing(edges.cross_low, edges.cross_high))
+        # inner nets first, so that the pins' routes lie outside theirs and stay reachable; the
+        # order of names is the fallback before the cell gets more room
+        first = None
+        for order in (sorted(nets, key=lambda net: (net in pins, net)), sorted(nets)):
+            try:
+                routed = route(rules, placement.width, template.CELL_HEIGHT, obstacles, nets, order,
+                               pins=pins, bands=template.rail_bands(rules),
+                               crossing=Crossing(edges.cross_low, edges.cross_high))
+                break
+            except RoomError as error:
+                first = first or error
+        else:
+            raise first
     except RoomError as error:
         raise RoomError(f"{hint_path}: {error}", error.x) from None
     except RouteError as error:

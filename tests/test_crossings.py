@@ -107,3 +107,20 @@ def test_widening_goes_to_the_blocked_column(rules, monkeypatch):
     _, placement = build("lsup_xc_x1", rules)
     assert rooms == [{}, {1: template.SITE_WIDTH}]
     assert placement.width == 21 * template.SITE_WIDTH
+
+
+def test_order_of_names_is_tried_before_room(rules, monkeypatch):
+    orders = []
+    real_route = build_module.route
+
+    def route(*arguments, **options):
+        orders.append(list(arguments[5]))
+        if len(orders) == 1:
+            raise RoomError("net qb: no path between its terminal groups", 0, "qb")
+        return real_route(*arguments, **options)
+
+    monkeypatch.setattr(build_module, "route", route)
+    _, placement = build("lsup_xc_x1", rules)
+    assert orders == [["VDD", "VDDH", "VSS", "ab", "q", "qb", "A", "X"],
+                      ["A", "VDD", "VDDH", "VSS", "X", "ab", "q", "qb"]]
+    assert placement.width == 20 * template.SITE_WIDTH
