@@ -126,37 +126,22 @@ def test_no_crossing_line_stops_the_net():
         route_split(crossing=None)
 
 
+@pytest.mark.parametrize("layer, entry", [("Activ", "Gat_d"), ("GatPoly", "Gat_b")])
 @pytest.mark.parametrize("closer, crosses", [(0, True), (5, False)])
-def test_crossing_keeps_gat_d_from_diffusion(closer, crosses):
-    # diffusion over the whole height leaves one lane whose strip just keeps Gat.d
+def test_crossing_keeps_its_spacing(layer, entry, closer, crosses):
+    # diffusion or poly over the whole height leaves one lane whose heads just keep the spacing
     half = RULES.nm("Gat_a") // 2
     head = RULES.nm("Cnt_a") // 2 + RULES.nm("Cnt_d")
     x = 1200
-    reach = RULES.nm("Gat_d") - closer
-    walls = [("Activ", db.Box(0, 2000, x - head - reach, 5600), None),
-             ("Activ", db.Box(x + head + reach, 2000, 2400, 5600), None)]
+    reach = RULES.nm(entry) - closer
+    walls = [(layer, db.Box(0, 2000, x - head - reach, 5600), None),
+             (layer, db.Box(x + head + reach, 2000, 2400, 5600), None)]
     nets = {"A": [[("Metal1", db.Box(x - 200, 1000, x + 200, 1400))], [("Metal1", db.Box(x - 200, 6200, x + 200, 6600))]]}
     obstacles = [("Metal1", box, "A") for groups in nets.values() for group in groups for _, box in group] + RAIL
     if crosses:
         shapes = route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
         strip = [shape.box for shape in shapes if shape.layer == "GatPoly" and shape.box.width() == 2 * half]
         assert strip and strip[0].center().x == x
-    else:
-        with pytest.raises(RoomError):
-            route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
-
-
-@pytest.mark.parametrize("closer, crosses", [(0, True), (5, False)])
-def test_crossing_keeps_gat_b_from_other_poly(closer, crosses):
-    head = RULES.nm("Cnt_a") // 2 + RULES.nm("Cnt_d")
-    x = 1200
-    reach = RULES.nm("Gat_b") - closer
-    walls = [("GatPoly", db.Box(0, 2000, x - head - reach, 5600), None),
-             ("GatPoly", db.Box(x + head + reach, 2000, 2400, 5600), None)]
-    nets = {"A": [[("Metal1", db.Box(x - 200, 1000, x + 200, 1400))], [("Metal1", db.Box(x - 200, 6200, x + 200, 6600))]]}
-    obstacles = [("Metal1", box, "A") for groups in nets.values() for group in groups for _, box in group] + RAIL
-    if crosses:
-        assert route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
     else:
         with pytest.raises(RoomError):
             route(RULES, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
