@@ -93,7 +93,9 @@ an orientation that its row does not allow.
   cell's bottom and top edges and VDD in its middle
 
 The block's static IR drop at `PWR_NETS_VOLTAGES` is in ORFS's final report
-(`build/block-work/logs/ihp-sg13g2/stilt_block/base/6_report.log`).
+(`build/block-work/logs/ihp-sg13g2/stilt_block/base/6_report.log`). In the `make block` run of
+2026-12-20 on the cells with GatPoly rail crossings, the worst drop was 1.94 mV on VDD, 0.25 mV on
+VDDH and 0.63 mV on VSS.
 
 `make pin-access` places every cell in R0, MX, MY and R180 on the block's rows, tracks and core
 origin, runs the detailed router's pin access, and fails a cell whose signal pin has no access point.
