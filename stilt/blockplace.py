@@ -6,13 +6,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from stilt import template
 from stilt.layers import LAYERS
 from stilt.pinaccess import PinAccessError, read_block
+from stilt.rules import RuleError, load_rules
 
-SITE_WIDTH = 0.48
-ROW_HEIGHT = 7.56
-VDD_RAIL = 3.78
-BAND = 0.43
 # Metal2 pad of the platform's rail stack, five Via1 cuts under a 2.2 um TopMetal1 stripe
 PAD = 1.84
 FIRST_ROW = 4
@@ -63,7 +61,8 @@ def nm(value):
 
 # rail crossings of a built cell
 
-def read_cell(path, name):
+def read_cell(path, name, band):
+    """band: the VDD rail's band (low, high) in nm, as the generator keeps it."""
     layout = db.Layout()
     try:
         layout.read(str(path))
@@ -80,12 +79,13 @@ def read_cell(path, name):
     if boundary.empty():
         raise PlaceError(f"{path}: {name} has no prBoundary")
     scale = layout.dbu
-    if (boundary.left, boundary.bottom) != (0, 0) or abs(boundary.height() * scale - ROW_HEIGHT) > 1e-6:
+    if (boundary.left, boundary.bottom) != (0, 0) \
+            or abs(boundary.height() * scale - template.CELL_HEIGHT / NM) > 1e-6:
         raise PlaceError(f"{path}: {name} does not span one double-height row from (0, 0)")
 
-    rail = round(VDD_RAIL / scale)
-    band = db.Region(db.Box(boundary.left, round((VDD_RAIL - BAND) / scale),
-                            boundary.right, round((VDD_RAIL + BAND) / scale)))
+    rail = round(template.ROW_HEIGHT / NM / scale)
+    band = db.Region(db.Box(boundary.left, round(band[0] / NM / scale),
+                            boundary.right, round(band[1] / NM / scale)))
     found = []
     for piece in (region("Metal2") & band).each():
         box = piece.bbox()
@@ -110,7 +110,7 @@ def choose_x(cell, orientation, stripe, core_left, core_right):
     """The site that puts the stripe's pad over the most crossings, then over the most of their
     length, then nearest the cell's centre; the stripe always lies over the cell."""
     width = nm(cell.width)
-    site = nm(SITE_WIDTH)
+    site = template.SITE_WIDTH
     left, right = nm(core_left), nm(core_right)
     pad = (nm(stripe) - nm(PAD) // 2, nm(stripe) + nm(PAD) // 2)
     placed = [(nm(x1), nm(x2)) for x1, x2 in spans(cell, orientation)]
@@ -151,7 +151,7 @@ def read_instances(path, cells):
 def place(cells, instances, stripes, core):
     """Each cell's first instance under the VDD stripe and its second under the VSS stripe. Each
     cell gets one even and one odd row, so it is placed in R0 once and in MX once."""
-    rows = int(round((core[3] - core[1]) * NM)) // nm(ROW_HEIGHT)
+    rows = int(round((core[3] - core[1]) * NM)) // template.CELL_HEIGHT
     needed = FIRST_ROW + len(cells) + len(cells) % 2
     if rows < needed:
         raise PlaceError(f"the core holds {rows} double-height rows, {needed} needed")
@@ -162,7 +162,7 @@ def place(cells, instances, stripes, core):
             row += FIRST_ROW
             orientation = "MX" if row % 2 else "R0"
             x, covered = choose_x(cell, orientation, stripes[net], core[0], core[2])
-            y = (nm(core[1]) + row * nm(ROW_HEIGHT)) / NM
+            y = (nm(core[1]) + row * template.CELL_HEIGHT) / NM
             placements.append(Placement(Fixed(instance, cell.name, net, orientation, x, y), covered))
 
     widths = {cell.name: cell.width for cell in cells}
@@ -226,10 +226,11 @@ def main(argv=None):
         if sorted(stripes) != sorted(NETS) or len(arguments.stripe) != len(NETS):
             raise PlaceError(f"one --stripe each for {' and '.join(NETS)} is needed")
         core = read_block(arguments.config).core
-        cells = [read_cell(Path(arguments.gds_dir) / f"{name}.gds", name) for name in arguments.cells]
+        band = template.rail_bands(load_rules())[1]
+        cells = [read_cell(Path(arguments.gds_dir) / f"{name}.gds", name, band) for name in arguments.cells]
         instances = read_instances(arguments.netlist, arguments.cells)
         placements = place(cells, instances, stripes, core)
-    except (PlaceError, PinAccessError) as error:
+    except (PlaceError, PinAccessError, RuleError) as error:
         print(f"blockplace: {error}", file=sys.stderr)
         return 1
 

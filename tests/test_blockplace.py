@@ -13,6 +13,9 @@ from stilt.layers import LAYERS
 CASES = Path(__file__).parent / "cases" / "blockplace"
 CORE = (25.92, 26.46, 126.72, 124.74)
 
+# the VDD rail's band at the deck's values
+BAND = (3350, 4210)
+
 
 def write_cell(path, name, shapes, width=4800, height=7560):
     layout = db.Layout()
@@ -41,7 +44,7 @@ SHAPES = [
 
 
 def test_crossings_just_inside_and_outside_the_band(tmp_path):
-    cell = read_cell(write_cell(tmp_path / "demo.gds", "demo", SHAPES), "demo")
+    cell = read_cell(write_cell(tmp_path / "demo.gds", "demo", SHAPES), "demo", BAND)
     assert cell.width == pytest.approx(4.8)
     assert [(crossing.layer, round(crossing.x1, 3), round(crossing.x2, 3)) for crossing in cell.crossings] == [
         ("Metal2", 1.0, 1.2), ("Metal2", 1.8, 2.0), ("Metal2", 2.6, 2.8), ("GatPoly", 3.0, 3.3),
@@ -49,21 +52,21 @@ def test_crossings_just_inside_and_outside_the_band(tmp_path):
 
 
 def test_cell_without_crossings(tmp_path):
-    assert read_cell(write_cell(tmp_path / "demo.gds", "demo", []), "demo").crossings == []
+    assert read_cell(write_cell(tmp_path / "demo.gds", "demo", []), "demo", BAND).crossings == []
 
 
 def test_unreadable_cell_fails(tmp_path):
     with pytest.raises(PlaceError, match="demo.gds"):
-        read_cell(tmp_path / "demo.gds", "demo")
+        read_cell(tmp_path / "demo.gds", "demo", BAND)
     (tmp_path / "garbled.gds").write_bytes(b"not a layout")
     with pytest.raises(PlaceError, match="garbled.gds"):
-        read_cell(tmp_path / "garbled.gds", "demo")
+        read_cell(tmp_path / "garbled.gds", "demo", BAND)
     with pytest.raises(PlaceError, match="no cell other"):
-        read_cell(write_cell(tmp_path / "demo.gds", "demo", SHAPES), "other")
+        read_cell(write_cell(tmp_path / "demo.gds", "demo", SHAPES), "other", BAND)
     with pytest.raises(PlaceError, match="no prBoundary"):
-        read_cell(write_cell(tmp_path / "bare.gds", "demo", SHAPES, height=0), "demo")
+        read_cell(write_cell(tmp_path / "bare.gds", "demo", SHAPES, height=0), "demo", BAND)
     with pytest.raises(PlaceError, match="double-height row"):
-        read_cell(write_cell(tmp_path / "single.gds", "demo", SHAPES, height=3780), "demo")
+        read_cell(write_cell(tmp_path / "single.gds", "demo", SHAPES, height=3780), "demo", BAND)
 
 
 # the pad spans the stripe's centre +- 0.92 um, so at 10.0 um it covers x 9.08 to 10.92 um
