@@ -257,7 +257,7 @@ class Grid:
         low, high = self.cross_rows
         if not (self.wire_ok("Metal1", column, low, net) and self.wire_ok("Metal1", column, high, net)):
             return False
-        checks = {"GatPoly": (("Activ", "Gat_d"), ("GatPoly", "Gat_b")),
+        checks = {"GatPoly": (("Activ", "Gat_d"), ("GatPoly", "Gat_b"), ("Cont", "Cnt_f")),
                   "Cont": (("Activ", "Cnt_e"), ("Cont", "Cnt_b"))}
         edge = {"GatPoly": (rules.nm("Gat_b") + 1) // 2, "Metal1": self.edge["Metal1"]}
         for shape in crossing_shapes(rules, self.x(column), self.crossing):

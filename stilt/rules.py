@@ -65,7 +65,7 @@ SETS = {
     "Cnt_c": "diffusion around contacts; tap strip height; the narrowest device",
     "Cnt_d": "poly around a gate contact and a rail crossing's contacts",
     "Cnt_e": "gate and rail-crossing contacts from the diffusion; the room between the lv rows",
-    "Cnt_f": "source and drain contacts from the gates",
+    "Cnt_f": "source and drain contacts from the gates and from rail crossings",
     "M1_a": "Metal1 routes",
     "M1_b": "Metal1 spacing of routes, pads and strips; gate and crossing pads from the VDD rail",
     "M1_c1": "Metal1 end cap over contact columns and tap strips",

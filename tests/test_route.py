@@ -172,3 +172,23 @@ def test_pin_position_with_room_for_a_via2(closer, stacked):
     grid, _ = route_once(RULES, 4000, 4000, obstacles, {"A": [[("Metal1", pin)]]}, None, [])
     assert bool(access_nodes(grid, "A", [[("Metal1", pin)]], stacked=True)) is stacked
     assert access_nodes(grid, "A", [[("Metal1", pin)]])
+
+
+@pytest.mark.parametrize("closer, crosses", [(0, True), (5, False)])
+def test_crossing_keeps_cnt_f_from_contacts(tmp_path, closer, crosses):
+    # Cnt_f raised past Cnt_b less Cnt_d, so that the contacts' own spacing does not decide
+    margins = tmp_path / "margins.toml"
+    margins.write_text("[margin]\nCnt_f = 0.2\n")
+    rules = load_rules(margins=margins)
+    head = rules.nm("Cnt_a") // 2 + rules.nm("Cnt_d")
+    x = 1200
+    reach = rules.nm("Cnt_f") - closer
+    walls = [("Cont", db.Box(0, 2000, x - head - reach, 5600), None),
+             ("Cont", db.Box(x + head + reach, 2000, 2400, 5600), None)]
+    nets = {"A": [[("Metal1", db.Box(x - 200, 1000, x + 200, 1400))], [("Metal1", db.Box(x - 200, 6200, x + 200, 6600))]]}
+    obstacles = [("Metal1", box, "A") for groups in nets.values() for group in groups for _, box in group] + RAIL
+    if crosses:
+        assert route(rules, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
+    else:
+        with pytest.raises(RoomError):
+            route(rules, 2400, 7560, obstacles + walls, nets, bands=[BAND], crossing=CROSS)
