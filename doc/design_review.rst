@@ -10,8 +10,8 @@ R4-1 to R4-7 are its findings. R5-1 to R5-9 were found while the generator was m
 exactly with the build's own rule table, and while the first rule-table sweep ran, and R5-10 to
 R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change
 again, and R6-1 and R6-2 while the routed block was first built. D27 to D33 come from the plan's
-fourth review, of the cells under the platform's power grid, and R7-1 to R7-4 were found while
-the rail crossings were built. Each row gives the failing case,
+fourth review, of the cells under the platform's power grid, and R7-1 to R7-5 were found while
+the rail crossings were built and read again. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -565,3 +565,10 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - None yet. A kit update that changed only an included rule file would leave the table
        unmarked.
      - Not covered.
+   * - R7-5
+     - A crossing's poly was held to Gat.d from diffusion but not to Cnt.f from source and drain
+       contacts. Gat.d plus Cnt.c (0.14 um) covers Cnt.f (0.11 um) at the deck's values, but not
+       once Cnt_f is raised past 0.14 um.
+     - medium
+     - The crossing check keeps Cnt.f from every contact. No cell changed.
+     - ``tests/test_route.py`` (Cnt_f at 0.20 um, a contact just kept and 5 nm short).

@@ -227,9 +227,9 @@ A net that has terminals in both halves of a cell crosses the VDD rail in GatPol
 vertical poly strip Gat.a wide between two poly heads, each with one contact and a Metal1 pad of
 Cnt.a plus M1.c1 on every side. The pads sit at 3.25 and 4.31 um, so each keeps M1.b from the rail.
 The router treats a crossing as one step between these two lines and may place it at any x where
-the poly keeps Gat.d from every diffusion, Gat.b from every other poly and Cnt.f from
-source and drain contacts, the contacts keep Cnt.e
-from diffusion and Cnt.b from other contacts, and the pads keep M1.b from Metal1 of other nets.
+the poly keeps Gat.d from every diffusion, Gat.b from every other poly and Cnt.f from source and
+drain contacts, the contacts keep Cnt.e from diffusion and Cnt.b from other contacts, and the pads
+keep M1.b from Metal1 of other nets.
 
 .. list-table::
    :header-rows: 1
