@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
-FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME ?= /opt/orfs/flow
 
 # cells that the generator builds so far; the rest of the library is listed in signoff/pending
 CELLS := iso_and_x1 lsup_xc_x1 lsdn_x1 lsup_ccm_x1
@@ -39,7 +39,12 @@ lef: gds
 	@$(call timed,lef,$(MAKE) --no-print-directory $(LEF))
 
 unit:
-	@$(call timed,unit,$(PYTHON) -m pytest tests -q)
+	@$(call timed,unit,$(PYTHON) -m pytest tests -q --ignore=tests/after_block)
+
+# cases that edit copies of the routed block's outputs
+.PHONY: block-cases
+block-cases:
+	@$(call timed,block-cases,$(PYTHON) -m pytest tests/after_block -q)
 
 wells:
 	@$(call timed,wells,$(PYTHON) -m stilt.wells $(CELLS:%=build/gds/%.gds))
@@ -85,11 +90,11 @@ BLOCK_STRIPES := VDD=77.32 VSS=39.52
 block:
 	@rm -rf build/block-work build/block build/block-place
 	@mkdir -p build/block-work
-	@$(call timed,block-place,$(PYTHON) -m stilt.blockplace $(CELLS) --gds-dir build/gds \
+	@$(call timed,block-place,$(PYTHON) -m stilt.block.place $(CELLS) --gds-dir build/gds \
 	  --netlist block/stilt_block.v --config block/config.mk $(BLOCK_STRIPES:%=--stripe %) -o $(BLOCK_FIXED))
 	@$(call timed,block,$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1; \
-	  $(PYTHON) -m stilt.block --work $(BLOCK_WORK) --out build/block --fixed $(BLOCK_FIXED) --flow-status $$?)
+	  $(PYTHON) -m stilt.block.judge --work $(BLOCK_WORK) --out build/block --fixed $(BLOCK_FIXED) --flow-status $$?)
 
 block-wells:
 	@$(call timed,block-wells,$(PYTHON) -m stilt.wells build/block/6_final.gds)
@@ -103,19 +108,19 @@ signoff:
 	@$(call timed,signoff,signoff run signoff/stilt.toml)
 
 test: library
-	@$(MAKE) --no-print-directory unit wells corners views fidelity-six pin-access block block-wells block-sta rail-bands signoff
+	@$(MAKE) --no-print-directory unit wells corners views fidelity-six pin-access block block-cases block-wells block-sta rail-bands signoff
 
 # the routed block from make block, timed at both Liberty corners into block/timing.rst
 .PHONY: block-sta
 block-sta:
-	@$(call timed,block-sta,$(PYTHON) -m stilt.blocksta --netlist build/block/6_final.v \
+	@$(call timed,block-sta,$(PYTHON) -m stilt.block.sta --netlist build/block/6_final.v \
 	  --sdc build/block/6_final.sdc --spef build/block/6_final.spef --run-dir build/block-sta \
 	  --report block/timing.rst)
 
 # detailed-router pin access of every cell in R0, MX, MY and R180 on the block's rows and tracks
 .PHONY: pin-access
 pin-access:
-	@$(call timed,pin-access,$(PYTHON) -m stilt.pinaccess $(CELLS) --lef-dir build/lef \
+	@$(call timed,pin-access,$(PYTHON) -m stilt.block.pinaccess $(CELLS) --lef-dir build/lef \
 	  --config block/config.mk --tracks block/tracks.tcl --out build/pin-access)
 
 clean:

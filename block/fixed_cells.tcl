@@ -44,5 +44,5 @@ proc fix_cell { name master net orientation x y } {
     [expr {$y / double($dbu)}]) um under the $net stripe"
 }
 
-# positions from stilt.blockplace, which make block runs first
+# positions from stilt.block.place, which make block runs first
 source $::env(STILT_FIXED_CELLS)

@@ -1,4 +1,4 @@
-# read by stilt.block: BLOCK_ODB in, BLOCK_REPORT out
+# read by stilt.block.judge: BLOCK_ODB in, BLOCK_REPORT out
 
 read_db $::env(BLOCK_ODB)
 set block [ord::get_db_block]

@@ -1,4 +1,4 @@
-# Run by python3 -m stilt.blocksta once per Liberty corner, with the inputs in the environment.
+# Run by python3 -m stilt.block.sta once per Liberty corner, with the inputs in the environment.
 # Every part of the output starts with a line "%% NAME ARGS", and the judgement fails on any line
 # that it does not expect, so nothing else may be printed.
 

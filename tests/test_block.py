@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from stilt.block import (BlockError, Folders, check_pdn, check_routing, check_stacks, check_supply, collect,
+from stilt.block.judge import (BlockError, Folders, check_pdn, check_routing, check_stacks, check_supply, collect,
                          flow_errors, main, read_report, route_counts, stage_times, summary, write_report)
-from stilt.blockplace import Fixed, PlaceError, read_plan
+from stilt.block.place import Fixed, PlaceError, read_plan
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "block"

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from stilt.blockplace import (Cell, Crossing, Fixed, PlaceError, Placement, choose_x, main, place, plan_text,
+from stilt.block.place import (Cell, Crossing, Fixed, PlaceError, Placement, choose_x, main, place, plan_text,
                               read_cell, read_instances, read_plan)
 from stilt.layers import LAYERS
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stilt.blocksta import TimingError, main, parse_output, sha256, top_module, write_report
+from stilt.block.sta import TimingError, main, parse_output, sha256, top_module, write_report
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocksta"
@@ -177,7 +177,7 @@ def test_liberty_warning_is_reported_exactly(tmp_path):
     assert timing.problems == []
     assert timing.warnings["lib/stilt_typ_1p2V_3p3V_25C.lib"] == [warning]
     report = tmp_path / "timing.rst"
-    write_report(report, "python3 -m stilt.blocksta", "tiny", [("tiny.v", "0" * 64)], "3.1.0", "run", [timing], [])
+    write_report(report, "python3 -m stilt.block.sta", "tiny", [("tiny.v", "0" * 64)], "3.1.0", "run", [timing], [])
     assert f"\n   {warning}\n" in report.read_text()
 
 

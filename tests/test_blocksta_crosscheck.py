@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from stilt.blocksta import CORNERS, main
+from stilt.block.sta import CORNERS, main
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocksta"

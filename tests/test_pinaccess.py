@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from stilt.pinaccess import (ORIENTATIONS, PinAccessError, check, judge, kit_lefs, main, read_block,
+from stilt.block.pinaccess import (ORIENTATIONS, PinAccessError, check, judge, kit_lefs, main, read_block,
                              read_lef, read_macro, read_site)
 
 CASES = Path(__file__).parent / "cases" / "pinaccess"

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "block" / "sta.tcl"
 KIT_LIBERTY_DIR = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 
@@ -414,7 +414,7 @@ def warning_lines(timings):
 
 def main(argv=None):
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    parser = argparse.ArgumentParser(prog="python3 -m stilt.blocksta",
+    parser = argparse.ArgumentParser(prog="python3 -m stilt.block.sta",
                                      description="Time the routed block at both Liberty corners with OpenSTA.")
     parser.add_argument("--netlist", required=True, help="routed netlist (6_final.v)")
     parser.add_argument("--sdc", required=True, help="constraints (6_final.sdc)")
@@ -428,7 +428,7 @@ def main(argv=None):
     parser.add_argument("--report", required=True, help="report to write (block/timing.rst)")
     args = parser.parse_args(argv)
 
-    command = " ".join(["python3 -m stilt.blocksta"] + (argv if argv is not None else sys.argv[1:]))
+    command = " ".join(["python3 -m stilt.block.sta"] + (argv if argv is not None else sys.argv[1:]))
     files = {"netlist": Path(args.netlist), "sdc": Path(args.sdc), "spef": Path(args.spef),
              "kit_dir": args.kit_lib_dir, "lib_dir": args.lib_dir, "script": Path(args.script)}
     liberty = [file for corner in CORNERS for file in liberty_files(corner, args.kit_lib_dir, args.lib_dir)]

@@ -8,9 +8,9 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from stilt.blockplace import PlaceError, nm, read_plan
+from stilt.block.place import PlaceError, nm, read_plan
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 REPORT_SCRIPT = ROOT / "block" / "report.tcl"
 
 DESIGN = "stilt_block"
@@ -358,7 +358,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="judge an ORFS run of the routed block")
     parser.add_argument("--work", required=True, help="ORFS WORK_HOME of the run")
     parser.add_argument("--out", required=True, help="folder for the final results")
-    parser.add_argument("--fixed", required=True, help="instances fixed under the stripes, from stilt.blockplace")
+    parser.add_argument("--fixed", required=True, help="instances fixed under the stripes, from stilt.block.place")
     parser.add_argument("--flow-status", type=int, default=0, help="exit status of the ORFS make")
     parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--platform", default=PLATFORM)

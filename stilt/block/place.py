@@ -8,7 +8,7 @@ import klayout.db as db
 
 from stilt import template
 from stilt.layers import LAYERS
-from stilt.pinaccess import PinAccessError, read_block
+from stilt.block.pinaccess import PinAccessError, read_block
 from stilt.rules import RuleError, load_rules
 
 # Metal2 pad of the platform's rail stack, five Via1 cuts under a 2.2 um TopMetal1 stripe
@@ -174,7 +174,7 @@ def place(cells, instances, stripes, core):
     return placements
 
 
-# the plan, sourced by block/fixed_cells.tcl and read back by stilt.block
+# the plan, sourced by block/fixed_cells.tcl and read back by stilt.block.judge
 
 def plan_text(placements):
     return "".join(f"fix_cell {p.fixed.instance} {p.fixed.master} {p.fixed.net} {p.fixed.orientation} "

@@ -74,7 +74,7 @@ stripes halfway between those of VDD and VSS. VDD, VSS and VDDH all reach the ri
 
 Two instances of each STILT cell are placed fixed before the grid is drawn, so that pdngen draws its
 stacks over them: the first instance of each cell in `block/stilt_block.v` under the VDD stripe and
-the second under the first VSS stripe. `python3 -m stilt.blockplace` reads each cell's rail
+the second under the first VSS stripe. `python3 -m stilt.block.place` reads each cell's rail
 crossings from its GDS (Metal2 in the VDD rail's band and GatPoly across the rail's centre line),
 and chooses the site where the stack's pad covers the most crossings, then the most of their length.
 Each cell gets one R0 instance in an even row and one MX instance in an odd row, from the fifth
