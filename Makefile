@@ -115,7 +115,7 @@ test: library
 block-sta:
 	@$(call timed,block-sta,$(PYTHON) -m stilt.block.sta --netlist build/block/6_final.v \
 	  --sdc build/block/6_final.sdc --spef build/block/6_final.spef --run-dir build/block-sta \
-	  --report block/timing.rst)
+	  --cells $(CELLS) --report block/timing.rst)
 
 # detailed-router pin access of every cell in R0, MX, MY and R180 on the block's rows and tracks
 .PHONY: pin-access

@@ -23,7 +23,7 @@ set sdc [input STA_SDC]
 set spef [input STA_SPEF]
 set run_dir [input STA_RUN_DIR]
 
-foreach path [concat [list $stilt_liberty] $kit_liberty [list $netlist $sdc $spef]] {
+foreach path [list $stilt_liberty $kit_liberty $netlist $sdc $spef] {
   if {![file readable $path]} {
     section error "$path: no such file"
     exit 1
@@ -33,14 +33,27 @@ foreach path [concat [list $stilt_liberty] $kit_liberty [list $netlist $sdc $spe
 section corner $corner
 
 # libraries
-# The STILT file is read first and alone, so that the one library then known is STILT's.
-section liberty $stilt_liberty
-read_liberty $stilt_liberty
-set stilt_library [get_name [get_libs *]]
-foreach path $kit_liberty {
+# Each read lists the libraries it added by name, so that a file of the wrong corner is caught.
+# They are told apart by handle, because OpenSTA adds a second library of a known name beside the first.
+proc read_library {role path} {
+  set before [get_libs -quiet *]
   section liberty $path
   read_liberty $path
+  set added {}
+  foreach library [get_libs -quiet *] {
+    if {$library ni $before} {
+      lappend added $library
+    }
+  }
+  section library $role $path
+  foreach library $added {
+    puts [get_name $library]
+  }
+  return $added
 }
+
+set stilt_libraries [read_library stilt $stilt_liberty]
+read_library kit $kit_liberty
 
 # design
 section netlist $netlist
@@ -58,7 +71,7 @@ foreach cell [get_cells -hierarchical *] {
   set lib_cell [$cell liberty_cell]
   if {$lib_cell eq "NULL"} {
     puts "unlinked [get_full_name $cell] [get_property $cell ref_name]"
-  } elseif {[get_name [$lib_cell liberty_library]] eq $stilt_library} {
+  } elseif {[$lib_cell liberty_library] in $stilt_libraries} {
     puts "stilt [get_full_name $cell] [$lib_cell name]"
     lappend stilt_cells $cell
   }

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "blocksta"
 CORNER = "typ_1p2V_3p3V_25C"
 KIT_DIR = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
-KIT_LIBERTY = KIT_DIR / CORNERS[CORNER]
+KIT_LIBERTY = KIT_DIR / f"{CORNERS[CORNER]}.lib"
 STILT_LIBERTY = ROOT / "lib" / f"stilt_{CORNER}.lib"
 TOLERANCE = 0.02
 

@@ -14,15 +14,15 @@ ROOT = Path(__file__).resolve().parents[2]
 SCRIPT = ROOT / "block" / "sta.tcl"
 KIT_LIBERTY_DIR = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lib"
 
-# kit Liberty of each corner; STILT's is lib/stilt_CORNER.lib
+# kit library of each corner, in the file of the same name
 CORNERS = {
-    "typ_1p2V_3p3V_25C": "sg13g2_stdcell_typ_1p20V_25C.lib",
-    "slow_1p08V_3p0V_125C": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "typ_1p2V_3p3V_25C": "sg13g2_stdcell_typ_1p20V_25C",
+    "slow_1p08V_3p0V_125C": "sg13g2_stdcell_slow_1p08V_125C",
 }
 CHECKS = {"max": "setup", "min": "hold"}
 STA_TIMEOUT_S = 1800
-SINGLE_SECTIONS = ("corner", "netlist", "link", "instances", "sdc", "spef", "annotation", "floating",
-                   "checks", "setup", "worst max", "hold", "worst min", "end")
+SINGLE_SECTIONS = ("corner", "library stilt", "library kit", "netlist", "link", "instances", "sdc", "spef",
+                   "annotation", "floating", "checks", "setup", "worst max", "hold", "worst min", "end")
 
 
 class TimingError(Exception):
@@ -43,6 +43,7 @@ class TimedPath:
 class CornerTiming:
     name: str
     warnings: dict = field(default_factory=dict)
+    libraries: dict = field(default_factory=dict)
     cells: int = 0
     stilt_cells: dict = field(default_factory=dict)
     floating: list = field(default_factory=list)
@@ -71,6 +72,28 @@ def slack_ns(value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ValueError(f"slack {value!r} is not a finite number")
     return value * 1e9
+
+
+def read_worst(lines, delay):
+    """Slack in ns of one report_worst_slack section."""
+    match = len(lines) == 1 and re.fullmatch(rf"worst slack {delay} (\S+)", lines[0].strip())
+    if not match:
+        raise ValueError(f"worst {delay}: report not parsed")
+    try:
+        slack = float(match.group(1))
+    except ValueError:
+        raise ValueError(f"worst {delay}: slack {match.group(1)!r} is not a number") from None
+    if not math.isfinite(slack):
+        raise ValueError(f"worst {delay}: slack {match.group(1)} is not a finite number")
+    return slack
+
+
+def slacks_agree(path, reported):
+    """Worst slack of the path report against report_worst_slack's, both in ns."""
+    if not (math.isfinite(path) and math.isfinite(reported)):
+        return False
+    # the path report gives four significant digits, report_worst_slack four decimals
+    return abs(path - reported) <= 1e-3 * abs(reported) + 1e-4
 
 
 def read_paths(lines, delay, label):
@@ -117,10 +140,19 @@ def read_annotation(lines):
     return pins
 
 
-def parse_output(corner, text, returncode=0):
-    """Judge the output of block/sta.tcl at one corner. Every problem is listed in timing.problems."""
+def library_names(corner):
+    """The library that each Liberty file read at a corner must hold."""
+    return {"stilt": f"stilt_{corner}", "kit": CORNERS[corner]}
+
+
+def parse_output(corner, text, returncode=0, cells=()):
+    """Judge the output of block/sta.tcl at one corner. Every problem is listed in timing.problems.
+
+    Every cell named in cells must have an instance in the netlist."""
     timing = CornerTiming(corner)
-    if returncode != 0:
+    if returncode < 0:
+        timing.fail(f"sta ended on signal {-returncode}")
+    elif returncode != 0:
         timing.fail(f"sta exited with status {returncode}")
 
     sections = split_sections(text)
@@ -133,7 +165,12 @@ def parse_output(corner, text, returncode=0):
 
     for header, lines in sections[1:]:
         kind, _, argument = header.partition(" ")
-        key = header if kind == "worst" else kind
+        if kind == "worst":
+            key = header
+        elif kind == "library":
+            key = f"library {argument.partition(' ')[0]}"
+        else:
+            key = kind
         if key in SINGLE_SECTIONS:
             seen[key] = seen.get(key, 0) + 1
         try:
@@ -149,8 +186,12 @@ def parse_output(corner, text, returncode=0):
                 for line in lines:
                     if re.match(r"Warning( \d+)?: ", line):
                         timing.warnings[argument].append(line.rstrip())
-                    else:
-                        timing.fail(f"liberty {argument}: {line.strip()}")
+                    timing.fail(f"liberty {argument}: {line.strip()}")
+            elif kind == "library":
+                role, _, path = argument.partition(" ")
+                if role not in ("stilt", "kit") or not path:
+                    raise ValueError(f"section {header!r} not parsed")
+                timing.libraries[role] = (path, [line.strip() for line in lines])
             elif kind in ("netlist", "link", "sdc", "spef", "checks"):
                 for line in lines:
                     timing.fail(f"{kind}: {line.strip()}")
@@ -159,7 +200,11 @@ def parse_output(corner, text, returncode=0):
             elif kind == "annotation":
                 pins = read_annotation(lines)
             elif kind == "floating":
-                timing.floating = [line.strip() for line in lines]
+                for line in lines:
+                    if len(line.split()) == 1:
+                        timing.floating.append(line.strip())
+                    else:
+                        timing.fail(f"floating: line not parsed: {line!r}")
             elif kind in ("setup", "hold"):
                 delay = "max" if kind == "setup" else "min"
                 paths = read_paths(lines, delay, kind)
@@ -168,10 +213,7 @@ def parse_output(corner, text, returncode=0):
                 else:
                     timing.worst[kind] = min(paths, key=lambda path: path.slack)
             elif kind == "worst":
-                match = len(lines) == 1 and re.fullmatch(rf"worst slack {argument} (\S+)", lines[0].strip())
-                if not match:
-                    raise ValueError(f"worst {argument}: report not parsed")
-                worst_reported[argument] = float(match.group(1))
+                worst_reported[argument] = read_worst(lines, argument)
             elif kind == "through":
                 parts = argument.rsplit(" ", 2)
                 if len(parts) != 3 or parts[2] not in CHECKS:
@@ -187,13 +229,32 @@ def parse_output(corner, text, returncode=0):
         except ValueError as error:
             timing.fail(str(error))
 
+    # sections missing after a cut are left out, because the cut is the problem
+    stopped = sections[-1][0] != "end"
     for name in SINGLE_SECTIONS:
-        if seen.get(name, 0) != 1:
+        if seen.get(name, 0) > 1 or (seen.get(name, 0) == 0 and not stopped):
             timing.fail(f"{seen.get(name, 0)} {name} sections instead of one")
-    if sections[-1][0] != "end":
-        timing.fail("the output stops before its end")
+    if sections[-1][0] is None:
+        timing.fail("the output stops before its end, with no section")
+    elif stopped:
+        timing.fail(f"the output stops before its end, in section {sections[-1][0]!r}")
     if not timing.warnings:
         timing.fail("no Liberty file was read")
+
+    for role, expected in library_names(corner).items():
+        if role not in timing.libraries:
+            continue
+        path, names = timing.libraries[role]
+        if names != [expected]:
+            found = f"library {', '.join(names)}" if names else "no library"
+            timing.fail(f"{path}: {found} where the {role} Liberty of corner {corner} is {expected}")
+
+    linked = set(timing.stilt_cells.values())
+    if seen.get("instances") and not linked:
+        timing.fail("the netlist holds no STILT cell")
+    for cell in dict.fromkeys(cells):
+        if seen.get("instances") and cell not in linked:
+            timing.fail(f"{cell}: no instance in the netlist")
 
     if pins is not None:
         floating = set(timing.floating)
@@ -213,8 +274,7 @@ def parse_output(corner, text, returncode=0):
         reported = worst_reported.get(delay)
         if path is None or reported is None:
             continue
-        # the path report gives four significant digits, report_worst_slack four decimals
-        if abs(path.slack - reported) > 1e-3 * abs(reported) + 1e-4:
+        if not slacks_agree(path.slack, reported):
             timing.fail(f"worst {check} slack {path.slack:.4f} ns in the path report, "
                         f"{reported:.4f} ns from report_worst_slack")
 
@@ -263,7 +323,7 @@ def top_module(netlist):
 
 
 def liberty_files(corner, kit_dir, lib_dir):
-    return Path(kit_dir) / CORNERS[corner], Path(lib_dir) / f"stilt_{corner}.lib"
+    return Path(kit_dir) / f"{CORNERS[corner]}.lib", Path(lib_dir) / f"stilt_{corner}.lib"
 
 
 def check_inputs(paths):
@@ -272,7 +332,7 @@ def check_inputs(paths):
         raise TimingError(f"no such file: {', '.join(missing)}")
 
 
-def run_corner(corner, files, sta, run_dir):
+def run_corner(corner, files, sta, run_dir, cells=()):
     kit, stilt = liberty_files(corner, files["kit_dir"], files["lib_dir"])
     environment = dict(os.environ, STA_CORNER=corner, STA_STILT_LIBERTY=str(stilt), STA_KIT_LIBERTY=str(kit),
                        STA_NETLIST=str(files["netlist"]), STA_TOP=files["top"], STA_SDC=str(files["sdc"]),
@@ -285,7 +345,7 @@ def run_corner(corner, files, sta, run_dir):
         timing.fail(f"sta did not end within {STA_TIMEOUT_S} s")
         return timing
     (Path(run_dir) / f"{corner}.log").write_text(done.stdout + done.stderr)
-    timing = parse_output(corner, done.stdout, done.returncode)
+    timing = parse_output(corner, done.stdout, done.returncode, cells)
     for line in done.stderr.splitlines():
         if line.strip():
             timing.fail(f"sta: {line.strip()}")
@@ -347,8 +407,13 @@ def write_report(path, command, top, inputs, version, run_dir, timings, problems
     if problems:
         lines += ["The run failed for the reasons listed under Failures.", ""]
     else:
-        lines += ["The run passed: every cell is linked to a Liberty cell, every connected net has parasitics,",
-                  "check_setup finds nothing unconstrained and no slack is negative.", ""]
+        lines += ["The run passed, so at both corners:", "",
+                  "- each Liberty file holds the library of its corner, and OpenSTA read it and the netlist",
+                  "  without a warning",
+                  "- every instance is linked to a Liberty cell, and each STILT cell named by ``--cells`` has an",
+                  "  instance",
+                  "- every connected net has parasitics, and check_setup finds nothing unconstrained",
+                  "- every slack is a finite number and none is negative", ""]
     lines += [f"This file is written by {literal('make block-sta')} and is not edited by hand. Its run was::", "",
               f"   {command}", ""]
     lines += simple_table(["input", "sha256"], [[literal(shown(name)), digest[:16]] for name, digest in inputs])
@@ -420,6 +485,8 @@ def main(argv=None):
     parser.add_argument("--sdc", required=True, help="constraints (6_final.sdc)")
     parser.add_argument("--spef", required=True, help="parasitics (6_final.spef)")
     parser.add_argument("--top", help="top module (default: the only module of the netlist)")
+    parser.add_argument("--cells", nargs="+", default=[], metavar="CELL",
+                        help="STILT cells that must have an instance in the netlist")
     parser.add_argument("--kit-lib-dir", default=str(pdk_root / KIT_LIBERTY_DIR), help="kit standard-cell Liberty")
     parser.add_argument("--lib-dir", default="lib", help="folder of stilt_CORNER.lib")
     parser.add_argument("--script", default=str(SCRIPT), help="OpenSTA script")
@@ -446,7 +513,7 @@ def main(argv=None):
         version = sta_version(sta)
         Path(args.run_dir).mkdir(parents=True, exist_ok=True)
         for corner in CORNERS:
-            timing = run_corner(corner, files, sta, args.run_dir)
+            timing = run_corner(corner, files, sta, args.run_dir, args.cells)
             timings.append(timing)
             problems += [f"{corner}: {problem}" for problem in timing.problems]
     except TimingError as error:
