@@ -94,7 +94,7 @@ block:
 	  --netlist block/stilt_block.v --config block/config.mk $(BLOCK_STRIPES:%=--stripe %) -o $(BLOCK_FIXED))
 	@$(call timed,block,$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 	  WORK_HOME=$(BLOCK_WORK) > $(BLOCK_WORK)/flow.log 2>&1; \
-	  $(PYTHON) -m stilt.block.judge --work $(BLOCK_WORK) --out build/block --fixed $(BLOCK_FIXED) --flow-status $$?)
+	  $(PYTHON) -m stilt.block.judge $(CELLS) --work $(BLOCK_WORK) --out build/block --fixed $(BLOCK_FIXED) --flow-status $$?)
 
 block-wells:
 	@$(call timed,block-wells,$(PYTHON) -m stilt.wells build/block/6_final.gds)

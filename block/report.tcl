@@ -70,6 +70,16 @@ foreach net [$block getNets] {
   }
 }
 
+# signal nets: terminals and the entries of the routed wire, 0 for a net without one
+foreach net [$block getNets] {
+  if { [$net getSigType] in {POWER GROUND} } {
+    continue
+  }
+  set terminals [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  set wire [$net getWire]
+  puts $out "signal [$net getName] $terminals [expr {$wire eq "NULL" ? 0 : [$wire count]}]"
+}
+
 # power pins on the upper layers, moved into the block's coordinates
 proc placed { transform box } {
   set offset [$transform getOffset]

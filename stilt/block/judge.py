@@ -8,7 +8,10 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
+
 from stilt.block.place import PlaceError, nm, read_plan
+from stilt.layers import layer_index
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT_SCRIPT = ROOT / "block" / "report.tcl"
@@ -16,10 +19,10 @@ REPORT_SCRIPT = ROOT / "block" / "report.tcl"
 DESIGN = "stilt_block"
 PLATFORM = "ihp-sg13g2"
 VARIANT = "base"
-STILT_CELLS = ("iso_and_x1", "lsdn_x1", "lsup_ccm_x1", "lsup_xc_x1")
 
-RESULTS = ("6_final.odb", "6_final.gds", "6_final.v", "6_final.sdc")
-PARASITICS = "6_final.spef"
+ODB = "6_final.odb"
+GDS = "6_final.gds"
+RESULTS = (ODB, GDS, "6_final.v", "6_final.sdc", "6_final.spef")
 BLOCK_REPORT = "block.rpt"
 ROUTE_LOG = "5_2_route.log"
 ROUTE_REPORT = "5_route_drc.rpt"
@@ -29,11 +32,18 @@ SUPPLY = "VDDH"
 STRAP_LAYER = "Metal3"
 STACK_CUT = "Via1"
 FIXED = "FIRM"    # OpenDB's name for DEF's FIXED
+PLACED = ("PLACED", "FIRM", "LOCKED", "COVER")
+FILL = "CORE_SPACER"
+LISTED = 5
 # rails of a double-height cell, as a fraction of its height, by net
 RAILS = {"VSS": (("bottom", 0.0), ("top", 1.0)), "VDD": (("middle", 0.5),)}
 
 COUNT = re.compile(r"Number of violations = (\d+)\.?\s*$")
 ITERATION = re.compile(r"Start (\d+)(?:st|nd|rd|th) [a-z ]*iteration")
+COMPLETE = "[INFO DRT-0198] Complete detail routing."
+ANTENNA_MESSAGES = ("ANT-0001", "ANT-0002")
+ANTENNA_LINE = re.compile(r"\b(ANT-000[12])\b")
+ANTENNA = re.compile(r"^\[INFO (ANT-000[12])\] Found (\d+) (?:pin|net) violations\.\s*$")
 ERROR = re.compile(r"^\[ERROR [A-Z]+-\d+\]|^Error:")
 ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec")
 TOLERANCE = 0.0005
@@ -59,6 +69,7 @@ class Folders:
 class Routing:
     iterations: list = field(default_factory=list)   # (iteration, violations)
     final: int | None = None
+    antennas: dict = field(default_factory=dict)    # message -> violations of the last check
     problems: list = field(default_factory=list)
 
 
@@ -73,6 +84,7 @@ class Report:
     shapes: list = field(default_factory=list)       # (net, layer, box)
     cuts: list = field(default_factory=list)         # (net, layer, box)
     pins: list = field(default_factory=list)         # (instance, master, pin, net, layer, box)
+    signals: list = field(default_factory=list)      # (net, terminals, wire entries)
 
 
 def read_text(path, what):
@@ -99,6 +111,30 @@ def route_counts(text, where):
         if not found:
             raise BlockError(f"{where}:{number}: unreadable violation count: {line.strip()}")
         counts.append((iteration, int(found.group(1))))
+    return counts
+
+
+def completed(text):
+    """Whether DRT-0198 follows the last iteration's count, with no iteration started after it."""
+    last = None
+    for line in text.splitlines():
+        if ITERATION.search(line) or "Number of violations" in line:
+            last = "iteration"
+        elif COMPLETE in line and last is not None:
+            last = "complete"
+    return last == "complete"
+
+
+def antenna_counts(text, where):
+    """The violations of the last ANT-0001 and ANT-0002 lines of the log."""
+    counts = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not ANTENNA_LINE.search(line):
+            continue
+        found = ANTENNA.search(line.strip())
+        if not found:
+            raise BlockError(f"{where}:{number}: unreadable antenna count: {line.strip()}")
+        counts[found.group(1)] = int(found.group(2))
     return counts
 
 
@@ -130,6 +166,21 @@ def check_routing(log, report):
     routing.final = routing.iterations[-1][1]
     if routing.final:
         routing.problems.append(f"{log}: {routing.final} routing violations left after detailed routing")
+    if not completed(text):
+        routing.problems.append(f"{log}: detailed routing did not complete, no '{COMPLETE}' after its last "
+                                f"iteration")
+
+    try:
+        routing.antennas = antenna_counts(text, log)
+    except BlockError as error:
+        routing.problems.append(str(error))
+    else:
+        for message in ANTENNA_MESSAGES:
+            if message not in routing.antennas:
+                routing.problems.append(f"{log}: no {message} antenna count")
+            elif routing.antennas[message]:
+                routing.problems.append(f"{log}: {message} found {routing.antennas[message]} antenna "
+                                        f"violations in the last check")
 
     try:
         listed = report_violations(read_text(report, "the detailed routing report"))
@@ -183,6 +234,10 @@ def read_report(path):
                 report.cuts.append((words[1], words[2], box(words[3:7])))
             elif kind == "pin":
                 report.pins.append((words[1], words[2], words[3], words[4], words[5], box(words[6:10])))
+            elif kind == "signal":
+                if len(words) != 4:
+                    raise ValueError(words)
+                report.signals.append((words[1], int(words[2]), int(words[3])))
             else:
                 raise ValueError(kind)
         except (IndexError, ValueError):
@@ -223,6 +278,66 @@ def covers(stripe, strap):
     same_line = abs((stripe[1] + stripe[3]) - (strap[1] + strap[3])) / 2 <= TOLERANCE
     return (same_line and stripe[3] - stripe[1] >= strap[3] - strap[1] - TOLERANCE
             and stripe[0] <= strap[0] + TOLERANCE and stripe[2] >= strap[2] - TOLERANCE)
+
+
+def straps(report, net=SUPPLY, layer=STRAP_LAYER):
+    return [(instance, master, strap) for instance, master, pin, _, on, strap in report.pins
+            if pin == net and on == layer]
+
+
+def check_gds(path, report, design=DESIGN, net=SUPPLY, layer=STRAP_LAYER):
+    """The GDS opens, its only top cell is the design, and Metal3 of that cell covers each supply strap."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        return [f"{path}: unreadable GDS: {error}"]
+    tops = sorted(cell.name for cell in layout.top_cells())
+    if tops != [design]:
+        return [f"{path}: top cell {', '.join(tops) or 'none'}, not {design}"]
+    wanted = straps(report, net, layer)
+    if not wanted:
+        return [f"{path}: no {net} strap on {layer} in the block report to look for"]
+
+    # only the top cell's own shapes count, because every strap is drawn on Metal3 in its cell
+    top = layout.cell(design)
+    metal = db.Region(top.shapes(layer_index(layout, layer)))
+    problems = []
+    for instance, master, strap in wanted:
+        area = db.Region(db.DBox(*strap).to_itype(layout.dbu))
+        if not (area - metal).is_empty():
+            problems.append(f"{path}: {instance} ({master}): {net} strap from x = {strap[0]:.3f} to "
+                            f"{strap[2]:.3f} um at y = {(strap[1] + strap[3]) / 2:.3f} um is not covered by "
+                            f"{layer} of {design}")
+    return problems
+
+
+# the routed database
+
+def check_database(report, design=DESIGN):
+    """The final database holds the design, a wire on every signal net of two or more terminals, and
+    placed fill."""
+    problems = []
+    if report.design != design:
+        problems.append(f"the final database holds {report.design or 'no design'}, not {design}")
+
+    routable = [name for name, terminals, _ in report.signals if terminals > 1]
+    unrouted = [name for name, terminals, entries in report.signals if terminals > 1 and entries == 0]
+    if not routable:
+        problems.append("no signal net of two or more terminals in the final database")
+    elif unrouted:
+        listed = ", ".join(unrouted[:LISTED]) + (", ..." if len(unrouted) > LISTED else "")
+        problems.append(f"{len(unrouted)} of {len(routable)} signal nets have no wire in the final database: "
+                        f"{listed}")
+
+    if not any(kind == FILL and status in PLACED for _, _, kind, *_, status in report.instances):
+        problems.append(f"no placed fill instance ({FILL}) in the final database")
+    return problems
+
+
+def check_cells(report, cells):
+    used = {master for _, master, *_ in report.instances}
+    return [f"{cell}: no instance in the final database" for cell in cells if cell not in used]
 
 
 # rail stacks over the fixed instances
@@ -269,11 +384,11 @@ def check_stacks(report, plan):
 
 # results
 
-def collect(folders, out, work):
-    """Copies the final results; the parasitics are kept when the flow wrote them."""
+def collect(folders, out):
+    """Copies the final results of the run's own results folder and lists those missing."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    for name in RESULTS + (PARASITICS, BLOCK_REPORT):
+    for name in RESULTS + (BLOCK_REPORT,):
         (out / name).unlink(missing_ok=True)
     problems = []
     for name in RESULTS:
@@ -282,14 +397,7 @@ def collect(folders, out, work):
             shutil.copy2(source, out / name)
         else:
             problems.append(f"{source}: missing")
-
-    parasitics = folders.results / PARASITICS
-    if not parasitics.is_file():
-        found = sorted(Path(work).rglob("*.spef"))
-        parasitics = found[0] if found else None
-    if parasitics is not None:
-        shutil.copy2(parasitics, out / PARASITICS)
-    return problems, parasitics
+    return problems
 
 
 def write_report(odb, path, openroad="openroad"):
@@ -331,7 +439,7 @@ def stage_times(logs):
     return times
 
 
-def summary(report):
+def summary(report, cells):
     lines = []
     width = report.die[2] - report.die[0]
     height = report.die[3] - report.die[1]
@@ -339,7 +447,7 @@ def summary(report):
                  f"{report.core[3] - report.core[1]:.2f} um at ({report.core[0]:.2f}, {report.core[1]:.2f})")
 
     masters = Counter(master for _, master, *_ in report.instances)
-    stilt = {name: count for name, count in masters.items() if name in STILT_CELLS}
+    stilt = {name: count for name, count in masters.items() if name in cells}
     filler = {name: count for name, count in masters.items()
               if name.startswith(("sg13g2_fill", "sg13g2_decap"))}
     logic = {name: count for name, count in masters.items() if name not in stilt and name not in filler}
@@ -348,14 +456,12 @@ def summary(report):
     for title, group in (("STILT", stilt), ("kit logic", logic), ("kit fill", filler)):
         listed = ", ".join(f"{name} {count}" for name, count in sorted(group.items()))
         lines.append(f"  {title}: {listed or 'none'}")
-    missing = [name for name in STILT_CELLS if name not in stilt]
-    if missing:
-        lines.append(f"  not used: {', '.join(missing)}")
     return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="judge an ORFS run of the routed block")
+    parser.add_argument("cells", nargs="*", help="drawn cells of the library, each placed in the block")
     parser.add_argument("--work", required=True, help="ORFS WORK_HOME of the run")
     parser.add_argument("--out", required=True, help="folder for the final results")
     parser.add_argument("--fixed", required=True, help="instances fixed under the stripes, from stilt.block.place")
@@ -364,6 +470,8 @@ def main(argv=None):
     parser.add_argument("--platform", default=PLATFORM)
     parser.add_argument("--openroad", default="openroad")
     arguments = parser.parse_args(argv)
+    if not arguments.cells:
+        parser.error("no drawn cells named")
 
     folders = Folders.of(arguments.work, arguments.platform, arguments.design)
     out = Path(arguments.out)
@@ -385,14 +493,16 @@ def main(argv=None):
     if routing.iterations:
         counts = ", ".join(f"{iteration}: {count}" for iteration, count in routing.iterations)
         print(f"block: detailed routing violations after each iteration: {counts}")
+    if routing.antennas:
+        counts = ", ".join(f"{message} {count}" for message, count in sorted(routing.antennas.items()))
+        print(f"block: antenna violations in the last check: {counts}")
     problems += routing.problems
     problems += check_pdn(folders.logs / PDN_LOG)
 
-    copied, parasitics = collect(folders, out, arguments.work)
+    copied = collect(folders, out)
     problems += copied
-    print(f"block: parasitics {'from ' + str(parasitics) if parasitics else 'not written by the flow'}")
 
-    odb = out / RESULTS[0]
+    odb = out / ODB
     if odb.is_file():
         try:
             write_report(odb, out / BLOCK_REPORT, arguments.openroad)
@@ -400,9 +510,12 @@ def main(argv=None):
         except BlockError as error:
             problems.append(str(error))
         else:
-            for line in summary(report):
+            for line in summary(report, arguments.cells):
                 print(f"block: {line}")
+            problems += check_database(report, arguments.design)
+            problems += check_cells(report, arguments.cells)
             problems += check_supply(report)
+            problems += check_gds(out / GDS, report, arguments.design)
             if plan is not None:
                 stacks, lines = check_stacks(report, plan)
                 for line in lines:

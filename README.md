@@ -85,9 +85,17 @@ an orientation that its row does not allow.
 
 `make block` fails on any of these:
 
-- a routing violation left after detailed routing
+- a routing violation left after detailed routing, where the count is that of the last iteration
+- a route log whose last iteration is not followed by DRT-0198 (complete detail routing), or whose
+  last ANT-0001 or ANT-0002 line is missing or reports a violation
 - PDN-0200 or PDN-0213 in the power grid log
-- a VDDH strap that no Metal3 stripe covers
+- a result missing from the run's own results folder, the SPEF included
+- a cell of `CELLS` without an instance in the final database
+- a final database of another design, with a signal net of two or more terminals that has no wire,
+  or without placed fill
+- a VDDH strap that no Metal3 stripe covers in the final database, or a VDDH pin on another net
+- a final GDS that KLayout cannot read, whose top cell is not `stilt_block`, or in which the
+  top cell's own Metal3 does not cover each VDDH strap
 - a fixed instance that is missing, moved or no longer fixed
 - a rail of a fixed instance without a Via1 of the stripe's net, where the rails are VSS at the
   cell's bottom and top edges and VDD in its middle
