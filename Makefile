@@ -121,7 +121,7 @@ block-sta:
 .PHONY: pin-access
 pin-access:
 	@$(call timed,pin-access,$(PYTHON) -m stilt.block.pinaccess $(CELLS) --lef-dir build/lef \
-	  --config block/config.mk --tracks block/tracks.tcl --out build/pin-access)
+	  --config block/config.mk --tracks block/tracks.tcl --flow-home=$(FLOW_HOME) --out build/pin-access)
 
 clean:
 	rm -rf build

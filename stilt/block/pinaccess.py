@@ -10,225 +10,22 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 SITE = "CoreSiteDH"
+CLASS = "CORE"
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
 SUPPLY_USES = ("POWER", "GROUND")
 SCRIPT = Path(__file__).with_name("pinaccess.tcl")
 # MIN_ROUTING_LAYER and MAX_ROUTING_LAYER of the ORFS platform, unless the block sets its own
 ROUTING_LAYERS = ("Metal2", "Metal5")
 RUN_LIMIT_S = 600
-RESULT = re.compile(r"^pinaccess: (\S+) (\S+) (\d+|none)(?: (\S+))?$")
+MASTER = re.compile(r"^pinaccess: master (\S+) (\S+) (\d+) (\d+) (\d+)$")
+MASTER_SITE = re.compile(r"^pinaccess: site (\S+) (\d+) (\d+)$")
+PIN = re.compile(r"^pinaccess: pin (\S+) (\S+) (\d+)$")
+RESULT = re.compile(r"^pinaccess: (R0|MX|MY|R180) (\S+) (?:(\d+)|none (DRT-\d+)((?: \S+)*))$")
 ASSIGNMENT = re.compile(r"^(?:export\s+)?([A-Za-z_][A-Za-z0-9_]*)\s*(\?=|:=|\+=|=)\s*(.*)$")
-TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
 
 
 class PinAccessError(Exception):
     pass
-
-
-# LEF reading
-
-@dataclass
-class Macro:
-    name: str
-    width: float
-    height: float
-    site: str
-    pins: dict = field(default_factory=dict)
-
-    @property
-    def signal_pins(self):
-        return [pin for pin, use in self.pins.items() if use not in SUPPLY_USES]
-
-
-class LefReader:
-    def __init__(self, path):
-        self.path = path
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise PinAccessError(f"{path}: {error.strerror}") from None
-        self.tokens = []
-        for number, line in enumerate(text.splitlines(), 1):
-            for match in TOKEN.finditer(line.split("#", 1)[0]):
-                self.tokens.append((match.group(), number))
-        self.position = 0
-        self.sites = {}
-        self.macros = {}
-
-    def fail(self, message):
-        number = self.tokens[min(self.position, len(self.tokens) - 1)][1] if self.tokens else 1
-        raise PinAccessError(f"{self.path}:{number}: {message}")
-
-    def next(self):
-        if self.position >= len(self.tokens):
-            self.fail("file ends before END LIBRARY")
-        token = self.tokens[self.position][0]
-        self.position += 1
-        return token
-
-    def statement(self, first):
-        words = [first]
-        while True:
-            token = self.next()
-            if token == ";":
-                return words
-            words.append(token)
-
-    def end(self, name=None):
-        token = self.next()
-        if name is not None and token != name:
-            self.fail(f"END {token} closes {name}")
-
-    def number(self, text):
-        try:
-            return float(text)
-        except ValueError:
-            self.fail(f"{text!r} is not a number")
-
-    def size(self, words):
-        if len(words) != 4 or words[2] != "BY":
-            self.fail("SIZE is not of the form SIZE w BY h")
-        width, height = self.number(words[1]), self.number(words[3])
-        if width <= 0 or height <= 0:
-            self.fail("SIZE is not positive")
-        return width, height
-
-    def read(self):
-        while True:
-            token = self.next()
-            if token == "END":
-                self.end("LIBRARY")
-                break
-            if token == "SITE":
-                self.read_site(self.next())
-            elif token == "MACRO":
-                self.read_macro(self.next())
-            elif token in ("UNITS", "PROPERTYDEFINITIONS"):
-                self.read_until_end(token)
-            else:
-                self.statement(token)
-        if self.position != len(self.tokens):
-            self.fail("text after END LIBRARY")
-        return self
-
-    def read_until_end(self, name):
-        while True:
-            token = self.next()
-            if token == "END":
-                self.end(name)
-                return
-            self.statement(token)
-
-    def read_site(self, name):
-        size = None
-        while True:
-            token = self.next()
-            if token == "END":
-                self.end(name)
-                break
-            words = self.statement(token)
-            if token == "SIZE":
-                size = self.size(words)
-        if size is None:
-            self.fail(f"site {name} has no SIZE")
-        self.sites[name] = size
-
-    def read_macro(self, name):
-        size = None
-        site = None
-        pins = {}
-        while True:
-            token = self.next()
-            if token == "END":
-                self.end(name)
-                break
-            if token == "PIN":
-                pin = self.next()
-                if pin in pins:
-                    self.fail(f"pin {pin} of {name} is defined twice")
-                pins[pin] = self.read_pin(pin)
-            elif token == "OBS":
-                self.read_geometry()
-            else:
-                words = self.statement(token)
-                if token == "SIZE":
-                    size = self.size(words)
-                elif token == "SITE":
-                    site = words[1] if len(words) == 2 else self.fail("SITE takes one name")
-        if size is None:
-            self.fail(f"macro {name} has no SIZE")
-        if not pins:
-            self.fail(f"macro {name} has no pins")
-        self.macros[name] = Macro(name, size[0], size[1], site, pins)
-
-    def read_pin(self, name):
-        use = "SIGNAL"
-        ports = 0
-        while True:
-            token = self.next()
-            if token == "END":
-                self.end(name)
-                break
-            if token == "PORT":
-                ports += self.read_geometry()
-            else:
-                words = self.statement(token)
-                if token == "USE":
-                    use = words[1] if len(words) == 2 else self.fail("USE takes one value")
-        if not ports:
-            self.fail(f"pin {name} has no port shape")
-        return use
-
-    def read_geometry(self):
-        layer = None
-        shapes = 0
-        while True:
-            token = self.next()
-            if token == "END":
-                return shapes
-            words = self.statement(token)
-            if token == "LAYER":
-                layer = words[1] if len(words) >= 2 else self.fail("LAYER takes a name")
-            elif token in ("RECT", "POLYGON"):
-                if layer is None:
-                    self.fail(f"{token} before any LAYER")
-                values = words[3:] if words[1:2] == ["MASK"] else words[1:]
-                if token == "RECT":
-                    wrong = len(values) != 4
-                else:
-                    wrong = len(values) < 6 or len(values) % 2 == 1
-                if wrong:
-                    self.fail(f"{token} has {len(values)} coordinates")
-                for value in values:
-                    self.number(value)
-                shapes += 1
-            elif token == "VIA":
-                shapes += 1
-
-
-def read_lef(path):
-    return LefReader(path).read()
-
-
-def read_site(path):
-    lef = read_lef(path)
-    if SITE not in lef.sites:
-        raise PinAccessError(f"{path}: no SITE {SITE}")
-    return lef.sites[SITE]
-
-
-def read_macro(path, cell, site):
-    lef = read_lef(path)
-    if cell not in lef.macros:
-        raise PinAccessError(f"{path}: no MACRO {cell}")
-    macro = lef.macros[cell]
-    if macro.site != SITE:
-        raise PinAccessError(f"{path}: {cell} is on site {macro.site}, not {SITE}")
-    if abs(macro.height - site[1]) > 1e-6:
-        raise PinAccessError(f"{path}: {cell} is {macro.height} um high, the site {site[1]} um")
-    if not macro.signal_pins:
-        raise PinAccessError(f"{path}: {cell} has no signal pin")
-    return macro
 
 
 # block settings
@@ -298,12 +95,13 @@ def read_block(path):
     return Block(die, core, routing, via_in_pin)
 
 
-def kit_lefs(kit=KIT):
-    # the block is run by ORFS, which reads the platform's copies of the kit's LEF
-    if os.environ.get("FLOW_HOME"):
-        folder = Path(os.environ["FLOW_HOME"]) / "platforms" / kit / "lef"
-    else:
-        folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit / "libs.ref" / "sg13g2_stdcell" / "lef"
+def kit_lefs(flow_home, kit=KIT):
+    # the block is routed by ORFS, whose platform LEF differs from the kit's own tech LEF in the
+    # Metal2 wire extension, the TopMetal1 pitch and the via rules, so no other LEF will do
+    if not flow_home:
+        raise PinAccessError("FLOW_HOME is not set: the check reads the tech and cell LEF of the "
+                             f"ORFS platform {kit} (give --flow-home or set FLOW_HOME)")
+    folder = Path(flow_home) / "platforms" / kit / "lef"
     lefs = [folder / "sg13g2_tech.lef", folder / "sg13g2_stdcell.lef"]
     for path in lefs:
         if not path.is_file():
@@ -312,6 +110,26 @@ def kit_lefs(kit=KIT):
 
 
 # one OpenROAD run per cell
+
+@dataclass
+class Master:
+    name: str
+    kind: str
+    width: int
+    height: int
+    dbu: int
+    site: str = None
+    site_width: int = 0
+    site_height: int = 0
+    pins: dict = field(default_factory=dict)
+
+    @property
+    def signal_pins(self):
+        return [pin for pin, (use, _) in self.pins.items() if use not in SUPPLY_USES]
+
+    def microns(self, value):
+        return f"{value / self.dbu:g}"
+
 
 @dataclass
 class CellResult:
@@ -350,8 +168,37 @@ def write_script(folder, cell, lefs, tracks, block):
     return script
 
 
-def judge(cell, macro, output, returncode, log):
+def master_problems(cell, master, log):
+    problems = []
+    if master.name != cell:
+        problems.append(f"openroad reports master {master.name}, not {cell}, see {log}")
+    if master.kind != CLASS:
+        problems.append(f"{cell} is of class {master.kind}, not {CLASS}, "
+                        "so the router makes no access pattern for it")
+    if master.site != SITE:
+        problems.append(f"{cell} is on site {master.site}, not {SITE}")
+    if master.height != master.site_height:
+        problems.append(f"{cell} is {master.microns(master.height)} um high, the site "
+                        f"{master.microns(master.site_height)} um")
+    if master.site_width <= 0:
+        problems.append(f"site {master.site} has a width of {master.site_width}, see {log}")
+    elif master.width <= 0:
+        problems.append(f"{cell} has a width of {master.microns(master.width)} um")
+    elif master.width % master.site_width:
+        problems.append(f"{cell} is {master.microns(master.width)} um wide, "
+                        f"{master.width / master.site_width:g} sites of {master.microns(master.site_width)} um, "
+                        "not a whole number")
+    if not master.signal_pins:
+        problems.append(f"{cell} has no signal pin")
+    for pin in master.signal_pins:
+        if master.pins[pin][1] == 0:
+            problems.append(f"{cell} pin {pin} has no shape")
+    return problems
+
+
+def judge(cell, output, returncode, log):
     result = CellResult(cell)
+    master = None
     found = {}
     done = False
     for line in output.splitlines():
@@ -363,42 +210,84 @@ def judge(cell, macro, output, returncode, log):
         if line.startswith("pinaccess: error "):
             result.problems.append(line[len("pinaccess: error "):])
             continue
+
+        match = MASTER.match(line)
+        if match:
+            if master is not None:
+                result.problems.append(f"master reported twice in {log}")
+            name, kind, width, height, dbu = match.groups()
+            master = Master(name, kind, int(width), int(height), int(dbu))
+            continue
+        match = MASTER_SITE.match(line)
+        if match:
+            if master is None or master.site is not None:
+                result.problems.append(f"site line out of place in {log}")
+            else:
+                master.site, master.site_width, master.site_height = match[1], int(match[2]), int(match[3])
+            continue
+        match = PIN.match(line)
+        if match:
+            if master is None or match[1] in master.pins:
+                result.problems.append(f"pin line {line!r} out of place or repeated in {log}")
+            else:
+                master.pins[match[1]] = (match[2], int(match[3]))
+            continue
+
         match = RESULT.match(line)
-        if not match:
+        if not match or (match[5] and match[4] != "DRT-0087"):
             result.problems.append(f"unparsed line {line!r} in {log}")
             continue
-        orientation, pin, count, code = match.groups()
+        orientation, pin, count, code, others = match.groups()
         if (orientation, pin) in found:
             result.problems.append(f"{orientation} {pin} reported twice in {log}")
-        found[(orientation, pin)] = (count, code)
+        found[(orientation, pin)] = (count, code, (others or "").split())
 
     if returncode != 0:
         result.problems.append(f"openroad exited with status {returncode}, see {log}")
     elif not done:
         result.problems.append(f"openroad printed no end line, see {log}")
-    expected = {(orientation, pin) for orientation in ORIENTATIONS for pin in macro.signal_pins}
+    if master is None:
+        if not result.problems:
+            result.problems.append(f"openroad printed no master of {cell}, see {log}")
+        return result
+    if master.dbu == 0:
+        result.problems.append(f"openroad reports 0 database units per micron, see {log}")
+        return result
+    expected = {(orientation, pin) for orientation in ORIENTATIONS for pin in master.signal_pins}
     for orientation, pin in sorted(set(found) - expected):
-        result.problems.append(f"{orientation} {pin} is not a signal pin of the LEF, see {log}")
-    if result.problems:
+        result.problems.append(f"{orientation} {pin} is not a signal pin of the master, see {log}")
+    stopped = bool(result.problems)
+    if master.site is not None:
+        result.problems.extend(master_problems(cell, master, log))
+    elif not stopped:
+        result.problems.append(f"openroad printed no site of {cell}, see {log}")
+    if stopped:
         return result
 
+    clean = []
     for orientation in ORIENTATIONS:
-        missing = [pin for pin in macro.signal_pins if (orientation, pin) not in found]
+        missing = [pin for pin in master.signal_pins if (orientation, pin) not in found]
         for pin in missing:
             result.problems.append(f"no result for {orientation} {pin}, see {log}")
         failures = len(result.failures)
-        for pin in macro.signal_pins:
-            count, code = found.get((orientation, pin), ("", None))
-            if count == "none":
+        for pin in master.signal_pins:
+            count, code, others = found.get((orientation, pin), ("", None, []))
+            if code == "DRT-0087":
+                beside = f" with {' '.join(others)}" if others else ""
+                result.failures.append(f"{cell} {orientation} {pin}: "
+                                       f"access points but no access pattern{beside} ({code})")
+            elif code:
                 result.failures.append(f"{cell} {orientation} {pin}: no access point ({code})")
             elif count == "0":
                 result.failures.append(f"{cell} {orientation} {pin}: no preferred access point")
         if not missing and len(result.failures) == failures:
-            result.passed.append(f"{cell} {orientation}: pass, {' '.join(macro.signal_pins)}")
+            clean.append(orientation)
+    if not result.problems:
+        result.passed = [f"{cell} {orientation}: pass, {' '.join(master.signal_pins)}" for orientation in clean]
     return result
 
 
-def run_cell(cell, macro, lefs, tracks, block, out, openroad):
+def run_cell(cell, lefs, tracks, block, out, openroad):
     folder = Path(out) / cell
     folder.mkdir(parents=True)
     log = folder / "openroad.log"
@@ -415,33 +304,34 @@ def run_cell(cell, macro, lefs, tracks, block, out, openroad):
     except OSError as error:
         return CellResult(cell, problems=[f"{openroad}: {error.strerror}"])
     log.write_text(run.stdout + run.stderr)
-    return judge(cell, macro, run.stdout, run.returncode, log)
+    return judge(cell, run.stdout, run.returncode, log)
 
 
-def check(cells, lef_dir, config, tracks, out, openroad="openroad", jobs=3):
+def check(cells, lef_dir, config, tracks, out, openroad="openroad", jobs=3, flow_home=None):
     tool = shutil.which(openroad)
     if tool is None:
         raise PinAccessError(f"{openroad}: not found")
     if not Path(tracks).is_file():
         raise PinAccessError(f"{tracks}: no such file")
     block = read_block(config)
-    kit = kit_lefs()
+    kit = kit_lefs(flow_home)
     site_lef = Path(lef_dir) / "stilt_site.lef"
-    site = read_site(site_lef)
+    if not site_lef.is_file():
+        raise PinAccessError(f"{site_lef}: no such file")
 
     results = {}
     runs = {}
     for cell in cells:
         shutil.rmtree(Path(out) / cell, ignore_errors=True)
         lef = Path(lef_dir) / f"{cell}.lef"
-        try:
-            runs[cell] = read_macro(lef, cell, site), [*kit, site_lef, lef]
-        except PinAccessError as error:
-            results[cell] = CellResult(cell, problems=[str(error)])
+        if lef.is_file():
+            runs[cell] = [*kit, site_lef, lef]
+        else:
+            results[cell] = CellResult(cell, problems=[f"{lef}: no such file"])
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {cell: pool.submit(run_cell, cell, macro, lefs, tracks, block, out, tool)
-                   for cell, (macro, lefs) in runs.items()}
+        futures = {cell: pool.submit(run_cell, cell, lefs, tracks, block, out, tool)
+                   for cell, lefs in runs.items()}
         for cell, future in futures.items():
             results[cell] = future.result()
     return [results[cell] for cell in cells]
@@ -454,13 +344,15 @@ def main(argv=None):
     parser.add_argument("--config", default="block/config.mk")
     parser.add_argument("--tracks", default="block/tracks.tcl")
     parser.add_argument("--out", default="build/pin-access")
+    parser.add_argument("--flow-home", default=os.environ.get("FLOW_HOME"),
+                        help="OpenROAD-flow-scripts, whose platform LEF is read (default $FLOW_HOME)")
     parser.add_argument("--openroad", default="openroad")
     parser.add_argument("--jobs", type=int, default=min(3, os.cpu_count() or 1))
     arguments = parser.parse_args(argv)
 
     try:
         results = check(arguments.cells, arguments.lef_dir, arguments.config, arguments.tracks,
-                        arguments.out, arguments.openroad, arguments.jobs)
+                        arguments.out, arguments.openroad, arguments.jobs, arguments.flow_home)
     except PinAccessError as error:
         print(f"pin-access: {error}", file=sys.stderr)
         return 1

@@ -25,11 +25,11 @@ foreach lef $pinaccess(lefs) {
   utl::teeStringBegin
   set status [catch {read_lef $lef} message]
   set log [utl::teeStringEnd]
-  if {$status} {
-    stop "$lef: $message"
-  }
   if {[regexp {\[(WARNING|ERROR) ODB-\d+\][^\n]*} $log problem]} {
     stop "$lef: $problem"
+  }
+  if {$status} {
+    stop "$lef: $message"
   }
 }
 
@@ -40,9 +40,16 @@ set master [$db findMaster $pinaccess(cell)]
 if {$master eq "NULL"} {
   stop "no macro $pinaccess(cell) in the LEF files read"
 }
+
+# the master as the database holds it, for the judge
+puts "pinaccess: master [$master getName] [$master getType] [$master getWidth] [$master getHeight] $dbu"
 set site [$master getSite]
-if {$site eq "NULL" || [$site getName] ne "CoreSiteDH"} {
-  stop "$pinaccess(cell) is not on site CoreSiteDH"
+if {$site eq "NULL"} {
+  stop "$pinaccess(cell) has no SITE"
+}
+puts "pinaccess: site [$site getName] [$site getWidth] [$site getHeight]"
+foreach mterm [$master getMTerms] {
+  puts "pinaccess: pin [$mterm getName] [$mterm getSigType] [llength [$mterm getMPins]]"
 }
 
 # die, core and one double-height row per orientation
@@ -66,6 +73,7 @@ if {$core_y1 + [llength $orientations] * $row_height > $core_y2} {
   stop "the core holds fewer than [llength $orientations] double-height rows"
 }
 set signal_iterms {}
+set queue [dict create]
 set index 0
 foreach orientation $orientations {
   set y [expr {$core_y1 + $index * $row_height}]
@@ -75,13 +83,15 @@ foreach orientation $orientations {
   $inst setOrient $orientation
   $inst setLocation $core_x1 $y
   $inst setPlacementStatus FIRM
+  dict set queue $orientation {}
   foreach iterm [$inst getITerms] {
     set mterm [$iterm getMTerm]
     if {[$mterm getSigType] in {POWER GROUND}} {
       continue
     }
-    $iterm connect [odb::dbNet_create $block "${orientation}_[$mterm getName]"]
+    odb::dbNet_create $block "${orientation}_[$mterm getName]"
     lappend signal_iterms $iterm
+    dict lappend queue $orientation $iterm
   }
   incr index
 }
@@ -95,43 +105,80 @@ if {[llength $pinaccess(via_in_pin)] == 2} {
   lappend arguments -via_in_pin_bottom_layer $bottom -via_in_pin_top_layer $top
 }
 
-# the router stops at the first pin of each instance that has no access point, so each named pin
-# is disconnected and pin access is run again until it passes
+# Each instance gets one more signal pin per round, and a round that fails disconnects the pin it
+# names. A pin without an access point stops the router at the first such pin of an instance, and
+# DRT-0087 names only the instance whose pins have access points that no via pattern joins, so
+# adding one pin at a time is what ties either message to a pin.
 set failed [dict create]
-set rounds [expr {[llength $signal_iterms] + 1}]
-set passed 0
-for {set round 1} {$round <= $rounds && !$passed} {incr round} {
+set kept [dict create]
+set trial [dict create]
+set rounds [expr {2 * [llength $signal_iterms] + 1}]
+set round 0
+while {1} {
+  incr round
+  if {$round > $rounds} {
+    stop "pin access still fails after $rounds rounds"
+  }
+  dict for {name iterms} $queue {
+    if {![dict exists $trial $name] && [llength $iterms]} {
+      set iterm [lindex $iterms 0]
+      dict set queue $name [lrange $iterms 1 end]
+      $iterm connect [$block findNet "${name}_[[$iterm getMTerm] getName]"]
+      dict set trial $name $iterm
+    }
+  }
+
   utl::teeStringBegin
   set status [catch {pin_access {*}$arguments} message]
   set log [utl::teeStringEnd]
   if {!$status} {
-    set passed 1
+    dict for {name iterm} $trial {
+      dict lappend kept $name [[$iterm getMTerm] getName]
+    }
+    set trial [dict create]
+    set waiting 0
+    dict for {name iterms} $queue {
+      incr waiting [llength $iterms]
+    }
+    if {!$waiting} {
+      break
+    }
     continue
   }
+
   set named 0
   foreach {code pattern} {
     DRT-0073 {\[ERROR DRT-0073\] No access point for ([^/\s]+)/(\S+) \(}
     DRT-0086 {\[ERROR DRT-0086\] Term ([^/\s]+)/(\S+) \(}
   } {
     foreach {- name term} [regexp -all -inline $pattern $log] {
-      set inst [$block findInst $name]
-      if {$inst eq "NULL"} {
+      if {![dict exists $trial $name]} {
         continue
       }
-      set iterm [$inst findITerm $term]
-      if {$iterm ne "NULL" && [$iterm getNet] ne "NULL"} {
+      set iterm [dict get $trial $name]
+      if {[[$iterm getMTerm] getName] eq $term} {
         $iterm disconnect
-        dict set failed $name $term $code
+        dict set failed $name $term [list $code]
+        dict unset trial $name
         incr named
       }
     }
   }
+  set pattern {\[WARNING DRT-0087\] No valid pattern for unique instance (\S+), master is }
+  foreach {- name} [regexp -all -inline $pattern $log] {
+    if {![dict exists $trial $name]} {
+      continue
+    }
+    set iterm [dict get $trial $name]
+    set others [expr {[dict exists $kept $name] ? [dict get $kept $name] : {}}]
+    $iterm disconnect
+    dict set failed $name [[$iterm getMTerm] getName] [list DRT-0087 {*}$others]
+    dict unset trial $name
+    incr named
+  }
   if {!$named} {
     stop "pin_access failed without naming a new pin: $message"
   }
-}
-if {!$passed} {
-  stop "pin access still fails after $rounds rounds"
 }
 
 # results

@@ -98,7 +98,13 @@ The block's static IR drop at `PWR_NETS_VOLTAGES` is in ORFS's final report
 VDDH and 0.63 mV on VSS.
 
 `make pin-access` places every cell in R0, MX, MY and R180 on the block's rows, tracks and core
-origin, runs the detailed router's pin access, and fails a cell whose signal pin has no access point.
+origin and runs the detailed router's pin access. OpenROAD reads the platform's LEF under
+`$FLOW_HOME`, as the block does, and the check stops if `FLOW_HOME` is not set. The cell and its pins
+are taken from OpenROAD's database. A cell fails if its LEF does not read without an ODB warning, if
+it is not of class CORE on `CoreSiteDH`, if its height is not the site's or its width not a whole
+number of sites, or if a signal pin has no shape, no access point or no preferred access point. Pins
+are added to each instance one at a time, so a pin whose access points fit no access pattern with
+the pins before it (DRT-0087) fails by name.
 
 The well check (`python3 -m stilt.wells`) holds NWell regions of different supplies NW.b1 apart,
 with each well's supply traced from its taps. It stands in for the kit's NW.b1, which the kit's
