@@ -11,7 +11,8 @@ exactly with the build's own rule table, and while the first rule-table sweep ra
 R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change
 again, and R6-1 and R6-2 while the routed block was first built. D27 to D33 come from the plan's
 fourth review, of the cells under the platform's power grid, and R7-1 to R7-5 were found while
-the rail crossings were built and read again. Each row gives the failing case,
+the rail crossings were built and read again. R8-1 to R8-14 were found by a probe of the block,
+block-timing and pin-access checks with wrong inputs and one-line changes to their code. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -572,3 +573,125 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - medium
      - The crossing check keeps Cnt.f from every contact. No cell changed.
      - ``tests/test_route.py`` (Cnt_f at 0.20 um, a contact just kept and 5 nm short).
+   * - R8-1
+     - ``make block`` judged a 6_final.odb with every STILT instance deleted as a pass, after it
+       printed that none of the four cells was used.
+     - high
+     - The cells to find come from the Makefile's ``CELLS``, and each one without an instance in
+       the final database fails by name. A run that names no cell is an error.
+     - ``tests/after_block/test_block_judge.py`` (every STILT instance deleted from a copy of the
+       run's database); ``tests/test_block.py`` (one drawn cell without an instance).
+   * - R8-2
+     - ``make block`` passed a 6_final.gds of 0 bytes and one with every Metal3 shape removed,
+       because it judged the straps only in the database.
+     - high
+     - The GDS is read with klayout.db, its one top cell must be ``stilt_block``, and the top
+       cell's own Metal3 must cover each VDDH strap. The cells' own Metal3 does not count, because
+       each strap is Metal3 itself.
+     - ``tests/after_block/test_block_judge.py`` (empty GDS, GDS without Metal3);
+       ``tests/test_block.py`` (another top cell, two top cells, a stripe 5 nm short at each end).
+   * - R8-3
+     - ``make block`` passed with 3_place.odb (18 instances, no routing) in place of 6_final.odb.
+     - high
+     - The block report lists each signal net with its terminals and wire, and the judge fails the
+       database of another design, a signal net of two or more terminals without a wire, and a
+       database without placed filler cells. A net that is routed but still open is left to the
+       router's report and the routed LVS.
+     - ``tests/after_block/test_block_judge.py`` (3_place.odb in place of the routed database);
+       ``tests/test_block.py`` (a small DEF through ``block/report.tcl``).
+   * - R8-4
+     - ``make block`` passed a route log with ANT-0001 and ANT-0002 counts of 3, and a route log cut
+       after an iteration's zero violation count, where only ORFS's exit status stood between the
+       cut log and a pass. The final count was not tested against a zero count followed by a
+       non-zero one.
+     - high
+     - The last iteration must be followed by DRT-0198, the last ANT-0001 and ANT-0002 lines must
+       exist and report 0, and the final count is the last in the log.
+     - ``tests/after_block/test_block_judge.py`` (antenna counts of 3, the log cut);
+       ``tests/test_block.py`` (a zero count then a non-zero one, a missing or garbled antenna line).
+   * - R8-5
+     - With 6_final.spef missing, ``make block`` copied a foreign SPEF from under the work folder
+       and passed.
+     - high
+     - Only the run's own 6_final.spef is copied, and a missing one fails.
+     - ``tests/after_block/test_block_judge.py``; ``tests/test_block.py``.
+   * - R8-6
+     - With any one of the power grid check, the strap check or the copied-files check removed from
+       the judge's main, with the x-extent test removed from the stripe cover, or with a VDDH pin's
+       net no longer compared, every block test still passed.
+     - medium
+     - ``tests/test_block.py`` runs the judge's main once per judgement, with a stand-in for
+       OpenROAD that returns a case report, and has cases of a stripe cut at x = 100 um over a strap
+       from 95.04 to 106.56 um and of a VDDH pin on another net. Each of the six mutations of the
+       issue, and the removal of each new check, was applied to a copy and made at least one test
+       fail.
+     - ``tests/test_block.py``.
+   * - R8-7
+     - ``make block-sta`` passed the small case with its lsup_xc_x1 replaced by sg13g2_buf_1, with
+       no STILT cell timed.
+     - high
+     - A netlist without a STILT cell fails, and each cell of ``CELLS`` without an instance fails
+       by name.
+     - ``tests/test_blocksta.py`` (the small case with a kit buffer, one drawn cell missing in both
+       orders).
+   * - R8-8
+     - With iso_and_x1's ``related_pin`` changed from ``EN`` to ``E`` in the STILT Liberty, OpenSTA
+       warned, the four paths from ``iso_en`` left the table, and ``make block-sta`` passed.
+     - high
+     - Every line that OpenSTA prints while it reads a Liberty file or the netlist fails, and the
+       warning is named.
+     - ``tests/test_blocksta.py`` (the edited STILT Liberty, a warning in the kit's file, netlist
+       and link warnings).
+   * - R8-9
+     - ``make block-sta`` passed with the slow STILT Liberty replaced by a copy of the typ file, and
+       then with the kit's slow file replaced too.
+     - high
+     - After each read the script lists the libraries it added, and each file's library must be
+       that of its corner. A missing or garbled ``library`` statement fails.
+     - ``tests/test_blocksta.py`` (each file of the wrong corner at both corners, a name one
+       letter short, four garbled statements). A file with its corner's name but another corner's
+       tables still passes.
+   * - R8-10
+     - A worst slack of nan, INF or -INF from report_worst_slack passed the cross-check with the
+       path report, which compared the two through ``abs()``.
+     - medium
+     - A slack that is not a finite number fails wherever it is read, and two slacks agree only
+       when both are finite.
+     - ``tests/test_blocksta.py`` (six spellings at both checks, the tolerance just kept and just
+       exceeded in both directions).
+   * - R8-11
+     - ``make pin-access`` passed a LEF of SIZE 1.2 BY 7.56 (2.5 sites), because its reader checked
+       only the height.
+     - medium
+     - A width that is not a whole number of sites, or is 0, fails with the width and the site's
+       width.
+     - ``tests/test_pinaccess.py`` (an OpenROAD run of the 2.5-site case; widths of 1441, 1439 and
+       1200 nm judged).
+   * - R8-12
+     - With FLOW_HOME set but not exported by the Makefile, ``make pin-access`` outside CI read the
+       kit's own tech LEF, whose TopMetal1 pitch (3.28 against 2.28 um), top via rules and Metal2
+       wire extension (none against 0.10 um) differ from the platform's that the block uses.
+     - medium
+     - The Makefile exports FLOW_HOME and passes it to the check, which stops when it is unset or
+       empty or holds no ihp-sg13g2 platform.
+     - ``tests/test_pinaccess.py`` (FLOW_HOME unset, empty and without the platform; the LEF list of
+       a run).
+   * - R8-13
+     - With ``pinaccess.tcl`` printing 1 in place of the count of preferred access points, every
+       pin-access test passed, and a covered-pin LEF of CLASS BLOCK then passed in four
+       orientations. Pins with access points that fit no access pattern together (DRT-0087) failed
+       without a pin name.
+     - high
+     - The cell and its pins are taken from OpenROAD's database in place of the project's LEF
+       reader, and a cell must be of class CORE on CoreSiteDH. Pins are joined one at a time, so a
+       DRT-0087 is tied to the pin that brought it.
+     - ``tests/test_pinaccess.py`` (OpenROAD runs of a CLASS BLOCK cell, whose pins have no
+       preferred access point, and of a cell whose pin B fits no pattern with A). The mutation and
+       the removal of each new check were applied to a copy and each made a test fail.
+   * - R8-14
+     - OpenDB reads a LEF with a PIN defined twice without a warning and keeps one pin of that
+       name, so the pin-access check passes it, where the project's LEF reader failed it.
+     - low
+     - None yet. Comparing the database's pins with the cell's CDL ports would catch it.
+     - ``tests/test_pinaccess.py`` (``test_pin_defined_twice_fails``, a listed miss marked as an
+       expected failure).

@@ -140,7 +140,9 @@ def edited(tmp_path_factory):
     text = re.sub(r"  PIN .*?  END (A|B|X|VDD|VSS)\n", "", source, flags=re.S)
     (folder / "pa_nopins.lef").write_text(text.replace("pa_open", "pa_nopins"))
     (folder / "pa_shut.lef").write_text(source)
-    status, lines = run_main(arguments(folder / "out", *EDITS, "pa_nopins", "pa_shut", lef_dir=folder))
+    twice = source.replace("  PIN B\n", "  PIN A\n").replace("  END B\n", "  END A\n")
+    (folder / "pa_twice.lef").write_text(twice.replace("pa_open", "pa_twice"))
+    status, lines = run_main(arguments(folder / "out", *EDITS, "pa_nopins", "pa_shut", "pa_twice", lef_dir=folder))
     return status, lines
 
 
@@ -171,6 +173,15 @@ def test_file_named_after_another_macro_fails(edited):
     _, lines = edited
     found = lines_of(lines, "pa_shut")
     assert found[0] == "pa_shut: no macro pa_shut in the LEF files read" and len(found) == 2
+
+
+# listed miss: OpenDB merges a second PIN A into the first without a warning, so the check sees
+# pins A and X and passes, where the Python LEF reader failed the repeated pin
+@pytest.mark.xfail(strict=True, reason="a PIN defined twice is merged by the database and passes")
+def test_pin_defined_twice_fails(edited):
+    _, lines = edited
+    found = lines_of(lines, "pa_twice")
+    assert found and not [line for line in found if ": pass" in line]
 
 
 # inputs shared by every cell

@@ -19,8 +19,10 @@ Two commands set up a fresh machine from a clone:
 `build/lef/`. `make test` runs the unit tests, the project's well check on every built cell, the
 corner test of the extracted cells, the characterisation and the Liberty and Verilog views
 (`make views`), six variants of the rule-table sweep, the pin-access check (`make pin-access`), the
-routed block (`make block`) with its well check and timing (`make block-sta`), the rail-band check
-of every built cell (`make rail-bands`), and then the sign-off, `signoff run signoff/stilt.toml`.
+routed block (`make block`) with the tests that edit copies of its outputs (`make block-cases`, the
+folder `tests/after_block/`, which `make unit` leaves out), its well check and timing
+(`make block-sta`), the rail-band check of every built cell (`make rail-bands`), and then the
+sign-off, `signoff run signoff/stilt.toml`.
 
 A build that cannot draw a cell exactly as its CDL, hint and rule table give it stops with one line,
 `stilt: CELL: FILE[:LINE]: problem`, exit status 1, and leaves no layout of the cells asked for.
@@ -105,6 +107,15 @@ The block's static IR drop at `PWR_NETS_VOLTAGES` is in ORFS's final report
 2026-12-20 on the cells with GatPoly rail crossings, the worst drop was 1.94 mV on VDD, 0.25 mV on
 VDDH and 0.63 mV on VSS.
 
+`make block-sta` fails on any of these, at either corner:
+
+- a netlist without a STILT cell, or a cell of `CELLS` without an instance in it
+- a line that OpenSTA prints while it reads a Liberty file or the netlist, a warning included
+- a Liberty file whose library is not that of its corner (`stilt_CORNER` for STILT's file,
+  `sg13g2_stdcell_typ_1p20V_25C` or `sg13g2_stdcell_slow_1p08V_125C` for the kit's)
+- a cell that no Liberty file holds, a net without parasitics or an unconstrained path
+- a negative slack, or a slack that is not a finite number
+
 `make pin-access` places every cell in R0, MX, MY and R180 on the block's rows, tracks and core
 origin and runs the detailed router's pin access. OpenROAD reads the platform's LEF under
 `$FLOW_HOME`, as the block does, and the check stops if `FLOW_HOME` is not set. The cell and its pins
@@ -137,6 +148,7 @@ line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/p
 | folder | holds |
 |---|---|
 | `stilt/` | rule reader, CDL reader, PCells, template, placement, router, view writers, characterisation |
+| `stilt/block/` | the routed block's fixed placement, pin-access check, judge and timing |
 | `cells/` | CDL of each cell and its placement hint |
 | `rules/` | project margins on the rule table |
 | `benches/` | ngspice decks |
