@@ -514,15 +514,14 @@ def test_garbled_cut_instance_or_master_line_fails(tmp_path, line):
 
 # a small database through the report script
 
-DEF = """\
-VERSION 5.8 ;
-DIVIDERCHAR "/" ;
-BUSBITCHARS "[]" ;
-DESIGN strap_demo ;
-UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 12480 15120 ) ;
-ROW row_0 CoreSiteDH 0 0 N DO 26 BY 1 STEP 480 0 ;
-ROW row_1 CoreSiteDH 0 7560 FS DO 26 BY 1 STEP 480 0 ;
+def head(design):
+    return (f"VERSION 5.8 ;\nDIVIDERCHAR \"/\" ;\nBUSBITCHARS \"[]\" ;\nDESIGN {design} ;\n"
+            "UNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 12480 15120 ) ;\n"
+            "ROW row_0 CoreSiteDH 0 0 N DO 26 BY 1 STEP 480 0 ;\n"
+            "ROW row_1 CoreSiteDH 0 7560 FS DO 26 BY 1 STEP 480 0 ;\n")
+
+
+DEF = head("strap_demo") + """\
 COMPONENTS 2 ;
 - even lsup_xc_x1 + PLACED ( 960 0 ) N ;
 - odd lsup_xc_x1 + PLACED ( 1440 7560 ) FS ;
@@ -572,15 +571,7 @@ def test_database_without_vddh_metal3_fails(tmp_path):
     assert check_supply(database(tmp_path, routes)) == ["VDDH has no Metal3 shape in the final database"]
 
 
-ROUTED = """\
-VERSION 5.8 ;
-DIVIDERCHAR "/" ;
-BUSBITCHARS "[]" ;
-DESIGN strap_demo ;
-UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 12480 15120 ) ;
-ROW row_0 CoreSiteDH 0 0 N DO 26 BY 1 STEP 480 0 ;
-ROW row_1 CoreSiteDH 0 7560 FS DO 26 BY 1 STEP 480 0 ;
+ROUTED = head("strap_demo") + """\
 COMPONENTS 3 ;
 - even lsup_xc_x1 + PLACED ( 960 0 ) N ;
 - odd lsup_xc_x1 + PLACED ( 1440 7560 ) FS ;
@@ -614,15 +605,7 @@ def test_database_signal_nets_through_the_report(tmp_path):
     assert check_database(report, "strap_demo") == ["1 of 2 signal nets have no wire in the final database: open"]
 
 
-STACKS = """\
-VERSION 5.8 ;
-DIVIDERCHAR "/" ;
-BUSBITCHARS "[]" ;
-DESIGN stack_demo ;
-UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 12480 15120 ) ;
-ROW row_0 CoreSiteDH 0 0 N DO 26 BY 1 STEP 480 0 ;
-ROW row_1 CoreSiteDH 0 7560 FS DO 26 BY 1 STEP 480 0 ;
+STACKS = head("stack_demo") + """\
 VIAS 1 ;
 - rail_via1 + RECT Metal1 ( -965 -220 ) ( 965 220 ) + RECT Via1 ( -915 -95 ) ( -725 95 )
   + RECT Via1 ( -95 -95 ) ( 95 95 ) + RECT Via1 ( 725 -95 ) ( 915 95 ) + RECT Metal2 ( -920 -145 ) ( 920 145 ) ;
