@@ -816,6 +816,13 @@ def test_run_with_a_result_missing_fails(tmp_path, capsys):
     assert printed[-2:] == [f"{folders.results / '6_final.sdc'}: missing", "1 problem"]
 
 
+def test_run_without_its_gds_fails_once(tmp_path, capsys):
+    folders, openroad = run_of(tmp_path)
+    (folders.results / "6_final.gds").unlink()
+    printed = failed(*judge(tmp_path, capsys, openroad))
+    assert printed[-2:] == [f"{folders.results / '6_final.gds'}: missing", "1 problem"]
+
+
 def test_run_without_its_own_spef_fails_and_copies_no_other(tmp_path, capsys):
     folders, openroad = run_of(tmp_path)
     (folders.results / "6_final.spef").unlink()

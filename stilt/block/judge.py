@@ -515,7 +515,8 @@ def main(argv=None):
             problems += check_database(report, arguments.design)
             problems += check_cells(report, arguments.cells)
             problems += check_supply(report)
-            problems += check_gds(out / GDS, report, arguments.design)
+            if (out / GDS).is_file():
+                problems += check_gds(out / GDS, report, arguments.design)
             if plan is not None:
                 stacks, lines = check_stacks(report, plan)
                 for line in lines:
