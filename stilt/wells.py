@@ -63,6 +63,21 @@ def read_cell(path, name=None):
     return layout, cell
 
 
+def stray_gates(layout, cell):
+    """The p-type gates that no NWell covers, as boxes in um."""
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(layer_index(layout, name)))
+
+    gates = region("GatPoly") & region("Activ") & region("pSD")
+    stray = (gates - region("NWell")).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in stray.each()),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def gate_place(box):
+    return f"p-type gate at ({box.left:.3f}, {box.bottom:.3f}) um"
+
+
 def find_wells(layout, cell, where="layout"):
     """Every merged NWell region with the supply name that its taps carry."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -168,13 +183,36 @@ class Result:
     wells: list
     closest: Pair | None
     violations: list
+    stray: list
+
+    @property
+    def failed(self):
+        return bool(self.violations or self.stray)
 
 
 def check(path, limit_um, name=None):
     layout, cell = read_cell(path, name)
+    stray = stray_gates(layout, cell)
     wells = find_wells(layout, cell, str(path))
+
+    # a cell without NWell has a wrong layer map, whether or not its PMOS give it away
+    if not wells:
+        if stray:
+            more = f" and {len(stray) - 1} more" if len(stray) > 1 else ""
+            raise WellError(f"{path}: {gate_place(stray[0])}{more} but no NWell in cell {cell.name}, "
+                            f"so NWell is missing or read from another layer")
+        raise WellError(f"{path}: no NWell in cell {cell.name}, so there is no well to check")
+
     found, closest = pairs(wells, limit_um, layout.dbu)
-    return Result(cell.name, wells, closest, found)
+    return Result(cell.name, wells, closest, found, stray)
+
+
+def summary(result):
+    nets = sorted({well.net for well in result.wells})
+    regions = f"{len(result.wells)} NWell region" + ("" if len(result.wells) == 1 else "s")
+    if result.closest is None:
+        return f"{result.cell}, {regions} on {nets[0]} only, so no two supplies to space"
+    return f"{result.cell}, {regions} on {', '.join(nets)}, closest {result.closest.distance:.3f} um"
 
 
 def main(argv=None):
@@ -190,6 +228,7 @@ def main(argv=None):
         return 1
 
     failed = 0
+    single = 0
     for path in arguments.gds:
         try:
             result = check(path, limit, arguments.cell)
@@ -197,17 +236,20 @@ def main(argv=None):
             print(f"wells: {error}", file=sys.stderr)
             failed += 1
             continue
-        nets = ", ".join(sorted({well.net for well in result.wells})) or "no supply"
-        closest = "no two supplies" if result.closest is None else f"closest {result.closest.distance:.3f} um"
-        regions = f"{len(result.wells)} NWell region" + ("" if len(result.wells) == 1 else "s")
-        print(f"{path}: {result.cell}, {regions} on {nets}, {closest}")
+        print(f"{path}: {summary(result)}")
         for pair in result.violations:
             print(f"{path}: {pair}, under NW.b1 ({limit:.3f} um)")
-        failed += bool(result.violations)
+        for box in result.stray:
+            print(f"{path}: {gate_place(box)} lies in no NWell")
+        failed += result.failed
+        single += result.closest is None
 
     if failed:
         print(f"wells: {failed} of {len(arguments.gds)} files failed")
         return 1
+    if single:
+        print(f"wells: pass, {single} of {len(arguments.gds)} files have one supply and nothing to space")
+        return 0
     print("wells: pass")
     return 0
 

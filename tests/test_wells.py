@@ -62,17 +62,17 @@ def new_layout(name="wells"):
     return layout, layout.create_cell(name)
 
 
-def draw_well(top, box, net="VDD", tapped=True, metal="Metal1"):
-    """An NWell with an n-tap in its middle, contacted up to a labelled Metal1 or Metal3 pad."""
+def draw_well(top, outline, net="VDD", tapped=True, metal="Metal1"):
+    """An NWell with an n-tap in the middle of its bounding box, contacted up to a labelled Metal1 or Metal3 pad."""
     layout = top.layout()
 
     def insert(layer, shape):
         top.shapes(layer_index(layout, layer)).insert(shape)
 
-    insert("NWell", box)
+    insert("NWell", outline)
     if not tapped:
         return
-    centre = box.center()
+    centre = outline.bbox().center()
     insert("Activ", db.Box(centre.x - 200, centre.y - 200, centre.x + 200, centre.y + 200))
     insert("Cont", db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80))
     pad = db.Box(centre.x - 300, centre.y - 300, centre.x + 300, centre.y + 300)
@@ -83,6 +83,15 @@ def draw_well(top, box, net="VDD", tapped=True, metal="Metal1"):
             insert(layer, shape)
     if net is not None:
         insert(f"{metal}.text", db.Text(net, db.Trans(centre.x, centre.y)))
+
+
+def draw_pmos(top, left, bottom):
+    """A p-type transistor whose gate is 130 nm wide from LEFT and 400 nm high from BOTTOM."""
+    layout = top.layout()
+    for layer, box in (("Activ", db.Box(left - 500, bottom, left + 630, bottom + 400)),
+                       ("pSD", db.Box(left - 700, bottom - 200, left + 830, bottom + 600)),
+                       ("GatPoly", db.Box(left, bottom - 200, left + 130, bottom + 600))):
+        top.shapes(layer_index(layout, layer)).insert(box)
 
 
 def two_wells(tmp_path, gap, left="VDD", right="VDDH", name="wells", **right_options):
@@ -159,6 +168,41 @@ def test_nearest_pair_of_unequal_wells(tmp_path, limit, names, small_first):
         assert (point.x, point.y) == pytest.approx((expected.x, expected.y)), net
 
 
+def tabbed_well(body_gap, tab_gap):
+    """A VDDH well right of the central one, whose tab 1.5 um above that well's top reaches closer than its body."""
+    body = db.Box(SIZE + body_gap, 0, 3 * SIZE + body_gap, 2 * SIZE)
+    tab = db.Box(SIZE + tab_gap, SIZE + 1500, SIZE + body_gap, 2 * SIZE)
+    (outline,) = (db.Region(body) + db.Region(tab)).merged().each()
+    return outline
+
+
+# both tabs lie closer than their bodies, so the pair with the smaller box gap is measured first
+@pytest.mark.parametrize("right_gap, closer", [(2200, "right"), (2400, "left")])
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_closest_of_two_pairs(tmp_path, limit, capsys, right_gap, closer, mirrored):
+    # left: box gap 1.9 um, distance 2.3 um; right: box gap 2.0 um, distance 2.2 or 2.4 um
+    flip = db.Trans(db.Trans.M90, SIZE, 0) if mirrored else db.Trans()
+    layout, top = new_layout()
+    draw_well(top, db.Box(0, 0, SIZE, SIZE).transformed(flip), "VDD")
+    draw_well(top, tabbed_well(right_gap, 2000).transformed(flip), "VDDH")
+    draw_well(top, tabbed_well(2300, 1900).transformed(db.Trans(db.Trans.M90, SIZE, 0) * flip), "VDDH")
+    path = tmp_path / "three.gds"
+    write(layout, path)
+
+    result = check(path, limit)
+    distance = {"right": 2.2, "left": 2.3}[closer]
+    edge = {"right": SIZE + right_gap, "left": -2300}[closer]
+    assert result.violations == []
+    assert [well.net for well in result.wells] == ["VDD", "VDDH", "VDDH"]
+    assert (result.closest.first.net, result.closest.second.net) == ("VDD", "VDDH")
+    assert result.closest.distance == pytest.approx(distance)
+    assert result.closest.second_point.x == pytest.approx(flip.trans(db.Point(edge, 0)).x / 1000)
+
+    assert main([str(path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"{path}: wells, 3 NWell regions on VDD, VDDH, closest {distance:.3f} um", "wells: pass"]
+
+
 def test_transistor_does_not_join_wells(tmp_path, spacing, limit):
     # an NMOS between the two taps' metal; joined through its channel, both wells would be one net
     path = two_wells(tmp_path, spacing - 5)
@@ -200,7 +244,71 @@ def test_well_on_two_supplies_fails(tmp_path, limit):
         check(path, limit)
 
 
+# wells of one supply, and none
+
+def test_one_supply_has_nothing_to_space(tmp_path, spacing, limit, capsys):
+    path = two_wells(tmp_path, spacing - 5, "VDD", "VDD")
+    assert main([str(path)]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"{path}: wells, 2 NWell regions on VDD only, so no two supplies to space",
+                       "wells: pass, 1 of 1 files have one supply and nothing to space"]
+
+
+@pytest.mark.parametrize("shift", [0, 5])
+def test_pmos_at_the_well_edge(tmp_path, limit, capsys, shift):
+    # the gate's right edge on the well's right edge, or 5 nm past it
+    layout, top = new_layout()
+    draw_well(top, db.Box(0, 0, SIZE, SIZE), "VDD")
+    draw_pmos(top, SIZE - 130 + shift, 2200)
+    path = tmp_path / "pmos.gds"
+    write(layout, path)
+
+    result = check(path, limit)
+    corners = [value for box in result.stray for value in (box.left, box.bottom, box.right, box.top)]
+    assert corners == pytest.approx([3.0, 2.2, 3.005, 2.6] if shift else [])
+    assert main([str(path)]) == bool(shift)
+    printed = capsys.readouterr().out.splitlines()
+    assert (f"{path}: p-type gate at (3.000, 2.200) um lies in no NWell" in printed) is bool(shift)
+
+
+def test_pmos_without_nwell_fails(tmp_path, limit, capsys):
+    # a layer map that writes NWell elsewhere leaves the PMOS of a cell without a well
+    layout, top = new_layout()
+    draw_pmos(top, 1000, 1000)
+    draw_pmos(top, 3000, 1000)
+    top.shapes(layer_index(layout, "Metal1")).insert(db.Box(0, 0, 4000, 300))
+    path = tmp_path / "no_nwell.gds"
+    write(layout, path)
+    with pytest.raises(WellError, match=r"p-type gate at \(1\.000, 1\.000\) um and 1 more but no NWell in cell wells"):
+        check(path, limit)
+
+    assert main([str(path)]) == 1
+    printed = capsys.readouterr()
+    assert "but no NWell" in printed.err
+    assert printed.out.splitlines() == ["wells: 1 of 1 files failed"]
+
+
+def test_layout_without_nwell_fails(tmp_path, limit, capsys):
+    layout, top = new_layout()
+    top.shapes(layer_index(layout, "Metal1")).insert(db.Box(0, 0, 4000, 300))
+    path = tmp_path / "metal1.gds"
+    write(layout, path)
+    with pytest.raises(WellError, match="no NWell in cell wells, so there is no well to check"):
+        check(path, limit)
+    assert main([str(path)]) == 1
+    assert capsys.readouterr().out.splitlines() == ["wells: 1 of 1 files failed"]
+
+
 # inputs
+
+def test_unreadable_rules_fail(tmp_path, spacing, monkeypatch, capsys):
+    path = two_wells(tmp_path, spacing)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    assert main([str(path)]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert printed.err.startswith(f"wells: {tmp_path / 'nokit'}/") and "not found" in printed.err
+
 
 def test_missing_file_fails(tmp_path, limit):
     with pytest.raises(WellError, match="file not found"):
@@ -261,6 +369,7 @@ def test_built_cell_passes(tmp_path, layouts, limit, name):
     result = check(path, limit)
     assert result.cell == name
     assert result.violations == [], "\n".join(map(str, result.violations))
+    assert result.stray == []
 
 
 def stacked(layouts, first, second, how, reach):
@@ -283,6 +392,7 @@ def test_stack_passes(tmp_path, layouts, spacing, limit, first, second, how):
     result = check(path, limit)
     assert len(result.wells) >= len(cases)
     failed = [f"{case_at(extents, pair.first_point, layout.dbu).name}: {pair}" for pair in result.violations]
+    failed += [f"{case_at(extents, box.p1, layout.dbu).name}: p-type gate outside NWell" for box in result.stray]
     assert failed == [], "\n".join(failed)
 
 
