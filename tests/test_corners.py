@@ -46,6 +46,20 @@ def test_limit(name, passed):
     assert all(e.passed for e in judged(name)) is passed
 
 
+# the input's 50 % point is at 1.05 ns for the rise and 6.05 ns for the fall
+@pytest.mark.parametrize("name, passed", [
+    ("rise_before_input.out", False),
+    ("rise_after_input.out", True),
+    ("fall_before_input.out", False),
+    ("fall_after_input.out", True),
+])
+def test_crossing_before_the_input(name, passed):
+    edges = judged(name)
+    assert all(e.passed for e in edges) is passed
+    assert [e.note for e in edges if not e.passed] == ([] if passed else ["crossing before the input"])
+    assert min(e.time for e in edges) == pytest.approx(1e-13 if passed else -1e-13, abs=1e-16)
+
+
 @pytest.mark.parametrize("name, passed", [
     ("settled_inside.out", True),
     ("rise_left_rail.out", False),
@@ -64,6 +78,12 @@ def test_failed_measure():
 @pytest.mark.parametrize("name", ["garbled.out", "empty.out", "cut_short.out", "printed_twice_unequal.out"])
 def test_unreadable_output(name):
     with pytest.raises(corners.CornerError):
+        judged(name)
+
+
+@pytest.mark.parametrize("name, value", [("rise_nan.out", "nan"), ("fall_inf.out", "inf")])
+def test_non_finite_measure(name, value):
+    with pytest.raises(corners.CornerError, match=f"cannot read 'c0_\\w+_time += +{value}'"):
         judged(name)
 
 
@@ -161,6 +181,23 @@ def test_ngspice_time_out(tmp_path, monkeypatch):
     (edge,) = corners.run_corner(CELL, ports, netlist, STIMULUS, "skew_sf", tmp_path / "run", str(fake))
     assert not edge.passed
     assert "ran past" in edge.note
+
+
+def test_unknown_cell(tmp_path):
+    result = run("cells/lsup_xc_x1.cdl", "--cell", "nocell", "--run-dir", str(tmp_path / "run"))
+    assert result.returncode == 1
+    assert result.stderr == "corners: no stimulus for cell nocell\n"
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_spiceinit(tmp_path):
+    fake = fake_ngspice(tmp_path, "exit 3")
+    env = dict(os.environ, PATH=str(fake.parent), PDK_ROOT=str(tmp_path / "nokit"))
+    result = run("cells/lsup_xc_x1.cdl", "--cell", CELL, "--run-dir", str(tmp_path / "run"), env=env)
+    assert result.returncode == 1
+    spiceinit = tmp_path / "nokit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert result.stderr == f"corners: {spiceinit} not found\n"
+    assert not (tmp_path / "run").exists()
 
 
 def test_unknown_corner(tmp_path):
