@@ -131,6 +131,20 @@ def test_missing_grid(tmp_path):
     stops(tmp_path, path, "grid", deck=deck, used=SMALL)
 
 
+@pytest.mark.parametrize("value, reason", [
+    (0, "entry grid = 0.0 um is not a whole number of nm"),
+    (0.0, "entry grid = 0.0 um is not a whole number of nm"),
+    (-0.005, "entry grid = -0.005 um is not a whole number of nm"),
+    (0.0055, "entry grid = 0.0055 um is not a whole number of nm"),
+    (0.0051, "entry grid = 0.0051 um is not a whole number of nm"),
+    ("0.005", "entry grid = '0.005' is not a number"),
+])
+def test_garbled_grid(tmp_path, value, reason):
+    deck = copy_deck(tmp_path)
+    path = edit_json(deck, grid=value)
+    stops(tmp_path, path, reason, deck=deck, used=SMALL)
+
+
 def test_missing_entry(tmp_path):
     deck = copy_deck(tmp_path)
     path = edit_json(deck, Gat_b=None)
@@ -244,6 +258,11 @@ def test_margin_raises_minimum():
 def test_margin_equal_to_deck():
     rules = passes(CASES, deck=DECK, margins=MARGINS / "equal.toml", used=SMALL)
     assert rules["Gat_b"] == 0.18
+
+
+def test_margin_equal_to_deck_maximum():
+    rules = passes(CASES, deck=DECK, margins=MARGINS / "equal_maximum.toml", used=SMALL)
+    assert rules["LU_b"] == 20.0 and rules.entry("LU_b").sense == "maximum"
 
 
 def test_margin_lowers_maximum():

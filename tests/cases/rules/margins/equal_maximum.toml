@@ -1,0 +1,2 @@
+[margin]
+LU_b = 20.0
