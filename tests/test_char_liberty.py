@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import pytest
 from stilt.char import corners, liberty
 from stilt.layers import layer_index
 from stilt.template import CELL_HEIGHT, SITE_WIDTH
+from stilt.views import liberty as liberty_view
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -19,6 +21,8 @@ PROBE = liberty.read_library(CASES / "library.toml")["switch_probe"]
 (PROBE_ARC,) = liberty.arcs(PROBE)
 SLEW = liberty.SLEWS[1]
 LOAD = liberty.LOADS[1]
+OR_PROBE = liberty.Cell("or_probe", "isolation", "A | !EN", {"A": "VDD", "EN": "VDD"}, {"X": "VDD"},
+                        ("VDD",), ("VSS",), "A", "EN")
 
 
 def values(name):
@@ -126,6 +130,14 @@ def test_capacitance_limit(name, sign):
         figures({**found, name: -sign * 1e-19})
 
 
+# 2.4 fC and 3.6 fC on a 1.2 V input
+@pytest.mark.parametrize("rise_charge, fall_charge", [(2.4e-15, 3.6e-15), (3.6e-15, 2.4e-15)])
+def test_unequal_input_charge(rise_charge, fall_charge):
+    result = figures({**values("point_pass.out"), "qin1": -rise_charge, "qin2": fall_charge})
+    assert result["rise_capacitance"] == pytest.approx(rise_charge / 1.2 * 1e12)
+    assert result["fall_capacitance"] == pytest.approx(fall_charge / 1.2 * 1e12)
+
+
 def test_negative_unate_edges():
     inverter = liberty.Cell("inv", "isolation", "!A", {"A": "VDD"}, {"X": "VDD"}, ("VDD",), ("VSS",), "A", "")
     (arc,) = liberty.arcs(inverter)
@@ -143,6 +155,47 @@ def test_negative_unate_edges():
     assert result["windows"]["fall"][1] == "A" and result["windows"]["rise"][1] == "!A"
     with pytest.raises(liberty.CharError, match="not settled"):
         liberty.point_figures(inverter, arc, SLEW, LOAD, TYP, {**found, "v0": 0.0})
+
+
+# negative-unate arc of an isolation OR
+
+def test_negative_unate_deck():
+    # EN rises with A held low, so X falls in the first window and rises in the second
+    a_arc, en_arc = liberty.arcs(OR_PROBE)
+    ports = ["A", "EN", "X", "VDD", "VSS"]
+    assert liberty.point_deck(OR_PROBE, ports, en_arc, SLEW, LOAD, TYP) == (CASES / "or_probe_en_deck.sp").read_text()
+
+    deck = liberty.point_deck(OR_PROBE, ports, a_arc, SLEW, LOAD, TYP).splitlines()
+    assert "vside_en side_en 0 1.2" in deck and "x0 in side_en out vdd 0 or_probe" in deck
+    assert ".meas tran d1 trig v(in) val=0.6 td=0 rise=1 targ v(out) val=0.6 td=5e-10 rise=1" in deck
+
+
+# the stand-in pulls X up through 10k and down through 20k into 50 fF, so a rise is a 0.5 ns RC
+# step and a fall a 1 ns one, whichever input moves
+@pytest.mark.parametrize("pin, first, first_state, second_state", [
+    ("A", "rise", "A & EN", "!A & EN"),
+    ("EN", "fall", "!A & EN", "!A & !EN"),
+])
+def test_isolation_or_point_through_ngspice(tmp_path, pin, first, first_state, second_state):
+    (arc,) = [arc for arc in liberty.arcs(OR_PROBE) if arc.pin == pin]
+    ports, netlist = corners.read_netlist(CASES / "or_probe.spice", "or_probe")
+    folder = liberty.prepare_folder(tmp_path / "run")
+    (folder / "or_probe.spice").write_text(netlist)
+    ngspice = shutil.which("ngspice")
+    assert ngspice is not None, "ngspice not found on PATH"
+    job = liberty.Job(OR_PROBE, ports, TYP, arc, 0, 1, 1)
+    result = liberty.run_job(job, folder, ngspice)
+
+    second = "fall" if first == "rise" else "rise"
+    step = {"rise": 10e3 * LOAD * 1e9, "fall": 20e3 * LOAD * 1e9}
+    for edge in ("rise", "fall"):
+        assert result[f"cell_{edge}"] == pytest.approx(math.log(2) * step[edge], rel=0.01, abs=5e-3), edge
+        assert result[f"{edge}_transition"] == pytest.approx(math.log(4) * step[edge], rel=0.01, abs=1e-3), edge
+    assert result["windows"][first][1] == first_state
+    assert result["windows"][second][1] == second_state
+    capacitance = {"A": 0.002, "EN": 0.003}[pin]
+    assert result["rise_capacitance"] == pytest.approx(capacitance, rel=0.01)
+    assert result["fall_capacitance"] == pytest.approx(capacitance, rel=0.01)
 
 
 # leakage
@@ -334,6 +387,30 @@ def test_failed_run_writes_nothing(tmp_path, script, message):
     assert lines[0].startswith(f"stilt: char: switch_probe {TYP.name} ")
     assert not target.exists()
     assert not target.with_name(target.name + ".tmp").exists()
+
+
+# 3.6 fC against 2.4 fC on a 1.2 V input, in both orders
+@pytest.mark.parametrize("point, rise, fall", [
+    ("point_rise_charge_greater.out", 0.003, 0.002),
+    ("point_fall_charge_greater.out", 0.002, 0.003),
+])
+def test_unequal_charge_reaches_liberty(tmp_path, point, rise, fall):
+    arguments = probe_inputs(tmp_path)
+    bin_folder = fake_ngspice(tmp_path, replay(point))
+    result = run(["--corner", "typ", "--workers", "2", *arguments], environment(PATH=str(bin_folder)))
+    assert result.returncode == 0, result.stderr
+    characterised = tmp_path / "char" / f"{TYP.name}.json"
+    pin = json.loads(characterised.read_text())["cells"]["switch_probe"]["inputs"]["A"]
+    assert pin == pytest.approx({"capacitance_pf": 0.003, "rise_capacitance_pf": rise, "fall_capacitance_pf": fall})
+
+    written = tmp_path / "probe.lib"
+    assert liberty_view.main([str(characterised), "--cells", str(CASES / "library.toml"),
+                              "--lef-dir", str(CASES / "lef"), "-o", str(written)]) == 0
+    text = written.read_text()
+    block = text[text.index("pin (A) {"):]
+    block = block[:block.index("}")]
+    for key, value in (("capacitance", 0.003), ("rise_capacitance", rise), ("fall_capacitance", fall)):
+        assert f"      {key} : {value:g};" in block.splitlines(), key
 
 
 def test_point_named_in_failure(tmp_path):
