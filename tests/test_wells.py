@@ -176,11 +176,12 @@ def tabbed_well(body_gap, tab_gap):
     return outline
 
 
-# both tabs lie closer than their bodies, so the pair with the smaller box gap is measured first
+# each tab lies nearer the central well than its body does, so a pair's box gap is less than its
+# distance. The left pair (box gap 1.9 um, distance 2.3 um) is measured first, then the right pair
+# (box gap 2.0 um, distance 2.2 or 2.4 um).
 @pytest.mark.parametrize("right_gap, closer", [(2200, "right"), (2400, "left")])
 @pytest.mark.parametrize("mirrored", [False, True])
 def test_closest_of_two_pairs(tmp_path, limit, capsys, right_gap, closer, mirrored):
-    # left: box gap 1.9 um, distance 2.3 um; right: box gap 2.0 um, distance 2.2 or 2.4 um
     flip = db.Trans(db.Trans.M90, SIZE, 0) if mirrored else db.Trans()
     layout, top = new_layout()
     draw_well(top, db.Box(0, 0, SIZE, SIZE).transformed(flip), "VDD")
