@@ -237,7 +237,7 @@ def _grid(values, json_path):
     grid = _number(values["grid"], "grid", json_path)
     grid_nm = round(grid * 1000)
     if grid_nm <= 0 or abs(grid * 1000 - grid_nm) > 1e-3:
-        raise RuleError(f"{json_path}: entry grid = {grid} um is not a whole number of nm")
+        raise RuleError(f"{json_path}: entry grid = {grid} um is not a positive whole number of nm")
     return grid_nm
 
 

@@ -132,11 +132,11 @@ def test_missing_grid(tmp_path):
 
 
 @pytest.mark.parametrize("value, reason", [
-    (0, "entry grid = 0.0 um is not a whole number of nm"),
-    (0.0, "entry grid = 0.0 um is not a whole number of nm"),
-    (-0.005, "entry grid = -0.005 um is not a whole number of nm"),
-    (0.0055, "entry grid = 0.0055 um is not a whole number of nm"),
-    (0.0051, "entry grid = 0.0051 um is not a whole number of nm"),
+    (0, "entry grid = 0.0 um is not a positive whole number of nm"),
+    (0.0, "entry grid = 0.0 um is not a positive whole number of nm"),
+    (-0.005, "entry grid = -0.005 um is not a positive whole number of nm"),
+    (0.0055, "entry grid = 0.0055 um is not a positive whole number of nm"),
+    (0.0051, "entry grid = 0.0051 um is not a positive whole number of nm"),
     ("0.005", "entry grid = '0.005' is not a number"),
 ])
 def test_garbled_grid(tmp_path, value, reason):

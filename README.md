@@ -128,6 +128,9 @@ the pins before it (DRT-0087) fails by name.
 The well check (`python3 -m stilt.wells`) holds NWell regions of different supplies NW.b1 apart,
 with each well's supply traced from its taps. It stands in for the kit's NW.b1, which the kit's
 deck never raises in a drawn cell because it joins the wells through the transistors' diffusion.
+A p-type gate outside every NWell fails, and a file without NWell stops, because either means a
+missing well or a wrong layer map. A cell whose wells are all on one supply has nothing to space
+and is counted as such in the last line.
 
 ## Required tools
 
