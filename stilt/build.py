@@ -1,5 +1,7 @@
 import argparse
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -7,12 +9,13 @@ import klayout.db as db
 from stilt import template
 from stilt.drawable import DeviceError, check_drawable
 from stilt.layers import layer_index
-from stilt.netlist import NetlistError, read_cdl
+from stilt.netlist import NetlistError, read_cell
 from stilt.pcells.geometry import Shape, via_stack
 from stilt.pcells.library import LIBRARY_NAME, register
 from stilt.place import PlaceError, absolute, column_at, place, read_hint
 from stilt.route import Crossing, RoomError, RouteError, route
 from stilt.rules import RuleError, load_rules
+from stilt.tomlfile import load_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = ("VSS", "VDD", "VDDH")
@@ -283,8 +286,27 @@ def wire(rules, placement, hint_path, ports=()):
     return owned, by_net, routed
 
 
+def check_supplies(subckt):
+    """A supply that a device uses is a port, or its rail would have no pin in the LEF."""
+    for device in subckt.devices:
+        for net in device.terminals():
+            if net in SUPPLIES and net not in subckt.ports:
+                raise BuildError(f"{subckt.path}:{device.line}: {device.name} uses supply {net}, which is "
+                                 f"not a port of {subckt.name}, so the {net} rail would carry no pin")
+
+
+def check_rails(subckt, placement):
+    """Every rail and strap that the template draws belongs to a port."""
+    drawn = sorted({shape.role[5:] for shape in placement.shapes if shape.role.startswith("rail:")})
+    for net in drawn:
+        if net not in subckt.ports:
+            raise BuildError(f"{subckt.path}:{subckt.line}: the template draws the {net} rail, but {net} "
+                             f"is not a port of {subckt.name}, so the rail would carry no pin")
+
+
 def build(cell, rules, root=ROOT):
-    subckt = read_cdl(root / "cells" / f"{cell}.cdl", cell)
+    subckt = read_cell(root / "cells" / f"{cell}.cdl")
+    check_supplies(subckt)
     check_drawable(rules, subckt)
     hint_path = root / "cells" / f"{cell}.toml"
     hint = read_hint(hint_path)
@@ -293,6 +315,7 @@ def build(cell, rules, root=ROOT):
     room = {}
     while True:
         placement = place(rules, subckt, hint, hint_path, room)
+        check_rails(subckt, placement)
         try:
             owned, by_net, routed = wire(rules, placement, hint_path, subckt.ports)
             break
@@ -459,19 +482,102 @@ def instance_chains(layout, top, placement, rules, source):
         contacts.erase(found[0])
 
 
-def write(layout, path):
+def stage(layout, path):
+    """Writes the layout beside path under a name of this run's own, to be renamed onto path."""
     options = db.SaveLayoutOptions()
+    options.format = "GDS2"
     options.gds2_write_timestamps = False
-    temporary = path.with_suffix(".tmp")
+    temporary = None
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(temporary), options)
-        temporary.replace(path)
+        handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.stem}.", suffix=".tmp")
+        os.close(handle)
+        temporary = Path(name)
+        layout.write(name, options)
+        temporary.chmod(0o644)
     except (OSError, RuntimeError) as error:
-        if temporary.is_file():
-            temporary.unlink()
+        if temporary is not None:
+            temporary.unlink(missing_ok=True)
         reason = getattr(error, "strerror", None) or error
         raise BuildError(f"{path}: cannot write the layout ({reason})") from None
+    return temporary
+
+
+def publish(temporary, path):
+    try:
+        os.replace(temporary, path)
+    except OSError as error:
+        raise BuildError(f"{path}: cannot write the layout ({error.strerror or error})") from None
+
+
+def write(layout, path):
+    temporary = stage(layout, path)
+    try:
+        publish(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def margin_note(error, cell, rules, root, deck, margins):
+    """The error again, charged to the margins file when the cell builds with the project's margins.
+
+    A route that fails only under raised entries would otherwise blame the hint. With several
+    entries raised, each is tried alone on top of the project's margins to tell which stop the cell.
+    """
+    project = load_rules(deck=deck)
+    if not builds(cell, project, root):
+        return error
+    changed = [key for key in rules if rules[key] != project[key]]
+    entries = ", ".join(f"{key} {rules[key]:g} (deck {rules.entry(key).deck_value:g})" for key in changed)
+    problem = str(error).removeprefix(f"{root / 'cells' / cell}.toml: ")
+    stopped = f"{margins}: {cell} stops with '{problem}'"
+    if len(changed) == 1:
+        return BuildError(f"{stopped} under the margin {entries}, and builds with the project's margins")
+    alone = [key for key in changed if not builds_with_one(cell, project, rules, key, root, deck)]
+    if not alone:
+        return BuildError(f"{stopped} under the margins {entries} taken together, and builds with each "
+                          "of them alone and with the project's margins")
+    return BuildError(f"{stopped} under the margins {entries}, and already under {', '.join(alone)} "
+                      "alone, while it builds with the project's margins")
+
+
+def builds(cell, rules, root):
+    try:
+        build(cell, rules, root)
+    except (RuleError, NetlistError, DeviceError, PlaceError, RouteError, BuildError):
+        return False
+    return True
+
+
+def builds_with_one(cell, project, rules, key, root, deck):
+    # the PCells read the margins file again, so the single entry goes through a file of its own
+    table = load_toml(project.margins).get("margin", {}) if project.margins else {}
+    table[key] = rules[key]
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "margins.toml"
+        path.write_text("[margin]\n" + "".join(f"{name} = {value!r}\n" for name, value in table.items()))
+        return builds(cell, load_rules(deck=deck, margins=path), root)
+
+
+def blocked(out, cells):
+    for cell in cells:
+        path = out / f"{cell}.gds"
+        if path.exists() and not path.is_file():
+            raise BuildError(f"{path}: is in the way of the layout and is not a file")
+
+
+def remove_layouts(out, cells):
+    """Removes the layout of every cell asked for, and tells which could not be removed."""
+    left = []
+    for cell in cells:
+        path = out / f"{cell}.gds"
+        if path.is_dir():
+            continue
+        try:
+            path.unlink(missing_ok=True)
+        except OSError as error:
+            left.append(f"{path} ({error.strerror or error})")
+    return left
 
 
 def main(argv=None, root=ROOT):
@@ -485,27 +591,42 @@ def main(argv=None, root=ROOT):
 
     # errors before the first cell is built are charged to it
     current = arguments.cells[0]
+    built = []
     try:
         if out.exists() and not out.is_dir():
             raise BuildError(f"{out}: exists and is not a folder")
-
-        # a failed build must leave no stale layout of any cell it was asked for
-        for current in arguments.cells:
-            for stale in (out / f"{current}.gds", out / f"{current}.tmp"):
-                try:
-                    stale.unlink(missing_ok=True)
-                except OSError as error:
-                    raise BuildError(f"{stale}: cannot remove the old file ({error.strerror})") from None
-
-        current = arguments.cells[0]
+        blocked(out, arguments.cells)
         rules = load_rules(deck=arguments.deck, margins=arguments.margins)
         for current in arguments.cells:
-            layout, placement = build(current, rules, root)
-            write(layout, out / f"{current}.gds")
-            print(f"{current}: {placement.width / template.SITE_WIDTH:.0f} sites")
+            try:
+                layout, placement = build(current, rules, root)
+            except (PlaceError, RouteError, BuildError) as error:
+                if arguments.margins is None:
+                    raise
+                raise margin_note(error, current, rules, root, arguments.deck, arguments.margins) from None
+            built.append((current, layout, placement))
+
+        # Nothing is written until every cell is built, and each run writes under names of its own
+        # before it renames, so that two builds into one folder never clobber each other's layouts.
+        staged = []
+        try:
+            for current, layout, _ in built:
+                staged.append((current, stage(layout, out / f"{current}.gds")))
+            for current, temporary in staged:
+                publish(temporary, out / f"{current}.gds")
+        finally:
+            for _, temporary in staged:
+                temporary.unlink(missing_ok=True)
     except (RuleError, NetlistError, DeviceError, PlaceError, RouteError, BuildError) as error:
-        print(f"stilt: {current}: {error}", file=sys.stderr)
+        message = f"stilt: {current}: {error}"
+        if out.is_dir():
+            left = remove_layouts(out, arguments.cells)
+            if left:
+                message += f" (left behind, not removable: {', '.join(left)})"
+        print(message, file=sys.stderr)
         return 1
+    for cell, _, placement in built:
+        print(f"{cell}: {placement.width / template.SITE_WIDTH:.0f} sites")
     return 0
 
 

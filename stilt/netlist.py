@@ -29,6 +29,13 @@ _PININFO = re.compile(r"\*\.pininfo(\s|$)", re.IGNORECASE)
 _DOLLAR_COMMENT = re.compile(r"(^|\s)\$.*")
 _EQUALS = re.compile(r"\s*=\s*")
 
+# the names that the LEF writer takes for a pin, and so for a port of a built cell
+PORT_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]<>.!]*")
+
+# A w or l without a unit is in metres, as SPICE and ngspice read it. Anything this large is a
+# unit left out, so it is named instead of being read as a device metres wide.
+BARE_LIMIT = Decimal("1e-3")
+
 
 class NetlistError(Exception):
     pass
@@ -86,15 +93,19 @@ class _Word(str):
         return word
 
 
-def read_cdl(path, name=None):
+def _read_blocks(path):
     try:
-        text = Path(path).read_text(encoding="utf-8")
+        # a byte-order mark, as some editors write one, is taken and dropped
+        text = Path(path).read_text(encoding="utf-8-sig")
     except FileNotFoundError:
         raise NetlistError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise NetlistError(f"{path}: cannot read the file ({error})") from None
+    return _blocks(path, _statements(path, text))
 
-    blocks = _blocks(path, _statements(path, text))
+
+def read_cdl(path, name=None):
+    blocks = _read_blocks(path)
 
     # pick the subcircuit
     by_name = {}
@@ -120,6 +131,38 @@ def read_cdl(path, name=None):
     # Only the chosen subcircuit is checked line by line. The others are only
     # delimited, because the kit file also holds a diode cell.
     return _subckt(path, *block)
+
+
+def read_cell(path):
+    """The subcircuit of a cell's own CDL, as the build and the LEF writer both take it.
+
+    The file holds that one subcircuit, named exactly as the file, and every port is a name that
+    the LEF writer takes for a pin.
+    """
+    path = Path(path)
+    cell = path.stem
+    blocks = _read_blocks(path)
+    if not blocks:
+        raise NetlistError(f"{path}: no .SUBCKT in the file")
+    own = [block for block in blocks if block[0][1].lower() == cell.lower()]
+    if not own:
+        raise NetlistError(f"{path}: no subcircuit named '{cell}'")
+    header = own[0][0]
+    for other, _ in blocks:
+        if other is header:
+            continue
+        if other[1].lower() == cell.lower():
+            _fail(path, other[1].line, f"subcircuit {other[1]} is defined again (first at line {header[1].line})")
+        _fail(path, other[0].line, f"subcircuit {other[1]} beside {header[1]}, but a cell's CDL must hold "
+                                   "its own subcircuit only, so that the LEF writer can tell which to take")
+    if header[1] != cell:
+        _fail(path, header[0].line, f"subcircuit {header[1]} is not spelled as its file {path.name}, but the "
+                                    "layout's top cell takes the file's name and the LEF writer the subcircuit's")
+    for port in header[2:]:
+        if "=" not in port and not PORT_NAME.fullmatch(port):
+            _fail(path, port.line, f"port {port} of {cell} is not a pin name (a letter or _, then "
+                                   "letters, digits, _ [ ] < > . !)")
+    return _subckt(path, *own[0])
 
 
 def _fail(path, line, message):
@@ -271,6 +314,9 @@ def _device(path, words):
         number = Decimal(match.group(1)) * _SUFFIXES[(match.group(2) or "").lower()]
         if number <= 0:
             _fail(path, word.line, f"'{word}' on {name} must be positive")
+        if key in ("w", "l") and not match.group(2) and number >= BARE_LIMIT:
+            _fail(path, word.line, f"'{word}' on {name} has no unit, so it reads as {value} m, as SPICE "
+                                   f"reads a bare number; write {key}={value}u for {value} um")
         if key in ("ng", "m") and number != number.to_integral_value():
             _fail(path, word.line, f"'{word}' on {name} must be a whole number")
         values[key] = number

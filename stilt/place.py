@@ -1,4 +1,3 @@
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import klayout.db as db
 from stilt import template
 from stilt.pcells.geometry import (Chain, Shape, build_chain, pad_size, sd_widths, snap_up, tap_strip,
                                    via_pad_half)
+from stilt.tomlfile import TomlError, load_toml
 
 LV_SLOTS = ("lower_n", "lower_p", "upper_p", "upper_n")
 HV_SLOTS = ("n", "p")
@@ -54,10 +54,9 @@ def read_hint(path):
     if not path.exists():
         return None
     try:
-        with path.open("rb") as handle:
-            hint = tomllib.load(handle)
-    except tomllib.TOMLDecodeError as error:
-        raise PlaceError(f"{path}: {error}") from None
+        hint = load_toml(path)
+    except TomlError as error:
+        raise PlaceError(str(error)) from None
     except OSError as error:
         raise PlaceError(f"{path}: cannot read the hint ({error.strerror})") from None
 

@@ -9,11 +9,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from stilt.build import BuildError, build, main, write
+from stilt.build import BuildError, build, check_rails, main, write
 from stilt.drawable import DeviceError, check_drawable
 from stilt.netlist import read_cdl
-from stilt.place import PlaceError, chain_devices
+from stilt.pcells.geometry import Shape
+from stilt.place import PlaceError, Placement, chain_devices, read_hint
 from stilt.rules import default_deck, load_rules
+from stilt.tomlfile import TomlError, load_toml
 from stilt.views import lef
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,6 +87,7 @@ DEVICE_STOPS = [
     ("iso_and_x1", "MN2", "w=740.00n", "w=100n", ["100 nm holds no contact", "Cnt_a + 2 * Cnt_c (300 nm)"]),
     ("iso_and_x1", "MN2", "w=740.00n", "w=295n", ["295 nm holds no contact", "Cnt_a + 2 * Cnt_c (300 nm)"]),
     ("iso_and_x1", "MN2", "VSS VSS sg13_lv_nmos", "VSS VDD sg13_lv_nmos", ["has its bulk on VDD"]),
+    ("iso_and_x1", "MN0", "w=640.00n", "w=0.64", ["'w=0.64' on MN0 has no unit", "reads as 0.64 m"]),
 ]
 
 
@@ -161,6 +164,114 @@ def test_raised_cdl_set_entry_stops(tmp_path, capsys, margins, cell, device, wor
     assert list(tmp_path.iterdir()) == []
 
 
+# the cell's CDL as the LEF writer takes it
+
+def other_case(cells):
+    text = (cells / "iso_and_x1.cdl").read_text().replace(".SUBCKT iso_and_x1", ".SUBCKT ISO_AND_X1")
+    (cells / "iso_and_x1.cdl").write_text(text)
+    return "iso_and_x1", ".SUBCKT", ["subcircuit ISO_AND_X1 is not spelled as its file iso_and_x1.cdl"]
+
+
+def named_in_capitals(cells):
+    # the case of the issue, a new cell p07 whose subcircuit is P07
+    text = (cells / "iso_and_x1.cdl").read_text().replace(".SUBCKT iso_and_x1", ".SUBCKT P07")
+    (cells / "p07.cdl").write_text(text)
+    return "p07", ".SUBCKT", ["subcircuit P07 is not spelled as its file p07.cdl"]
+
+
+def second_subcircuit(cells):
+    with (cells / "iso_and_x1.cdl").open("a") as stream:
+        stream.write("\n.SUBCKT helper Y A VSS\n*.PININFO A:I Y:O VSS:B\n"
+                     "MN0 Y A VSS VSS sg13_lv_nmos w=640n l=130n\n.ENDS\n")
+    return "iso_and_x1", ".SUBCKT helper", ["subcircuit helper beside iso_and_x1"]
+
+
+def hash_in_port(cells):
+    text = (cells / "iso_and_x1.cdl").read_text()
+    (cells / "iso_and_x1.cdl").write_text(re.sub(r"\bEN\b", "EN#1", text))
+    return "iso_and_x1", ".SUBCKT", ["port EN#1 of iso_and_x1 is not a pin name"]
+
+
+@pytest.mark.parametrize("change", [other_case, named_in_capitals, second_subcircuit, hash_in_port],
+                         ids=["other case", "P07 in p07.cdl", "second subcircuit", "port EN#1"])
+def test_build_stops_where_the_lef_writer_would(root, gds, tmp_path, capsys, change):
+    cell, card, words = change(root / "cells")
+    cdl = root / "cells" / f"{cell}.cdl"
+    line = next(k for k, text in enumerate(cdl.read_text().splitlines(), 1) if text.startswith(card))
+    built = stops(capsys, builder(root), [cell, "--out", str(tmp_path / "gds")], cell, f"{cdl}:{line}", *words)
+    assert not (tmp_path / "gds").exists()
+
+    # the LEF writer stops on the same CDL with the same line, even given a good layout
+    output = tmp_path / f"{cell}.lef"
+    written = stops(capsys, lef.main, [str(gds), "--cdl", str(cdl), "-o", str(output)], cell, f"{cdl}:{line}")
+    assert written == built
+    assert not output.exists()
+
+
+# supplies
+
+def test_supply_missing_from_the_ports_stops(root, tmp_path, capsys):
+    cdl = root / "cells" / "iso_and_x1.cdl"
+    edit(cdl, "A EN X VDD VSS", "A EN X VSS")
+    edit(cdl, " VDD:B", "")
+    stops(capsys, builder(root), ["iso_and_x1", "--out", str(tmp_path / "gds")], "iso_and_x1",
+          f"{cdl}:{device_line(cdl, 'MP0')}", "MP0 uses supply VDD, which is not a port of iso_and_x1")
+    assert not (tmp_path / "gds").exists()
+
+
+def test_hv_supply_missing_from_the_ports_stops(root, tmp_path, capsys):
+    cdl = root / "cells" / "lsup_xc_x1.cdl"
+    text = cdl.read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".SUBCKT"))
+    pininfo = next(line for line in text.splitlines() if line.startswith("*.PININFO"))
+    edit(cdl, header, header.replace(" VDDH", ""))
+    edit(cdl, pininfo, pininfo.replace(" VDDH:B", ""))
+    first = next(device.name for device in read_cdl(ROOT / "cells" / "lsup_xc_x1.cdl").devices
+                 if "VDDH" in device.terminals())
+    stops(capsys, builder(root), ["lsup_xc_x1", "--out", str(tmp_path / "gds")], "lsup_xc_x1",
+          f"{cdl}:{device_line(cdl, first)}", f"{first} uses supply VDDH")
+
+
+@pytest.mark.parametrize("ported", [True, False])
+def test_rail_without_devices_is_a_port(tmp_path, capsys, ported):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for suffix in (".cdl", ".toml"):
+        shutil.copy(CASES / f"hv_inv{suffix}", cells)
+    cdl = cells / "hv_inv.cdl"
+    arguments = ["hv_inv", "--out", str(tmp_path / "gds")]
+    if ported:
+        assert builder(tmp_path)(arguments) == 0
+        assert (tmp_path / "gds" / "hv_inv.gds").is_file()
+        return
+    edit(cdl, "A Y VDD VDDH VSS", "A Y VDDH VSS")
+    edit(cdl, " VDD:B", "")
+    stops(capsys, builder(tmp_path), arguments, "hv_inv", f"{cdl}:{device_line(cdl, '.SUBCKT')}",
+          "the template draws the VDD rail, but VDD is not a port of hv_inv")
+
+
+def rail_frame(*nets):
+    rails = [Shape("Metal1", db.Box(0, 0, 1920, 160), f"rail:{net}") for net in nets]
+    return Placement(width=1920, shapes=rails + [Shape("Activ", db.Box(0, 0, 10, 10))])
+
+
+@pytest.mark.parametrize("ports, missing", [
+    (["A", "VDD", "VSS", "VDDH"], None),
+    (["A", "VDD", "VSS"], "VDDH"),
+    (["A", "VDDH", "VSS"], "VDD"),
+])
+def test_every_drawn_rail_is_a_port(ports, missing):
+    subckt = read_cdl(ROOT / "cells" / "iso_and_x1.cdl")
+    subckt.ports = ports
+    placement = rail_frame("VSS", "VDD", "VDDH")
+    if missing is None:
+        check_rails(subckt, placement)
+        return
+    with pytest.raises(BuildError, match=re.escape(f"iso_and_x1.cdl:{subckt.line}: the template draws the "
+                                                   f"{missing} rail, but {missing} is not a port")):
+        check_rails(subckt, placement)
+
+
 # placement hint
 
 COLUMN_ADDED = ('upper_n = ["MN2"]', 'upper_n = ["MN2"]\n\n[[column]]\nkind = "hv"\n')
@@ -175,17 +286,48 @@ HINT_STOPS = [
     ("lsup_xc_x1", ('kind = "hv"', 'kind = "hvx"'), ["column 2 has kind 'hvx'"]),
     ("lsup_xc_x1", ('kind = "hv"', "kind = 2"), ["column 2 has kind 2"]),
     ("iso_and_x1", ("[[column]]", "[[columns]]"), ["unknown key columns"]),
-    ("iso_and_x1", ('upper_n = ["MN2"]', 'upper_n = ["MN2"'), []),
 ]
 
 
 @pytest.mark.parametrize("cell, change, words", HINT_STOPS, ids=[
     "misspelled slot", "slot not a list", "slot with a number", "empty hv column", "hv column without slots",
-    "kind missing", "kind unknown", "kind not text", "unknown table", "garbled"])
+    "kind missing", "kind unknown", "kind not text", "unknown table"])
 def test_bad_hint_stops_with_its_path(root, tmp_path, capsys, cell, change, words):
     hint = root / "cells" / f"{cell}.toml"
     edit(hint, *change)
     stops(capsys, builder(root), [cell, "--out", str(tmp_path / "gds")], cell, hint, *words)
+
+
+@pytest.mark.parametrize("old, new, line, words", [
+    ('upper_n = ["MN2"]', 'upper_n = ["MN2"', 6, ["unclosed array at the end of the file"]),
+    ('kind = "lv"', 'kind = lv', 2, ["invalid value (column 8)"]),
+    ('lower_p = ["MP1", "MP0"]', 'lower_p = ["MP1", "MP0"]\nlower_p = []', 5, ["cannot overwrite a value"]),
+], ids=["at the end", "in a line", "key twice"])
+def test_garbled_hint_stops_at_its_line(root, tmp_path, capsys, old, new, line, words):
+    hint = root / "cells" / "iso_and_x1.toml"
+    edit(hint, old, new)
+    stops(capsys, builder(root), ["iso_and_x1", "--out", str(tmp_path / "gds")], "iso_and_x1",
+          f"{hint}:{line}", *words)
+
+
+def test_hint_with_a_byte_order_mark_is_read(root):
+    hint = root / "cells" / "iso_and_x1.toml"
+    hint.write_bytes(b"\xef\xbb\xbf" + hint.read_bytes())
+    assert read_hint(hint) == read_hint(ROOT / "cells" / "iso_and_x1.toml")
+
+
+@pytest.mark.parametrize("data, words", [
+    (b"[margin]\nM1_b = 0.2\n\xff\n", "nokit.toml:3: not UTF-8 text (byte 20)"),
+    (b"[margin]\nM1_b = \n", "nokit.toml:2: invalid value (column 8)"),
+    (b"[margin\nM1_b = 0.2\n", "nokit.toml:1: expected ']' at the end of a table declaration (column 8)"),
+    (b"a = [1,\n\n", "nokit.toml:2: invalid value at the end of the file"),
+])
+def test_toml_error_names_its_line(tmp_path, data, words):
+    path = tmp_path / "nokit.toml"
+    path.write_bytes(data)
+    with pytest.raises(TomlError) as caught:
+        load_toml(path)
+    assert str(caught.value) == f"{tmp_path}/{words}"
 
 
 def test_hint_without_columns_stops(root, tmp_path, capsys):
@@ -240,6 +382,32 @@ def test_bad_margins_stop(tmp_path, capsys, margins, words):
     stops(capsys, main, arguments, "lsup_xc_x1", CASES / margins, *words)
 
 
+@pytest.mark.parametrize("margins, words", [
+    ("mn_a_mn_b_raised.toml", ["stops with 'pin EN: no Via1 position", "under the margins Mn_a 0.28 (deck 0.2), "
+                               "Mn_b 0.29 (deck 0.21) taken together, and builds with each of them alone and "
+                               "with the project's margins"]),
+    ("m1_b_mn_b_raised.toml", ["stops with 'the gate heads of MN0", "under the margins M1_b 0.21 (deck 0.18), "
+                               "Mn_b 0.23 (deck 0.21), and already under M1_b alone, while it builds with the "
+                               "project's margins"]),
+    ("m1_b_raised.toml", ["stops with 'the gate heads of MN0", "under the margin M1_b 0.21 (deck 0.18), and "
+                          "builds with the project's margins"]),
+], ids=["route, only together", "placement, one of two alone", "placement, one entry"])
+def test_stop_under_raised_margins_names_them(tmp_path, capsys, margins, words):
+    arguments = ["iso_and_x1", "--out", str(tmp_path), "--margins", str(CASES / margins)]
+    line = stops(capsys, main, arguments, "iso_and_x1", CASES / margins, *words)
+    assert "iso_and_x1.toml" not in line
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_hint_fault_under_raised_margins_blames_the_hint(root, tmp_path, capsys):
+    hint = root / "cells" / "iso_and_x1.toml"
+    edit(hint, 'upper_n = ["MN2"]', 'upper_n = ["MN2", "MN9"]')
+    margins = CASES / "mn_a_mn_b_raised.toml"
+    arguments = ["iso_and_x1", "--out", str(tmp_path / "gds"), "--margins", str(margins)]
+    line = stops(capsys, builder(root), arguments, "iso_and_x1", hint, "hint names MN9")
+    assert margins.name not in line and "under the margin" not in line
+
+
 def test_least_positive_margin_is_read():
     assert load_rules(margins=CASES / "lu_b_least.toml")["LU_b"] == 0.005
 
@@ -265,22 +433,39 @@ def test_out_naming_a_file_stops_the_command(tmp_path):
 def test_failed_cell_leaves_no_layout_or_temporary(root, tmp_path, capsys):
     out = tmp_path / "gds"
     out.mkdir()
-    for name in ("iso_and_x1.gds", "iso_and_x1.tmp", "lsup_xc_x1.gds", "lsup_xc_x1.tmp"):
+    for name in ("iso_and_x1.gds", "lsup_xc_x1.gds", "lsdn_x1.gds"):
         (out / name).write_text("stale\n")
     cdl = root / "cells" / "lsup_xc_x1.cdl"
     line = edit_device(cdl, "MN0", "w=300.00n", "w=100n")
     stops(capsys, builder(root), ["iso_and_x1", "lsup_xc_x1", "--out", str(out)], "lsup_xc_x1",
           f"{cdl}:{line}", "MN0", "holds no contact")
-    assert [path.name for path in out.iterdir()] == ["iso_and_x1.gds"]
-    assert (out / "iso_and_x1.gds").read_bytes()[:4] != b"stal"
+    assert [path.name for path in out.iterdir()] == ["lsdn_x1.gds"]
+    assert capsys.readouterr().out == ""
 
 
 def test_layout_in_the_way_stops(tmp_path, capsys):
     blocked = tmp_path / "iso_and_x1.gds"
     blocked.mkdir()
     (blocked / "kept").write_text("")
-    stops(capsys, main, ["iso_and_x1", "--out", str(tmp_path)], "iso_and_x1", blocked, "cannot remove")
+    stops(capsys, main, ["lsdn_x1", "iso_and_x1", "--out", str(tmp_path)], "lsdn_x1", blocked,
+          "is in the way of the layout and is not a file")
     assert sorted(path.name for path in tmp_path.iterdir()) == ["iso_and_x1.gds"]
+    assert [path.name for path in blocked.iterdir()] == ["kept"]
+
+
+def test_unremovable_layout_is_named(root, tmp_path, capsys, monkeypatch):
+    out = tmp_path / "gds"
+    out.mkdir()
+    (out / "iso_and_x1.gds").write_text("stale\n")
+    edit_device(root / "cells" / "iso_and_x1.cdl", "MN2", "l=130.00n", "l=100n")
+
+    def refused(path, missing_ok=False):
+        raise PermissionError(13, "Permission denied")
+
+    monkeypatch.setattr(Path, "unlink", refused)
+    line = stops(capsys, builder(root), ["iso_and_x1", "--out", str(out)], "iso_and_x1",
+                 f"{root / 'cells' / 'iso_and_x1.cdl'}:{device_line(root / 'cells' / 'iso_and_x1.cdl', 'MN2')}")
+    assert line.endswith(f"(left behind, not removable: {out / 'iso_and_x1.gds'} (Permission denied))")
 
 
 def test_failed_write_leaves_no_temporary(tmp_path):

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -424,13 +425,15 @@ def test_cli_cell(tmp_path):
 
 
 def run_cli(tmp_path, cdl_text):
+    # a cell's CDL is named as its subcircuit
+    name = re.search(r"^\.SUBCKT (\S+)", cdl_text, re.M)[1]
     gds = demo_gds(tmp_path)
-    cdl = tmp_path / "cell.cdl"
+    cdl = tmp_path / f"{name}.cdl"
     cdl.write_text(cdl_text)
     output = tmp_path / "cell.lef"
     output.write_text("stale\n")
     code = main([str(gds), "--cdl", str(cdl), "-o", str(output)])
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.cdl", "demo.gds"]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([cdl.name, "demo.gds"])
     return code, gds, cdl
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from stilt.netlist import MODELS, NetlistError, read_cdl
+from stilt.netlist import MODELS, NetlistError, read_cdl, read_cell
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -115,6 +115,22 @@ def test_smallest_positive_values():
     assert (device.w, device.l, device.ng, device.m) == (1e-9, 1e-9, 1, 1)
 
 
+def test_bare_metres_under_the_limit():
+    # as SPICE reads them: 999 um is still taken, 1 mm is not (bare_at_limit)
+    mn0, mp0 = read_cdl(CASES / "bare_metres.cdl").devices
+    assert (mn0.w, mn0.l) == (999.0, 0.13)
+    assert mp0.w == 1.12
+
+
+def test_byte_order_mark_is_taken():
+    with_mark = read_cdl(CASES / "bom.cdl")
+    assert (with_mark.name, with_mark.line) == ("inv", 1)
+    assert sizes(with_mark) == [
+        ("MN0", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", 0.64, 0.13, 1, 1),
+        ("MP0", "Y", "A", "VDD", "VDD", "sg13_lv_pmos", 1.12, 0.13, 1, 1),
+    ]
+
+
 def test_pick_by_name():
     path = CASES / "two_cells.cdl"
     assert [d.model for d in read_cdl(path, "hv_inv").devices] == ["sg13_hv_nmos", "sg13_hv_pmos"]
@@ -166,6 +182,9 @@ ERRORS = [
     ("subckt_no_name", 2, ".SUBCKT without a name"),
     ("dot_card_inside", 6, ".PARAM wn=1u"),
     ("subckt_parameters", 2, "wn=1u"),
+    ("bare_w", 4, "'w=0.64' on MN0 has no unit, so it reads as 0.64 m"),
+    ("bare_l", 5, "'l=0.13' on MP0 has no unit, so it reads as 0.13 m"),
+    ("bare_at_limit", 4, "'w=0.001' on MN0 has no unit"),
 ]
 
 
@@ -180,7 +199,7 @@ def test_error(case, line, text):
 
 def test_every_error_case_is_listed():
     listed = {case for case, _, _ in ERRORS}
-    passing = {"continuation", "suffixes", "two_cells", "no_subckt"}
+    passing = {"continuation", "suffixes", "two_cells", "no_subckt", "bare_metres", "bom"}
     assert {path.stem for path in CASES.glob("*.cdl")} == listed | passing
 
 
@@ -211,3 +230,29 @@ def test_no_name_with_two_cells():
 def test_no_subckt():
     with pytest.raises(NetlistError, match=r"no_subckt\.cdl: no \.SUBCKT"):
         read_cdl(CASES / "no_subckt.cdl")
+
+
+# a cell's own CDL, as the build and the LEF writer take it
+
+CELL_ERRORS = [
+    ("p07", "p07.cdl:2: subcircuit P07 is not spelled as its file p07.cdl"),
+    ("beside", "beside.cdl:9: subcircuit helper beside beside"),
+    ("twice", "twice.cdl:9: subcircuit twice is defined again (first at line 3)"),
+    ("hash_port", "hash_port.cdl:2: port EN#1 of hash_port is not a pin name"),
+    ("other_name", "other_name.cdl: no subcircuit named 'other_name'"),
+]
+
+
+@pytest.mark.parametrize("case, text", CELL_ERRORS, ids=[case for case, _ in CELL_ERRORS])
+def test_cell_error(case, text):
+    with pytest.raises(NetlistError, match=re.escape(f"{CASES / 'cell'}/{text}")):
+        read_cell(CASES / "cell" / f"{case}.cdl")
+
+
+def test_every_pin_character_is_taken():
+    cell = read_cell(CASES / "cell" / "pin_names.cdl")
+    assert cell.ports == ["Y", "a_1[0]", "b<2>.c!", "_D", "VDD", "VSS"]
+
+
+def test_cell_of_the_library():
+    assert read_cell(CELLS / "iso_and_x1.cdl") == read_cdl(CELLS / "iso_and_x1.cdl", "iso_and_x1")

@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import sys
 import tempfile
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from stilt.layers import layer_index
-from stilt.netlist import NetlistError, read_cdl
+from stilt.netlist import PORT_NAME, NetlistError, read_cell
 from stilt.template import CELL_HEIGHT, SITE_WIDTH
 
 SITE = "CoreSiteDH"
@@ -18,7 +17,6 @@ CUTS = (("Via1", "Metal1", "Metal2"), ("Via2", "Metal2", "Metal3"))
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 ABUTMENT = ("VDD", "VSS")
-PIN_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]<>.!]*")
 HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 
@@ -124,7 +122,7 @@ def read_pins(gds_path, layout, cell):
 
         for label in sorted(labels.each(), key=lambda text: (text.y, text.x, text.string)):
             point = db.Point(label.x, label.y)
-            if not PIN_NAME.fullmatch(label.string):
+            if not PORT_NAME.fullmatch(label.string):
                 raise LefError(f"{gds_path}: {metal} label {label.string!r} at {point_text(point)} is not a pin name")
             hits = [index for index, polygon in enumerate(polygons) if polygon.inside(point)]
             if not hits:
@@ -254,7 +252,7 @@ def read_ports(cdl_path):
     if not cdl_path.is_file():
         raise LefError(f"{cdl_path}: no such CDL file")
     try:
-        subcircuit = read_cdl(cdl_path)
+        subcircuit = read_cell(cdl_path)
     except NetlistError as exc:
         raise LefError(str(exc)) from exc
     return subcircuit.name, port_directions(cdl_path, subcircuit.ports, subcircuit.pininfo)

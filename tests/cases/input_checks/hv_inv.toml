@@ -1,0 +1,4 @@
+[[column]]
+kind = "hv"
+n = ["MN0"]
+p = ["MP0"]

@@ -1,0 +1,2 @@
+[margin]
+M1_b = 0.21

@@ -1,0 +1,3 @@
+[margin]
+Mn_a = 0.28
+Mn_b = 0.29

@@ -26,6 +26,18 @@ sign-off, `signoff run signoff/stilt.toml`.
 
 A build that cannot draw a cell exactly as its CDL, hint and rule table give it stops with one line,
 `stilt: CELL: FILE[:LINE]: problem`, exit status 1, and leaves no layout of the cells asked for.
+Nothing is written until every cell asked for is built, and each run writes its layouts under
+temporary names of its own before it renames them, so two builds into one `--out` folder never
+remove each other's layouts. When a build with `--margins` stops on a cell that builds with the
+project's margins, the line is charged to the margins file, names the entries that it changes and
+tells whether any of them alone stops the cell.
+
+A cell's CDL holds its own subcircuit only, named exactly as the file, because the layout's top cell
+takes the file's name and the LEF writer the subcircuit's. Every port is a name that LEF takes for a
+pin (a letter or `_`, then letters, digits and `_[]<>.!`), and every supply that a device uses or
+the template draws is a port. A `w` or `l` without a unit is in metres, as SPICE reads it, and one
+of 1 mm or more stops the build as a missing unit. A UTF-8 byte-order mark at the start of a CDL or
+hint is ignored, and a hint that is not valid TOML is reported with its line.
 
 `make fidelity` raises every swept entry of the rule table on its own, rebuilds the central cells into
 `build/fidelity/` and judges each variant with `signoff run signoff/stilt.toml --only drc,lvs,lef`,
