@@ -4,10 +4,11 @@ import math
 import os
 import re
 import sys
-import tomllib
 from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
+
+from stilt.tomlfile import TomlError, load_toml
 
 USED = (
     "NW_a", "NW_b1", "NW_c", "NW_c1", "NW_d", "NW_d1", "NW_e", "NW_e1", "NW_f",
@@ -358,12 +359,13 @@ def _units(value, kind, grid_nm, key, path):
 
 def _apply_margins(entries, path, grid_nm):
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+        data = load_toml(path)
     except FileNotFoundError:
         raise RuleError(f"{path}: margins file not found") from None
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RuleError(f"{path}: cannot read margins: {error}") from None
+    except OSError as error:
+        raise RuleError(f"{path}: cannot read margins: {error.strerror or error}") from None
+    except TomlError as error:
+        raise RuleError(str(error)) from None
 
     extra = sorted(set(data) - {"margin"})
     if extra:

@@ -293,3 +293,23 @@ def test_margin_on_exact_equal_value(tmp_path):
     path = tmp_path / "margins.toml"
     path.write_text("[margin]\nCnt_a = 0.16\n")
     stops(tmp_path, path, "Cnt_a", "exact", deck=DECK, margins=path, used=SMALL)
+
+
+def test_garbled_margins_name_their_line():
+    path = MARGINS / "garbled.toml"
+    message = stops(CASES, deck=DECK, margins=path, used=SMALL)
+    assert message.startswith(f"{path}:3: "), message
+
+
+def test_margins_with_a_byte_order_mark(tmp_path):
+    path = tmp_path / "margins.toml"
+    path.write_bytes(b"\xef\xbb\xbf" + (MARGINS / "raise_minimum.toml").read_bytes())
+    rules = passes(tmp_path, deck=DECK, margins=path, used=SMALL)
+    assert rules["Gat_b"] == 0.20
+
+
+def test_margins_not_utf8(tmp_path):
+    path = tmp_path / "margins.toml"
+    path.write_bytes(b"[margin]\nGat_b = 0.20 # \xff\n")
+    message = stops(tmp_path, deck=DECK, margins=path, used=SMALL)
+    assert message.startswith(f"{path}:2: not UTF-8"), message

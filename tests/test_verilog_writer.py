@@ -313,6 +313,9 @@ def test_cell_not_in_list(capsys, tmp_path):
     ("port not in the list", ".SUBCKT lsup_xc_x1 A X VDD VDDH VSS\n*.PININFO A:I",
      ".SUBCKT lsup_xc_x1 A B X VDD VDDH VSS\n*.PININFO A:I B:I", ("port B of lsup_xc_x1 is in neither",)),
     ("direction disagrees", "*.PININFO A:I", "*.PININFO A:O", ("PININFO gives A direction O",)),
+    ("name in another case", ".SUBCKT lsup_xc_x1 ", ".SUBCKT LSUP_XC_X1 ", ("is not spelled as its file",)),
+    ("second subcircuit", ".SUBCKT lsup_xc_x1 ", ".SUBCKT spare A\n.ENDS\n.SUBCKT lsup_xc_x1 ",
+     ("subcircuit spare beside lsup_xc_x1",)),
 ])
 def test_cdl_against_the_cell_list(capsys, tmp_path, case, old, new, words):
     edited(tmp_path, CASES / "lsup_xc_x1.cdl", old, new)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from stilt.boolean import BooleanError, evaluate, names_in, parse as parse_function
 from stilt.library import LibraryError, read_library
-from stilt.netlist import NetlistError, read_cdl
+from stilt.netlist import NetlistError, read_cell
 
 # Every specify delay is the cell_rise or cell_fall entry at the second input slew of the
 # table's index_1 and at the 50 fF load of its index_2. Both are grid points, so the delay is
@@ -353,7 +353,7 @@ def describe_cell(library_path, cells, cdl_dir, name):
 
     cdl_path = Path(cdl_dir) / f"{name}.cdl"
     try:
-        subckt = read_cdl(cdl_path, name)
+        subckt = read_cell(cdl_path)
     except NetlistError as error:
         raise VerilogError(str(error)) from None
     missing = [pin for pin in listed if pin not in subckt.ports]
