@@ -126,4 +126,4 @@ def test_bad_layout_fails(tmp_path, capsys, make, message):
 
 def test_garbled_rule_table_fails(tmp_path, capsys):
     result, out = run(capsys, "--margins", CASES / "garbled.toml", write_cell(tmp_path / "cell.gds"))
-    assert result == 1 and "cannot read margins" in out
+    assert result == 1 and f"{CASES / 'garbled.toml'}:2: " in out
