@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -14,20 +15,49 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 
-from stilt import template
+from stilt import template, wells
 from stilt.layers import LAYERS
-from stilt.rules import RuleError, deck_files, kit_root, load_rules, sweep_lists
+from stilt.rules import (EXTRA_DECK, INCLUDE, TEXT_VALUES, RuleError, default_deck, deck_files, kit_root,
+                         load_rules, sweep_lists)
 
 ROOT = Path(__file__).resolve().parent.parent
 CENTRAL = ("iso_and_x1", "lsup_xc_x1", "lsdn_x1", "lsup_ccm_x1")
 # one entry each for well, thick oxide, diffusion, poly, contact and metal
 CI_SIX = ("NW_b1", "TGO_b", "Act_b", "Gat_b", "Cnt_b", "M1_b")
-CHECKS = ("drc", "lvs", "lef")
+SIGNOFF_CHECKS = ("drc", "lvs", "lef")
+CHECKS = SIGNOFF_CHECKS + ("raised",)
 BEGIN = ".. sweep table begin"
 END = ".. sweep table end"
 DIGEST_BEGIN = ".. sweep digest begin"
 DIGEST_END = ".. sweep digest end"
+
+# seconds allowed to each tool run of a variant
+TIME_LIMIT = 1800
+SIGNOFF = ("signoff",)
+KLAYOUT = ("klayout",)
+# signoff's exit status and the verdicts that go with it
+SIGNOFF_VERDICTS = {0: ("PASS", "OPEN", "PARTIAL"), 1: ("FAIL",)}
+
+# the kit's deck as signoff runs it
+TOP = "checked"
+DECK_SWITCHES = ("thr=1", "threads=1", "log=/dev/null", "no_recommended=false")
+FRONT = ("run_mode=deep", "no_beol=true", "no_offgrid=true", "no_angle=true", "no_pin=true", "no_forbidden=true")
+BACK = ("run_mode=flat", "no_feol=true")
+EXTRA = ("run_mode=flat",)
+ONE_TABLE = ("no_feol=true", "no_beol=true", "no_offgrid=true", "no_angle=true", "no_pin=true",
+             "no_forbidden=true")
+# nm between the cells of the layout that the raised deck reads
+GAP = 20000
+DONE = re.compile(r"DRC run for .* completed in")
+READS = r"""drc_rules\[\s*['"]{}['"]\s*\]"""
+TABLE_SWITCH = re.compile(r"""^if\s+TABLES\.include\?\(\s*['"](\w+)['"]\s*\)\s*\|\|\s*(FEOL|BEOL)\b""", re.M)
+LITERAL = re.compile(r"(?<![\w.])(\d+(?:\.\d+)?)\.(um2?)\b")
+STATED = re.compile(r"(=\s*)(\d+(?:\.\d+)?)(\s*['\"])")
+ASSIGNED = re.compile(r"([A-Za-z_]\w*)\s*=(?!=)")
+NAME = re.compile(r"[A-Za-z_]\w*")
+NUMBER = re.compile(r"\d+(?:\.\d+)?")
 
 # files that decide a verdict
 SWEEP_MODULES = ("stilt.build", "stilt.views.lef", "stilt.fidelity")
@@ -73,6 +103,28 @@ class Variant:
     results: dict = field(default_factory=dict)     # cell -> {check: status}
     stop: str = ""
     seconds: float = 0.0
+    problems: list = field(default_factory=list)
+    judged_by: str = ""
+
+
+@dataclass
+class DeckRun:
+    name: str
+    deck: Path
+    switches: tuple
+    rules: tuple        # report categories that must state the raised value
+
+
+@dataclass
+class RaisedDeck:
+    folder: Path
+    json: Path
+    runs: list
+    kit_value: float
+    wells: bool = False
+
+    def label(self):
+        return ", ".join([run.name for run in self.runs] + (["wells"] if self.wells else []))
 
 
 def raised_value(rule, grid_nm):
@@ -86,10 +138,23 @@ def raised_value(rule, grid_nm):
     return (value + extra) / 1000
 
 
-def width_in_sites(gds):
+def read_layout(gds):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise SweepError(f"{gds}: no such file")
     layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SweepError(f"{gds}: cannot read ({str(error).splitlines()[0]})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SweepError(f"{gds}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def width_in_sites(gds):
+    layout, top = read_layout(gds)
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["prBoundary"])))
     if boundary.is_empty():
         raise SweepError(f"{gds}: no prBoundary")
@@ -99,9 +164,17 @@ def width_in_sites(gds):
     return width // template.SITE_WIDTH
 
 
-def run(command, log):
+def run(command, log, cwd=ROOT, name=None):
+    """The exit status of one tool run, its output in log; a run past TIME_LIMIT raises."""
+    name = name or Path(str(command[0])).name
     with open(log, "w") as handle:
-        return subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT).returncode
+        try:
+            return subprocess.run([str(part) for part in command], cwd=cwd, stdout=handle,
+                                  stderr=subprocess.STDOUT, timeout=TIME_LIMIT).returncode
+        except subprocess.TimeoutExpired:
+            raise SweepError(f"{name} timed out after {TIME_LIMIT} s (log {log})") from None
+        except OSError as error:
+            raise SweepError(f"{name}: cannot run {command[0]} ({error.strerror or error})") from None
 
 
 def last_line(log):
@@ -109,64 +182,360 @@ def last_line(log):
     return lines[-1] if lines else ""
 
 
-def build_variant(variant, cells, folder, margins):
+def build_variant(variant, cells, folder, margins, deck=None):
     """Builds GDS and LEF of the cells into folder, judges them and fills the variant."""
     started = time.monotonic()
-    folder.mkdir(parents=True, exist_ok=True)
-    gds, lef = folder / "gds", folder / "lef"
-    command = [sys.executable, "-m", "stilt.build", *cells, "--out", str(gds)]
-    if margins is not None:
-        command += ["--margins", str(margins)]
-    if run(command, folder / "build.log") != 0:
-        variant.stop = last_line(folder / "build.log")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        gds, lef = folder / "gds", folder / "lef"
+        command = [sys.executable, "-m", "stilt.build", *cells, "--out", gds]
+        if margins is not None:
+            command += ["--margins", margins]
+        if run(command, folder / "build.log", name="stilt.build") != 0:
+            variant.stop = last_line(folder / "build.log")
+            return variant
+
+        lef.mkdir(exist_ok=True)
+        for cell in cells:
+            variant.sites[cell] = width_in_sites(gds / f"{cell}.gds")
+            command = [sys.executable, "-m", "stilt.views.lef", gds / f"{cell}.gds",
+                       "--cdl", ROOT / "cells" / f"{cell}.cdl", "-o", lef / f"{cell}.lef"]
+            if run(command, folder / f"lef_{cell}.log", name="stilt.views.lef") != 0:
+                raise SweepError(f"LEF of {cell}: {last_line(folder / f'lef_{cell}.log')}")
+        command = [sys.executable, "-m", "stilt.views.lef", "--site", "-o", lef / "stilt_site.lef"]
+        if run(command, folder / "lef_site.log", name="stilt.views.lef") != 0:
+            raise SweepError(f"site LEF: {last_line(folder / 'lef_site.log')}")
+
+        variant.results = signed_off(cells, gds, lef, folder)
+        if deck is not None:
+            judge_raised(variant, deck, cells, gds, folder / "raised")
+    except SweepError as error:
+        variant.problems.append(str(error))
+    finally:
         variant.seconds = time.monotonic() - started
-        return variant
-
-    lef.mkdir(exist_ok=True)
-    for cell in cells:
-        variant.sites[cell] = width_in_sites(gds / f"{cell}.gds")
-        command = [sys.executable, "-m", "stilt.views.lef", str(gds / f"{cell}.gds"),
-                   "--cdl", str(ROOT / "cells" / f"{cell}.cdl"), "-o", str(lef / f"{cell}.lef")]
-        if run(command, folder / f"lef_{cell}.log") != 0:
-            raise SweepError(f"{variant.entry}: LEF of {cell}: {last_line(folder / f'lef_{cell}.log')}")
-    command = [sys.executable, "-m", "stilt.views.lef", "--site", "-o", str(lef / "stilt_site.lef")]
-    if run(command, folder / "lef_site.log") != 0:
-        raise SweepError(f"{variant.entry}: site LEF: {last_line(folder / 'lef_site.log')}")
-
-    report = folder / "signoff" / "report.json"
-    command = ["signoff", "run", "signoff/stilt.toml", "--only", ",".join(CHECKS),
-               "-D", f"gds={gds}", "-D", f"lef={lef}", "--out", str(folder / "signoff")]
-    run(command, folder / "signoff.log")
-    variant.results = judged(report, cells)
-    variant.seconds = time.monotonic() - started
     return variant
+
+
+def signed_off(cells, gds, lef, folder):
+    """signoff's drc, lvs and lef of the cells, with its exit status matched to its verdict."""
+    out = folder / "signoff"
+    report = out / "report.json"
+    report.unlink(missing_ok=True)
+    command = [*SIGNOFF, "run", "signoff/stilt.toml", "--only", ",".join(SIGNOFF_CHECKS),
+               "-D", f"gds={gds}", "-D", f"lef={lef}", "--out", out]
+    status = run(command, folder / "signoff.log", name="signoff")
+    if status not in SIGNOFF_VERDICTS:
+        raise SweepError(f"signoff exited {status}: {last_line(folder / 'signoff.log')}")
+    found = read_report(report).get("verdict")
+    if found not in SIGNOFF_VERDICTS[status]:
+        raise SweepError(f"{report}: verdict {found!r} with exit status {status}")
+    results = judged(report, cells)
+
+    # a FAIL with every item of the cells passing is explained only by library cells left out of the sweep
+    if status == 1 and all(status == "pass" for checks in results.values() for status in checks.values()):
+        library = library_cells()
+        failed = {item_cell(item["name"]) for check in read_report(report)["checks"].values()
+                  for item in check.get("items", []) if item.get("status") != "pass" and not item.get("pending")}
+        unexplained = sorted(name for name in failed if name in cells or name not in library)
+        if unexplained or not failed:
+            raise SweepError(f"signoff failed outside the items of the cells ({', '.join(unexplained) or 'no item'}"
+                             f", see {folder / 'signoff.log'})")
+    return results
+
+
+def item_cell(name):
+    return re.split(r"[/:]", name)[0]
+
+
+def library_cells(root=ROOT):
+    try:
+        cells = tomllib.loads((root / SIGNOFF_CONFIG).read_text())["library"]["cells"]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SweepError(f"{SIGNOFF_CONFIG}: no [library] cells ({error})") from None
+    return set(cells)
+
+
+def read_report(report):
+    try:
+        data = json.loads(Path(report).read_text())
+        data["checks"].items()
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SweepError(f"{report}: no readable signoff report ({error})") from None
+    return data
 
 
 def judged(report, cells):
     """Each cell's status per check: pass only where every item of the cell passed."""
-    try:
-        checks = json.loads(Path(report).read_text())["checks"]
-    except (OSError, ValueError, KeyError) as error:
-        raise SweepError(f"{report}: no readable signoff report ({error})") from None
+    checks = read_report(report)["checks"]
     results = {}
     for cell in cells:
         results[cell] = {}
-        for check in CHECKS:
+        for check in SIGNOFF_CHECKS:
             if check not in checks:
                 raise SweepError(f"{report}: no {check} check")
-            statuses = [item["status"] for item in checks[check]["items"]
-                        if re.split(r"[/:]", item["name"])[0] == cell]
+            statuses = [item["status"] for item in checks[check]["items"] if item_cell(item["name"]) == cell]
             if not statuses:
                 raise SweepError(f"{report}: {check} has no item for {cell}")
             results[cell][check] = "pass" if all(s == "pass" for s in statuses) else "fail"
     return results
 
 
+def rule_names(entry):
+    """Report categories of an entry; the Metaln and Vian entries stand for each of their layers."""
+    prefix, _, suffix = entry.partition("_")
+    if prefix == "Mn":
+        return tuple(f"M{n}.{suffix}" for n in range(2, 6))
+    if prefix == "Vn":
+        return tuple(f"V{n}.{suffix}" for n in range(2, 5))
+    return (f"{prefix}.{suffix}",)
+
+
+def literal_lines(lines, indices, value, unit):
+    return [index for index in indices
+            if any(math.isclose(float(number), value, abs_tol=1e-9) and found == unit
+                   for number, found in LITERAL.findall(lines[index]))]
+
+
+def raise_extra(text, entry, unit, value, raised, path):
+    """The extra deck with the entry's value raised, and the rules that changed."""
+    lines = text.split("\n")
+    assignments = {}
+    for index, line in enumerate(lines):
+        match = ASSIGNED.match(line)
+        if match:
+            assignments.setdefault(match.group(1), []).append(index)
+    new = repr(round(raised, 9))
+
+    changed = []
+    for name in rule_names(entry):
+        outputs = [index for index, line in enumerate(lines)
+                   if re.search(r"""output\(\s*["']{}["']""".format(re.escape(name)), line)]
+        for end in outputs:
+            start = end
+            while start >= 0 and not lines[start].lstrip().startswith("->"):
+                start -= 1
+            if start < 0:
+                raise SweepError(f"{path}:{end + 1}: {name} is not inside a rule block")
+            targets = literal_lines(lines, range(start, end + 1), value, unit)
+
+            # some blocks only use a definition made earlier, named after the rule (TGO_b, Act_d)
+            if not targets:
+                tag = re.compile(r"(?:^|_){}(?:_|$)".format(re.escape(name.replace(".", "_"))))
+                seen = set()
+                pending = [word for index in range(start, end + 1) for word in NAME.findall(lines[index])
+                           if tag.search(word)]
+                while pending:
+                    word = pending.pop()
+                    if word in seen:
+                        continue
+                    seen.add(word)
+                    for index in assignments.get(word, []):
+                        targets += literal_lines(lines, [index], value, unit)
+                        pending += [other for other in NAME.findall(lines[index]) if tag.search(other)]
+            if not targets:
+                raise SweepError(f"{path}:{end + 1}: {name} checks no {value:g} {unit} that can be raised")
+            for index in sorted(set(targets)):
+                lines[index] = LITERAL.sub(
+                    lambda match: f"{new}.{unit}" if match.group(2) == unit and
+                    math.isclose(float(match.group(1)), value, abs_tol=1e-9) else match.group(0), lines[index])
+            lines[end], count = STATED.subn(
+                lambda match: match.group(1) + new + match.group(3)
+                if math.isclose(float(match.group(2)), value, abs_tol=1e-9) else match.group(0), lines[end])
+            if count == 0:
+                raise SweepError(f"{path}:{end + 1}: {name} states no value in its report text")
+        if outputs:
+            changed.append(name)
+    return "\n".join(lines), tuple(changed)
+
+
+def raised_deck(variant, rule, folder, six=False):
+    """A copy of the kit's deck folder with the variant's entry raised, and the runs that judge it."""
+    kit = default_deck()
+    try:
+        json_path = deck_files(kit)[1]
+    except RuleError as error:
+        raise SweepError(str(error)) from None
+    shutil.rmtree(folder, ignore_errors=True)
+    try:
+        shutil.copytree(kit.parent, folder, ignore=shutil.ignore_patterns("images", "docs"))
+    except OSError as error:
+        raise SweepError(f"{kit.parent}: cannot copy the deck ({error})") from None
+    main = folder / kit.name
+    copy = folder / json_path.relative_to(kit.parent)
+    extra = folder / EXTRA_DECK
+    entry = variant.entry
+    unit = "um2" if rule.kind == "area" else "um"
+
+    # the JSON copy holds the raised entry and nothing else changed
+    try:
+        original = json.loads(json_path.read_text())["drc_rules"]
+        data = json.loads(copy.read_text())
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SweepError(f"{json_path}: cannot read the rule JSON ({error})") from None
+    rules = data["drc_rules"]
+    if entry in rules:
+        rules[entry] = variant.raised
+    elif entry not in TEXT_VALUES:
+        raise SweepError(f"{entry} is not in {json_path}, so no copy of the deck can hold its raised value")
+    copy.write_text(json.dumps(data, indent=2) + "\n")
+    written = json.loads(copy.read_text())["drc_rules"]
+    differing = sorted(key for key in original.keys() | written.keys() if original.get(key) != written.get(key))
+    expected = [entry] if entry in original else []
+    if differing != expected or (expected and written[entry] != variant.raised):
+        raise SweepError(f"{copy}: raised {', '.join(differing) or 'nothing'} instead of {entry} = "
+                         f"{variant.raised:g}")
+
+    # rule files of the main deck that read the entry
+    reads = re.compile(READS.format(re.escape(entry)))
+    tables = []
+    for match in INCLUDE.finditer(main.read_text()):
+        path = main.parent / match.group(1)
+        text = path.read_text() if path.is_file() else ""
+        if reads.search(text):
+            switch = TABLE_SWITCH.search(text)
+            if switch is None:
+                raise SweepError(f"{path}: reads {entry} outside a table that can be selected")
+            tables.append((switch.group(1), switch.group(2)))
+    runs = []
+    names = rule_names(entry)
+    switches = DECK_SWITCHES + (f"drc_json={copy.absolute()}",)
+    if tables and six:
+        for table, side in tables:
+            mode = "run_mode=deep" if side == "FEOL" else "run_mode=flat"
+            runs.append(DeckRun(f"table {table}", main, switches + ONE_TABLE + (f"tables={table}", mode), names))
+    elif tables:
+        runs += [DeckRun("front", main, switches + FRONT, names), DeckRun("back", main, switches + BACK, names)]
+
+    # the extra deck states its values in its own text
+    text, changed = raise_extra(extra.read_text(), entry, unit, rule.deck_value, variant.raised, extra)
+    if changed:
+        extra.write_text(text)
+        runs.append(DeckRun("extra", extra, DECK_SWITCHES + EXTRA, changed))
+    if not runs:
+        raise SweepError(f"{entry}: no rule of the kit's deck reads it, so no raised deck can judge it")
+    deck = RaisedDeck(folder, copy, runs, rule.deck_value, wells=entry == "NW_b1")
+    variant.judged_by = deck.label()
+    return deck
+
+
+def placed(cells, gds_dir, path):
+    """One layout with every cell flat under its own name, GAP apart, and each cell's extent in um."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    boxes = {}
+    x = 0
+    for cell in cells:
+        source, source_top = read_layout(Path(gds_dir) / f"{cell}.gds")
+        if abs(source.dbu - layout.dbu) > 1e-12:
+            raise SweepError(f"{gds_dir}/{cell}.gds: database unit {source.dbu} um, expected {layout.dbu}")
+        target = layout.create_cell(cell)
+        target.copy_tree(source_top)
+        target.flatten(-1, True)
+        extent = target.bbox()
+        shift = db.Trans(x - extent.left, 0)
+        top.insert(db.CellInstArray(target.cell_index(), shift))
+        boxes[cell] = extent.transformed(shift).to_dtype(layout.dbu)
+        x += extent.width() + GAP
+    layout.write(str(path))
+    return boxes
+
+
+def items_by_cell(report, cells, boxes):
+    """Marker counts per cell and the category descriptions of a KLayout report database."""
+    report = Path(report)
+    if not report.is_file():
+        raise SweepError(f"{report}: no report")
+    database = rdb.ReportDatabase("")
+    try:
+        database.load(str(report))
+    except RuntimeError as error:
+        raise SweepError(f"{report}: garbled report ({str(error).splitlines()[0]})") from None
+    categories = {category.name(): category.description for category in database.each_category()}
+    if database.top_cell_name != TOP or not categories:
+        raise SweepError(f"{report}: garbled report (top cell {database.top_cell_name!r}, "
+                         f"{len(categories)} categories)")
+
+    counts = {cell: 0 for cell in cells}
+    margin = GAP / 2000
+    for item in database.each_item():
+        owner = database.cell_by_id(item.cell_id()).name()
+        if owner in counts:
+            counts[owner] += 1
+            continue
+        where = db.DBox()
+        for value in item.each_value():
+            for test, shape in (("is_polygon", "polygon"), ("is_edge_pair", "edge_pair"), ("is_edge", "edge"),
+                                ("is_box", "box"), ("is_path", "path")):
+                if getattr(value, test)():
+                    where += getattr(value, shape)().bbox()
+        inside = [cell for cell, box in boxes.items() if box.enlarged(margin, margin).contains(where.p1)
+                  and box.enlarged(margin, margin).contains(where.p2)] if not where.empty() else []
+        for cell in inside if len(inside) == 1 else cells:
+            counts[cell] += 1
+    return counts, categories
+
+
+def states(description, value):
+    return any(math.isclose(float(number), value, abs_tol=1e-9) for number in NUMBER.findall(description))
+
+
+def judge_raised(variant, deck, cells, gds_dir, folder):
+    """Each cell's status in the raised deck: pass only with no marker in any run and a clean well check."""
+    folder.mkdir(parents=True, exist_ok=True)
+    layout = folder / f"{TOP}.gds"
+    boxes = placed(cells, gds_dir, layout)
+    failing = set()
+    for cell in cells:
+        variant.results.setdefault(cell, {})["raised"] = "error"
+
+    stated = {}
+    for deck_run in deck.runs:
+        name = deck_run.name.replace(" ", "_")
+        report = folder / f"{name}.lyrdb"
+        log = folder / f"{name}.log"
+        report.unlink(missing_ok=True)
+        command = [*KLAYOUT, "-b", "-r", deck_run.deck.absolute(), "-rd", f"input={layout.absolute()}",
+                   "-rd", f"report={report.absolute()}", "-rd", f"top_cell={TOP}", "-rd", f"topcell={TOP}"]
+        command += [part for switch in deck_run.switches for part in ("-rd", switch)]
+        status = run(command, log, cwd=folder, name=f"klayout ({deck_run.name})")
+        if status != 0:
+            raise SweepError(f"raised deck, {deck_run.name}: klayout exited {status}: {last_line(log)}")
+        if not any(DONE.search(line) for line in log.read_text(errors="replace").splitlines()):
+            raise SweepError(f"raised deck, {deck_run.name}: {log} has no line saying that the run completed")
+        counts, found = items_by_cell(report, cells, boxes)
+        failing |= {cell for cell, count in counts.items() if count}
+        rules, descriptions = stated.setdefault(deck_run.deck, (deck_run.rules, {}))
+        descriptions.update({rule: (found[rule], report) for rule in rules if rule in found})
+
+    # each deck's reports must show the raised value, or the copy was not what ran
+    for path, (rules, descriptions) in stated.items():
+        if not descriptions:
+            raise SweepError(f"raised deck: no report of {path.name} has a category {' or '.join(rules)}")
+        for rule, (description, report) in descriptions.items():
+            if not states(description, variant.raised) or states(description, deck.kit_value):
+                raise SweepError(f"raised deck: {rule} in {report} does not state {variant.raised:g} "
+                                 f"({description!r})")
+
+    if deck.wells:
+        for cell in cells:
+            try:
+                result = wells.check(gds_dir / f"{cell}.gds", variant.raised)
+            except wells.WellError as error:
+                raise SweepError(f"well check at {variant.raised:g} um: {error}") from None
+            if result.violations:
+                failing.add(cell)
+    for cell in cells:
+        variant.results[cell]["raised"] = "fail" if cell in failing else "pass"
+
+
 def verdict(variant, base):
     """clean and wider, clean and equal, narrower, failing, or stopped."""
     if variant.stop:
         return "stopped"
-    if any(status != "pass" for cell in variant.results.values() for status in cell.values()):
+    checks = SIGNOFF_CHECKS if variant is base else CHECKS
+    if variant.problems or any(variant.results.get(cell, {}).get(check) != "pass"
+                               for cell in base.sites for check in checks):
         return "fails"
     if any(variant.sites[cell] < base.sites[cell] for cell in base.sites):
         return "narrower"
@@ -175,10 +544,12 @@ def verdict(variant, base):
     return "equal"
 
 
-def sweep(entries, cells, out, workers, margins_dir):
+def sweep(entries, cells, out, workers, margins_dir, six=False):
     rules = load_rules()
     out.mkdir(parents=True, exist_ok=True)
     margins_dir.mkdir(parents=True, exist_ok=True)
+
+    # every deck copy is made before the first build, so an entry that cannot be raised stops the sweep
     variants = []
     for key in entries:
         rule = rules.entry(key)
@@ -186,35 +557,46 @@ def sweep(entries, cells, out, workers, margins_dir):
                           "um2" if rule.kind == "area" else "um")
         margins = margins_dir / f"{key}.toml"
         margins.write_text(f"[margin]\n{key} = {variant.raised:g}\n")
-        variants.append((variant, margins))
+        shutil.rmtree(out / key, ignore_errors=True)
+        deck = raised_deck(variant, rule, out / key / "deck", six)
+        variants.append((variant, margins, deck))
 
     base = Variant("base")
+    shutil.rmtree(out / "base", ignore_errors=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(build_variant, base, cells, out / "base", None)]
-        jobs += [pool.submit(build_variant, variant, cells, out / variant.entry, margins)
-                 for variant, margins in variants]
+        jobs += [pool.submit(build_variant, variant, cells, out / variant.entry, margins, deck)
+                 for variant, margins, deck in variants]
         for job in jobs:
             job.result()
     if base.stop or verdict(base, base) == "fails":
-        raise SweepError(f"the base build is not clean: {base.stop or base.results}")
-    return base, [variant for variant, _ in variants]
+        raise SweepError(f"the base build is not clean: {base.stop or '; '.join(base.problems) or base.results}")
+    return base, [variant for variant, _, _ in variants]
 
 
 def table(base, variants, cells):
-    header = ["entry", "deck", "raised"] + list(cells) + ["drc", "lvs", "lef", "result"]
-    rows = [["base", "", ""] + [str(base.sites[c]) for c in cells] + ["pass", "pass", "pass", ""]]
+    header = ["entry", "deck", "raised"] + list(cells) + list(SIGNOFF_CHECKS) + ["raised deck", "raised in", "result"]
+    rows = [["base", "", ""] + [str(base.sites[c]) for c in cells] + ["pass"] * len(SIGNOFF_CHECKS) + ["", "", ""]]
     for variant in variants:
         state = verdict(variant, base)
         if variant.stop:
             widths = ["stop"] * len(cells)
-            checks = ["", "", ""]
+            checks = [""] * len(CHECKS)
         else:
-            widths = [f"{variant.sites[c]}" for c in cells]
-            checks = ["pass" if all(variant.results[c][k] == "pass" for c in cells) else
-                      "fail " + " ".join(c for c in cells if variant.results[c][k] != "pass")
-                      for k in CHECKS]
-        rows.append([variant.entry, f"{variant.deck:g}", f"{variant.raised:g}"] + widths + checks + [state])
+            widths = [f"{variant.sites[c]}" if c in variant.sites else "?" for c in cells]
+            checks = [column(variant, cells, check) for check in CHECKS]
+        rows.append([variant.entry, f"{variant.deck:g}", f"{variant.raised:g}"] + widths + checks
+                    + [variant.judged_by, state])
     return header, rows
+
+
+def column(variant, cells, check):
+    statuses = {cell: variant.results.get(cell, {}).get(check, "error") for cell in cells}
+    if all(status == "pass" for status in statuses.values()):
+        return "pass"
+    if any(status == "error" for status in statuses.values()):
+        return "error"
+    return "fail " + " ".join(cell for cell in cells if statuses[cell] != "pass")
 
 
 def rst_table(header, rows):
@@ -461,7 +843,7 @@ def main(argv=None):
         cells = [c for c in arguments.cells.split(",") if c]
         out = Path(arguments.out)
         started = time.monotonic()
-        base, variants = sweep(entries, cells, out, arguments.workers, out / "margins")
+        base, variants = sweep(entries, cells, out, arguments.workers, out / "margins", arguments.six)
         seconds = time.monotonic() - started
     except (SweepError, RuleError) as error:
         print(f"stilt: fidelity: {error}", file=sys.stderr)
@@ -481,8 +863,9 @@ def main(argv=None):
     print("\n".join(lines))
     print(summary)
     for variant in variants:
-        if variant.stop:
-            print(f"{variant.entry}: {variant.stop}")
+        for problem in [variant.stop] + variant.problems:
+            if problem:
+                print(f"{variant.entry}: {problem}")
     if arguments.doc:
         try:
             after = current_digest()
