@@ -28,9 +28,12 @@ A build that cannot draw a cell exactly as its CDL, hint and rule table give it 
 `stilt: CELL: FILE[:LINE]: problem`, exit status 1, and leaves no layout of the cells asked for.
 
 `make fidelity` raises every swept entry of the rule table on its own, rebuilds the central cells into
-`build/fidelity/` and judges each variant with `signoff run signoff/stilt.toml --only drc,lvs,lef`,
-whose `-D gds=FOLDER -D lef=FOLDER` select a variant's own layout and LEF. It writes its table into
-`doc/rules.rst`, whose reference table comes from `python3 -m stilt.rules --table doc/rules.rst`.
+`build/fidelity/` and judges each variant twice. `signoff run signoff/stilt.toml --only drc,lvs,lef`,
+whose `-D gds=FOLDER -D lef=FOLDER` select a variant's own layout and LEF, checks it at the kit's
+values, and a copy of the kit's DRC deck that holds the raised value checks it at the raised one
+(NW_b1 also with the well check at that value). A variant is clean only if it passes both. The sweep
+writes its table into `doc/rules.rst`, whose reference table comes from
+`python3 -m stilt.rules --table doc/rules.rst`.
 Beside the table it lists the SHA-256 of every file that decides a verdict (the modules of the
 generator, the LEF writer and the sweep, `cells/`, `rules/`, the sign-off configuration and the kit's
 rule deck), and the unit tests fail while any of those files differs from its listed digest.
