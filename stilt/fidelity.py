@@ -64,6 +64,8 @@ SWEEP_MODULES = ("stilt.build", "stilt.views.lef", "stilt.fidelity")
 HASHED_FOLDERS = ("cells", "rules")
 SIGNOFF_CONFIG = "signoff/stilt.toml"
 KIT = "$PDK_ROOT"
+# folders of the kit's deck that no run reads
+DECK_SKIPPED = ("images", "docs")
 
 # runs in a fresh interpreter, so modules that this process already holds do not count
 IMPORTED = """
@@ -357,7 +359,7 @@ def raised_deck(variant, rule, folder, six=False):
         raise SweepError(str(error)) from None
     shutil.rmtree(folder, ignore_errors=True)
     try:
-        shutil.copytree(kit.parent, folder, ignore=shutil.ignore_patterns("images", "docs"))
+        shutil.copytree(kit.parent, folder, ignore=shutil.ignore_patterns(*DECK_SKIPPED))
     except OSError as error:
         raise SweepError(f"{kit.parent}: cannot copy the deck ({error})") from None
     main = folder / kit.name
@@ -703,18 +705,22 @@ def signoff_files(root):
 
 
 def kit_files():
-    """The deck files that the rule reader opens, named from $PDK_ROOT."""
+    """The deck files that the rule reader opens and the raised copies take, named from $PDK_ROOT."""
     kit = kit_root().absolute()
     try:
-        paths = deck_files()
+        paths = list(deck_files())
     except RuleError as error:
         raise SweepError(str(error)) from None
+    folder = paths[0].parent
+    if folder.is_dir():
+        paths += [path for path in folder.rglob("*")
+                  if path.is_file() and path.relative_to(folder).parts[0] not in DECK_SKIPPED]
     names = {}
     for path in paths:
         if not path.is_relative_to(kit):
             raise SweepError(f"{path}: deck file outside {KIT} ({kit})")
         names[f"{KIT}/{path.relative_to(kit).as_posix()}"] = path
-    return names
+    return dict(sorted(names.items()))
 
 
 def current_digest(root=ROOT):

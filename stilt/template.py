@@ -101,11 +101,20 @@ def derive(rules):
         lv_n_top=lv_n_top, lv_p_base=lv_p_base, lv_p_low=lv_p_low, lv_contact=lv_contact,
         oxide_inset=oxide_inset, hv_n_base=hv_n_base, hv_pad_top=hv_pad_top,
         island_top=island_top, hv_p_top=hv_p_top,
-        island_side=rules.nm("NW_b1") + BAND_OVERHANG, island_band=rules.nm("NW_b1"),
-        neighbour_n=rules.nm("NW_d1") + BAND_OVERHANG,
+        island_side=rules.nm("NW_b1") + band_overhang(rules), island_band=rules.nm("NW_b1"),
+        neighbour_n=rules.nm("NW_d1") + band_overhang(rules),
         hv_in_p_top=hv_in_p_top, hv_in_p_low=BAND[0] + rules.nm("NW_c1"),
         strap_y=strap_y, island_p_base=island_p_base,
         cross_low=ROW_HEIGHT - cross_reach, cross_high=ROW_HEIGHT + cross_reach)
+
+
+def band_overhang(rules):
+    """NWell of the band past a side edge, where its n-tap strip runs to the edge.
+
+    The kit's cells overhang by 240 nm, which is NW.e. A raised NW_e widens it, because the deck
+    judges a cell on its own and the tap then ends at the edge.
+    """
+    return max(BAND_OVERHANG, rules.nm("NW_e"))
 
 
 def rail_bands(rules):
@@ -152,8 +161,8 @@ def frame_shapes(rules, edges, width, band_x, island=None, oxide_x=None, strap_y
 
     if band_x is not None:
         left, right = band_x
-        well_left = -BAND_OVERHANG if left == 0 else left
-        well_right = width + BAND_OVERHANG if right == width else right
+        well_left = -band_overhang(rules) if left == 0 else left
+        well_right = width + band_overhang(rules) if right == width else right
         shapes.append(Shape("NWell", db.Box(well_left, BAND[0], well_right, BAND[1])))
         tap_right = right if right == width else right - rules.nm("NW_e")
         if ntap_right is not None:

@@ -11,7 +11,8 @@ from stilt.rules import deck_files, kit_root
 
 CASES = Path(__file__).resolve().parent / "cases" / "sweep_digest"
 ROOT = fidelity.ROOT
-JSON = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+DECK = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/"
+JSON = DECK + "rule_decks/sg13g2_tech_default.json"
 
 
 def test_digest_matches_the_checked_out_files():
@@ -49,13 +50,16 @@ def test_digest_only_command_and_unchanged_tree(tree):
 
     listed = read_digest(doc)
     kit = [name for name in listed if name.startswith("$PDK_ROOT/")]
-    assert kit == ["$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc", JSON,
-                   "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"]
+    assert kit == sorted(kit)
+    for name in (DECK + "ihp-sg13g2.drc", JSON, DECK + "rule_decks/sg13g2_maximal.drc",
+                 DECK + "rule_decks/beol/5_16_metal1.drc", DECK + "rule_decks/layers_def.drc"):
+        assert name in kit
+    assert not [name for name in kit if name.startswith((DECK + "images/", DECK + "docs/"))]
     for name in ("stilt/build.py", "stilt/route.py", "stilt/views/lef.py", "stilt/fidelity.py",
-                 "cells/lsdn_x1.cdl", "cells/library.toml", "rules/margins.toml",
+                 "stilt/wells.py", "cells/lsdn_x1.cdl", "cells/library.toml", "rules/margins.toml",
                  "signoff/stilt.toml", "signoff/stilt.limits.toml"):
         assert name in listed
-    assert "stilt/wells.py" not in listed and "stilt/views/liberty.py" not in listed
+    assert "stilt/railbands.py" not in listed and "stilt/views/liberty.py" not in listed
 
 
 def test_lef_writer_edit_is_named(tree):
@@ -103,16 +107,19 @@ def test_build_that_cannot_import_fails(tree):
 
 def test_kit_files_follow_pdk_root(tree, tmp_path, monkeypatch):
     kit = tmp_path / "kit"
-    for path in deck_files():
-        copy = kit / path.relative_to(kit_root().absolute())
-        copy.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(path, copy)
+    folder = deck_files()[0].parent
+    shutil.copytree(folder, kit / folder.relative_to(kit_root().absolute()),
+                    ignore=shutil.ignore_patterns(*fidelity.DECK_SKIPPED))
     monkeypatch.setenv("PDK_ROOT", str(kit))
     assert differences(tree) == []
 
     json = kit / JSON.removeprefix("$PDK_ROOT/")
     json.write_bytes(json.read_bytes() + b" ")
     assert differences(tree) == [f"changed: {JSON}"]
+
+    metal1 = DECK + "rule_decks/beol/5_16_metal1.drc"
+    (kit / metal1.removeprefix("$PDK_ROOT/")).unlink()
+    assert differences(tree) == [f"changed: {JSON}", f"missing: {metal1}"]
 
     (kit / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc").unlink()
     with pytest.raises(SweepError, match="sg13g2_maximal.drc: cannot read"):

@@ -40,3 +40,17 @@ def test_lv_contact_room(tmp_path, value, fits):
     else:
         with pytest.raises(RuleError, match="M1_b.*between the lv rows"):
             template.derive(rules)
+
+
+@pytest.mark.parametrize("value, overhang", [(0.24, 240), (0.245, 245), (0.265, 265)])
+def test_band_overhang_meets_nw_e(tmp_path, value, overhang):
+    rules = raised(tmp_path, "NW_e", value)
+    edges = template.derive(rules)
+    shapes = template.frame_shapes(rules, edges, 1920, (0, 1920))
+    wells = [shape.box for shape in shapes if shape.layer == "NWell"]
+    taps = [shape.box for shape in shapes if shape.layer == "Activ" and shape.box.left == 0
+            and shape.box.bottom > 0 and shape.box.top < template.CELL_HEIGHT]
+    assert len(wells) == 1 and taps
+    assert (wells[0].left, wells[0].right) == (-overhang, 1920 + overhang)
+    assert edges.island_side == rules.nm("NW_b1") + overhang
+    assert edges.neighbour_n == rules.nm("NW_d1") + overhang

@@ -154,7 +154,7 @@ and is counted as such in the last line.
 | the ihp-sg13g2 kit under `$PDK_ROOT` (default `/opt/pdk`) | rule deck, models, standard cells |
 | Python 3.11 with the `klayout` module | the generator and the view writers |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, LEF, abutment and the model checks |
-| ngspice, Magic, Netgen, KLayout | used by the characterisation, the benches and `signoff` |
+| ngspice, Magic, Netgen, KLayout (`klayout`) | the characterisation, the benches, the rule-table sweep's raised deck and `signoff` |
 | Icarus Verilog, Yosys, OpenSTA (`sta`) | the Verilog and Liberty view tests, the block's timing |
 | OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | the routed block and the pin-access check |
 
