@@ -12,7 +12,10 @@ R5-12 while the Liberty views were first characterised. R5-13 was found by readi
 again, and R6-1 and R6-2 while the routed block was first built. D27 to D33 come from the plan's
 fourth review, of the cells under the platform's power grid, and R7-1 to R7-5 were found while
 the rail crossings were built and read again. R8-1 to R8-14 were found by a probe of the block,
-block-timing and pin-access checks with wrong inputs and one-line changes to their code. Each row gives the failing case,
+block-timing and pin-access checks with wrong inputs and one-line changes to their code. R9-1 to
+R9-16 come from a reading of the project's own checks with one-line changes in a scratch copy, from
+bad inputs tried on the build, and from the first sweep judged in the kit's deck at the raised
+value. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -695,3 +698,136 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - None yet. Comparing the database's pins with the cell's CDL ports would catch it.
      - ``tests/test_pinaccess.py`` (``test_pin_defined_twice_fails``, a listed miss marked as an
        expected failure).
+   * - R9-1
+     - The sweep's exit status and its stop on a base build that is not clean had no test, so ``return
+       0`` or ``if False`` in their place passed every test. ``signoff``'s exit status was ignored, an
+       old ``report.json`` could be judged, and no run had a time-out.
+     - high
+     - A variant needs ``signoff`` to exit 0 with PASS, OPEN or PARTIAL, or 1 with FAIL only on cells
+       left out of the sweep. Old reports and lyrdb files are deleted before each run, and every tool
+       run stops after 1800 s and fails the variant.
+     - ``tests/test_fidelity.py`` (a failing variant, a failing base, a stale report, a hung stand-in
+       with a small limit, a missing tool, a garbled or missing GDS in ``width_in_sites``).
+   * - R9-2
+     - The sweep judged each raised variant with ``signoff``'s drc, which runs the kit's deck at the
+       kit's values, so an unraised layout passed as well. Of the 43 swept entries, the main deck reads
+       16 from its JSON; the other 27 are stated in the extra deck's own text, so a JSON copy alone
+       would not raise them.
+     - high
+     - Each variant is also run in a copy of the kit's deck folder with the entry raised: the JSON for
+       the 16, and the extra deck's text where the rule is checked for the 27. Every report must state
+       the raised value. NW_b1 is also judged by the well check at the raised value. CI runs only the
+       entry's table for the 16.
+     - ``tests/test_fidelity.py`` (real runs of unraised cells against a raised Cnt_b and Cnt_f, which
+       fail; a deck copy that does not run; a missing, garbled or other deck's report; an entry the
+       JSON lacks). ``make fidelity`` and ``make fidelity-six``.
+   * - R9-3
+     - With NW_e raised to 0.265 um the raised deck flagged NW.e at the left edge of iso_and_x1,
+       lsup_xc_x1 and lsdn_x1. The band's n-tap strip runs to the side edge and its NWell reached past
+       it by a fixed 0.24 um.
+     - medium
+     - The band's overhang past a side edge is the greater of 0.24 um and NW_e, and the island and hv
+       NMOS keep their distances from a neighbour's band with the same overhang. The cells at the
+       project's margins are unchanged (byte-identical GDS).
+     - ``tests/test_template.py`` (``test_band_overhang_meets_nw_e``, NW_e at 0.24, 0.245 and 0.265
+       um); the NW_e row of the sweep table in the rules document.
+   * - R9-4
+     - The raised decks of 13 entries (NW_d, TGO_c, TGO_e, pSD_b, pSD_j1, Act_a, Act_d, Cnt_e, V1_b,
+       V1_c, V1_c1, Vn_b, Mn_b) also pass the unraised cells, so for them the sweep shows only that the
+       raise breaks nothing.
+     - low
+     - None. The base layout already has the room at the raised value. The rules document lists them.
+     - The CI-form runs on the build of commit 4964e91, recorded in the rules document, section Sweep.
+   * - R9-5
+     - The well check passed a GDS without NWell (a Metal1-only file, or a wrong layer map) and a cell
+       with wells of one supply, and reversing its closest-pair comparison passed every test.
+     - high
+     - A file without NWell stops, and a p-type gate outside every NWell fails. A cell of one supply is
+       reported as having nothing to space and counted in the last line.
+     - ``tests/test_wells.py`` (``test_closest_of_two_pairs`` with the closer pair first and last,
+       ``test_pmos_without_nwell_fails``, ``test_layout_without_nwell_fails``,
+       ``test_pmos_at_the_well_edge`` at 0 and 5 nm). The reversed comparison was applied to a copy and
+       failed four cases.
+   * - R9-6
+     - A NaN delay passed the corner check, which tested only ``delay < 0`` and ``delay > 3.0 ns``, and
+       the 0 limit had no case on either side.
+     - medium
+     - A delay that is not finite fails.
+     - ``tests/test_corners.py`` (``test_non_finite_measure``, ``test_crossing_before_the_input`` 0.1
+       ps either side of the input's 50 % point on both edges).
+   * - R9-7
+     - Swapping the rise and fall input capacitance passed every test, because the probe's charge was
+       equal on both edges, and the negative-unate deck was never checked.
+     - medium
+     - None needed in the code. Cases with unequal charge and a negative-unate arc were added.
+     - ``tests/test_char_liberty.py`` (``test_unequal_charge_reaches_liberty`` in both orders,
+       ``test_negative_unate_deck`` against a hand-written deck, one ngspice point per arc of an
+       isolation OR stand-in).
+   * - R9-8
+     - A grid of zero or of a fraction of a nm and a maximum margin equal to the deck value had no
+       case, and removing the grid check or turning ``>`` into ``>=`` passed.
+     - low
+     - Cases added. The grid message now says a positive whole number of nm.
+     - ``tests/test_rules.py`` (``test_garbled_grid``, ``test_margin_equal_to_deck_maximum``).
+   * - R9-9
+     - Four error paths exited 1 with no test: an unknown cell and a missing ``.spiceinit`` in the
+       corner check, unreadable rules in the well check, a missing or garbled GDS in the sweep's width
+       reader.
+     - low
+     - One case each.
+     - ``tests/test_corners.py``, ``tests/test_wells.py``, ``tests/test_fidelity.py``.
+   * - R9-10
+     - A subcircuit named like its file in another case, a second subcircuit beside the cell's and a
+       port named ``EN#1`` built with exit 0, and then the LEF writer stopped.
+     - medium
+     - The build, the LEF writer and the Verilog writer read a cell's CDL through one reader, which
+       takes only the file's own subcircuit, spelled as the file, with pin names the LEF takes.
+     - ``tests/test_input_checks.py`` (``test_build_stops_where_the_lef_writer_would``, the build's
+       line equal to the LEF writer's), ``tests/test_netlist.py``, ``tests/test_verilog_writer.py``.
+   * - R9-11
+     - A supply used by devices but missing from the port list built, passed LVS with four ports and
+       got no pin in the LEF.
+     - high
+     - The build stops when a device uses a supply that is not a port, or when the template draws a
+       rail or strap whose net is not a port.
+     - ``tests/test_input_checks.py`` (``test_supply_missing_from_the_ports_stops`` for VDD and VDDH,
+       ``test_every_drawn_rail_is_a_port``).
+   * - R9-12
+     - A failed build of several cells left the layouts of the cells built before the failing one,
+       against the README.
+     - medium
+     - Nothing is written until every cell is built, and a failure removes the layouts of every cell
+       asked for.
+     - ``tests/test_build_command.py`` (``test_failed_build_removes_every_requested_layout`` and four
+       more).
+   * - R9-13
+     - Two builds into one folder at once deleted each other's layouts (6 of 7 runs).
+     - medium
+     - Each run writes through a temporary name of its own and renames it. A failed build run beside a
+       good one still removes the layouts, as promised; a build killed while writing can leave a hidden
+       temporary file.
+     - ``tests/test_build_command.py`` (``test_concurrent_builds_keep_each_others_layouts``, two
+       rounds).
+   * - R9-14
+     - Three raised entries together stopped lsup_ccm_x1 with a route message that blamed a correct
+       hint; a byte-order mark gave "outside any .SUBCKT"; TOML errors had no line; ``w=0.64`` was
+       read as 0.64 m and blamed on the hint.
+     - low
+     - A stop under raised margins names the entries and whether they fail only together. A byte-order
+       mark is taken in CDL, hint and margins files. Hint and margins TOML errors are given as
+       FILE:LINE. A bare ``w`` or ``l`` of 1 mm or more stops at its CDL line. The cell list
+       (``cells/library.toml``) still gives the line only inside its message.
+     - ``tests/test_input_checks.py``, ``tests/test_netlist.py``, ``tests/test_rules.py``
+       (``test_garbled_margins_name_their_line``).
+   * - R9-15
+     - The sweep digest listed three of the kit's deck files, while the raised copies also run the
+       deck's per-table rule files.
+     - low
+     - The digest lists every file of the kit's DRC folder that a copy takes.
+     - ``tests/test_sweep_digest.py`` (a removed ``5_16_metal1.drc`` is named).
+   * - R9-16
+     - ``make fidelity`` over every entry now runs a KLayout deck per variant beside ``signoff``;
+       ``.ci/run`` did not check that ``klayout`` is installed.
+     - low
+     - ``.ci/run`` stops when ``klayout`` is missing, and a missing tool fails each variant.
+     - ``tests/test_fidelity.py`` (``test_missing_tool_fails``).
