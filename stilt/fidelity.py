@@ -18,6 +18,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from stilt import template, wells
+from stilt.gdsfile import LayoutFileError, read_layout as read_gds
 from stilt.layers import LAYERS
 from stilt.rules import (EXTRA_DECK, INCLUDE, TEXT_VALUES, RuleError, default_deck, deck_files, kit_root,
                          load_rules, sweep_lists)
@@ -141,18 +142,10 @@ def raised_value(rule, grid_nm):
 
 
 def read_layout(gds):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SweepError(f"{gds}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise SweepError(f"{gds}: cannot read ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SweepError(f"{gds}: {len(tops)} top cells, expected one")
-    return layout, tops[0]
+        return read_gds(gds)
+    except LayoutFileError as error:
+        raise SweepError(str(error)) from None
 
 
 def width_in_sites(gds):

@@ -1,10 +1,10 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from stilt.gdsfile import LayoutFileError, read_layout
 from stilt.layers import LAYERS
 from stilt.rules import RuleError, load_rules
 from stilt.template import CELL_HEIGHT, RAIL_WIDTH, ROW_HEIGHT
@@ -48,20 +48,10 @@ def units(nm, dbu, path):
 
 
 def read_cell(path):
-    path = Path(path)
-    if not path.is_file():
-        raise BandError(f"{path}: file not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise BandError(f"{path}: cannot read layout: {str(error).splitlines()[0]}") from None
-
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        found = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise BandError(f"{path}: needs exactly one top cell (top cells: {found})")
-    cell = tops[0]
+        layout, cell = read_layout(path)
+    except LayoutFileError as error:
+        raise BandError(str(error)) from None
     cell.flatten(-1, True)
     if cell.bbox().empty():
         raise BandError(f"{path}: cell {cell.name} is empty")

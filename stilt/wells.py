@@ -4,10 +4,10 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
+from stilt.gdsfile import LayoutFileError, read_layout
 from stilt.layers import layer_index
 from stilt.rules import RuleError, load_rules
 
@@ -40,25 +40,10 @@ class Pair:
 
 
 def read_cell(path, name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise WellError(f"{path}: file not found")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WellError(f"{path}: cannot read layout: {str(error).splitlines()[0]}") from None
-
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise WellError(f"{path}: no cell {name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            found = ", ".join(sorted(cell.name for cell in tops)) or "none"
-            raise WellError(f"{path}: needs exactly one top cell or --cell (top cells: {found})")
-        cell = tops[0]
+        layout, cell = read_layout(path, name, " or --cell")
+    except LayoutFileError as error:
+        raise WellError(str(error)) from None
     cell.flatten(-1, True)
     return layout, cell
 

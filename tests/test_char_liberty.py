@@ -463,7 +463,7 @@ def test_missing_layout(tmp_path):
     (tmp_path / "gds" / "switch_probe.gds").unlink()
     result = run(["--corner", "typ", *arguments], environment())
     assert result.returncode == 1
-    assert "no such GDS file" in result.stderr
+    assert "switch_probe.gds: file not found" in result.stderr
 
 
 # cross-check against a hand calculation, through ngspice

@@ -166,11 +166,11 @@ def test_rule_table_lists_exactly_what_the_generator_reads():
 
 def test_width_of_a_missing_or_garbled_gds_names_the_file(tmp_path):
     missing = tmp_path / "none.gds"
-    with pytest.raises(SweepError, match=re.escape(f"{missing}: no such file")):
+    with pytest.raises(SweepError, match=re.escape(f"{missing}: file not found")):
         width_in_sites(missing)
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58 not a stream")
-    with pytest.raises(SweepError, match=re.escape(f"{garbled}: cannot read")):
+    with pytest.raises(SweepError, match=re.escape(f"{garbled}: cannot read layout")):
         width_in_sites(garbled)
 
 

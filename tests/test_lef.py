@@ -339,7 +339,7 @@ def test_missing_gds(tmp_path):
     gds = tmp_path / "absent.gds"
     with pytest.raises(LefError) as error:
         macro_lef(gds, CELL, DIRECTIONS)
-    assert str(error.value) == f"{gds}: no such GDS file"
+    assert str(error.value) == f"{gds}: file not found"
 
 
 def test_garbled_gds(tmp_path):
@@ -347,7 +347,7 @@ def test_garbled_gds(tmp_path):
     garbled.write_text("not a layout\n")
     with pytest.raises(LefError) as error:
         macro_lef(garbled, CELL, DIRECTIONS)
-    assert str(error.value).startswith(f"{garbled}: cannot read the layout")
+    assert str(error.value).startswith(f"{garbled}: cannot read layout")
 
 
 def test_truncated_gds(tmp_path):
@@ -356,7 +356,7 @@ def test_truncated_gds(tmp_path):
     truncated.write_bytes(whole[: len(whole) // 2])
     with pytest.raises(LefError) as error:
         macro_lef(truncated, CELL, DIRECTIONS)
-    assert str(error.value).startswith(f"{truncated}: cannot read the layout")
+    assert str(error.value).startswith(f"{truncated}: cannot read layout")
 
 
 def test_database_unit(tmp_path):
@@ -366,12 +366,13 @@ def test_database_unit(tmp_path):
     assert str(error.value) == f"{gds}: database unit is 0.0005 um, expected 0.001 um"
 
 
-@pytest.mark.parametrize("name", ["lsdn_x1", "lef_demo_wire"])
-def test_no_top_cell(tmp_path, name):
+@pytest.mark.parametrize("name, problem", [("lsdn_x1", "no cell lsdn_x1"),
+                                           ("lef_demo_wire", "lef_demo_wire is not a top cell")])
+def test_no_top_cell(tmp_path, name, problem):
     gds = demo_gds(tmp_path)
     with pytest.raises(LefError) as error:
         macro_lef(gds, name, DIRECTIONS)
-    assert str(error.value) == f"{gds}: no top cell named {name}"
+    assert str(error.value) == f"{gds}: {problem}"
 
 
 # layout against the CDL
@@ -440,7 +441,7 @@ def run_cli(tmp_path, cdl_text):
 @pytest.mark.parametrize(
     "edits, message",
     [
-        ([(".SUBCKT lef_demo", ".SUBCKT lsdn_x1")], "{gds}: no top cell named lsdn_x1"),
+        ([(".SUBCKT lef_demo", ".SUBCKT lsdn_x1")], "{gds}: no cell lsdn_x1"),
         ([("VDD VSS\n", "VDD VSS EN\n"), ("VSS:B", "VSS:B EN:I")], "{gds}: no pin in the layout for CDL port EN"),
         ([(" A VDDH", " VDDH"), ("A:I ", "")], "{gds}: layout pin A is not a port of the CDL"),
         ([("A:I", "A:Q")], "{cdl}:3: unknown direction Q"),
@@ -486,7 +487,7 @@ def test_cli_missing_gds(tmp_path):
     command = [sys.executable, "-m", "stilt.views.lef", str(gds), "--cdl", str(CASES / "lef_demo.cdl"), "-o", str(output)]
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
-    assert f"{gds}: no such GDS file" in result.stderr
+    assert f"{gds}: file not found" in result.stderr
     assert list(tmp_path.iterdir()) == []
 
 

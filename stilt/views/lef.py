@@ -6,6 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from stilt.gdsfile import LayoutFileError, read_layout
 from stilt.layers import layer_index
 from stilt.netlist import PORT_NAME, NetlistError, read_cell
 from stilt.template import CELL_HEIGHT, SITE_WIDTH
@@ -61,18 +62,14 @@ def port_directions(cdl_path, ports, pininfo):
 
 
 def load_cell(gds_path, cell_name):
-    if not gds_path.is_file():
-        raise LefError(f"{gds_path}: no such GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(gds_path))
-    except RuntimeError as exc:
-        raise LefError(f"{gds_path}: cannot read the layout ({exc})") from exc
+        layout, cell = read_layout(gds_path, cell_name)
+    except LayoutFileError as error:
+        raise LefError(str(error)) from None
     if abs(layout.dbu - DBU) > 1e-9:
         raise LefError(f"{gds_path}: database unit is {layout.dbu:g} um, expected {DBU:g} um")
-    cell = layout.cell(cell_name)
-    if cell is None or not cell.is_top():
-        raise LefError(f"{gds_path}: no top cell named {cell_name}")
+    if not cell.is_top():
+        raise LefError(f"{gds_path}: {cell_name} is not a top cell")
     return layout, cell
 
 
