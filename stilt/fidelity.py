@@ -227,7 +227,7 @@ def signed_off(cells, gds, lef, folder):
     results = judged(report, cells)
 
     # a FAIL with every item of the cells passing is explained only by library cells left out of the sweep
-    if status == 1 and all(status == "pass" for checks in results.values() for status in checks.values()):
+    if status == 1 and all(value == "pass" for checks in results.values() for value in checks.values()):
         library = library_cells()
         failed = {item_cell(item["name"]) for check in read_report(report)["checks"].values()
                   for item in check.get("items", []) if item.get("status") != "pass" and not item.get("pending")}
