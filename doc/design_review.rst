@@ -15,7 +15,8 @@ the rail crossings were built and read again. R8-1 to R8-14 were found by a prob
 block-timing and pin-access checks with wrong inputs and one-line changes to their code. R9-1 to
 R9-16 come from a reading of the project's own checks with one-line changes in a scratch copy, from
 bad inputs tried on the build, and from the first sweep judged in the kit's deck at the raised
-value. Each row gives the failing case,
+value. R10-1 was found by comparing the lsup_ccm_x1 datasheet with the Liberty views and with runs of
+its testbench on the current extracted cell. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
 names the part of the work that will bring it, and stands in ``signoff/pending``.
 
@@ -831,3 +832,10 @@ names the part of the work that will bring it, and stands in ``signoff/pending``
      - low
      - ``.ci/run`` stops when ``klayout`` is missing, and a missing tool fails each variant.
      - ``tests/test_fidelity.py`` (``test_missing_tool_fails``).
+   * - R10-1
+     - The lsup_ccm_x1 datasheet quoted schematic delay and energy, and a static current swept at
+       ff only with VDD at 1.32 V.
+     - medium
+     - Delays now from the extracted Liberty tables, energy marked schematic, more current at ff
+       noted.
+     - Documents only.

@@ -4,14 +4,17 @@ lsup_ccm_x1
 lsup_ccm_x1 is the bootstrapped level-up shifter ccm-ls, re-sized for SG13G2, with X = A. Input A
 is in the VDD domain (1.2 V) and output X swings between VSS and VDDH (3.3 V). The cell uses one
 diode (MN7) to lower the supply of its inverter chain. It switches both ways at every corner, but
-it misses five targets of the library. With A high it draws 1.81 uA from VDDH at typ and up to
-9.35 uA at the skew corners, against a limit of 1 nA. Its delay is 1.034 ns at typ and 1.869 ns
-at slow, against 0.75 ns and 1.50 ns. It takes 1.524 pJ per cycle at typ, against 1.13 pJ, and at
-400 MHz it follows A only at the fast corner. A variant with a second diode meets the static limit
-but does not switch X low at typ or slow, because nothing but the diodes feeds ``n6``. The same
-variant with a reservoir capacitor on ``n6`` meets the static limit (at most 0.29 nA) and switches
-at every corner, but its delay grows with the toggle rate and its capacitor alone needs a longer
-row than the whole cell is allowed. The study below gives the figures of all three variants.
+it misses five targets of the library. With A high it draws 1.81 uA from VDDH at typ, 9.35 uA at
+the skew corners, and more at ff with VDD at 1.08 V and VDDH at 3.6 V, against a limit of 1 nA. The
+extracted cell's delay at 0.1 ns input slew and 50 fF is 1.422 ns (rise) and 1.438 ns (fall) at typ
+and 2.624 ns and 2.784 ns at slow (Liberty views and characterisation, section Figures), against
+0.75 ns and 1.50 ns. The schematic takes 1.524 pJ per cycle at typ, and the extracted cell takes
+more, against 1.13 pJ. At 400 MHz it follows A only at the fast corner. A variant with a second
+diode meets the static limit but does not switch X low at typ or slow, because nothing but the
+diodes feeds ``n6``. The same variant with a reservoir capacitor on ``n6`` meets the static limit
+(at most 0.29 nA) and switches at every corner, but its delay grows with the toggle rate and its
+capacitor alone needs a longer row than the whole cell is allowed. The study below gives the
+figures of all three variants.
 
 Pins
 ----
@@ -358,16 +361,16 @@ Targets
      - lsup_ccm_x1
    * - delay at typ, both edges
      - 0.75 ns
-     - 1.034 ns, not met
+     - 1.422 ns and 1.438 ns extracted, not met
    * - delay at slow, both edges
      - 1.50 ns
-     - 1.869 ns, not met
+     - 2.624 ns and 2.784 ns extracted, not met
    * - energy per cycle at typ
      - 1.13 pJ
-     - 1.524 pJ, not met
+     - 1.524 pJ schematic, more extracted, not met
    * - static VDDH current, both states
      - 1 nA
-     - 1.81 uA at typ and 9.35 uA at sf, not met
+     - 1.81 uA at typ and 9.35 uA at sf, more at ff with VDD at 1.08 V and VDDH at 3.6 V, not met
    * - toggle rate at 50 fF
      - 400 MHz
      - met at fast only
@@ -379,8 +382,7 @@ The static current is the subject of the study below. The delays miss because ev
 to X passes through at least one PMOS whose source is on ``n6`` and whose bulk is on VDDH, and the
 falling path passes through two (MP1 and MP3), each with its source about 1 V below its bulk. The
 energy misses because MN4 pulls X down against MP4 until X has fallen far enough for MP5 to turn
-MP4 off. No point of the sizing sweeps met the delay and energy limits. The delay targets apply to
-the extracted cell, so the schematic figures are a lower bound.
+MP4 off. No point of the sizing sweeps met the delay and energy limits.
 
 Stress
 ------
@@ -910,7 +912,10 @@ net with another NMOS, and the other NMOS leave four nets of odd degree, so no o
 gives fewer diffusions. The PMOS row (MP1, MP2, MP3, MP5, MP4) sits in the VDDH island.
 
 ``signoff extract`` gives 16.7 fF of wiring. The testbench was run on 2026-12-20 on
-``build/extracted/lsup_ccm_x1.spice`` in place of the schematic, at typ and slow.
+``build/extracted/lsup_ccm_x1.spice`` in place of the schematic, at typ and slow. The wiring
+figure, the extracted column and the extracted corner-test times below were measured on the layout
+before its nets crossed the VDD rail in GatPoly, and the current cell is slower (Liberty views and
+characterisation, section Figures).
 
 .. list-table::
    :header-rows: 1
