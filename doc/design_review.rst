@@ -3,22 +3,22 @@ Design review
 
 Findings D1 to D26 come from the plan's design review, D1 to D19 held before any design work and
 D20 to D26 after a trial block with the first four cells, and R2-1 and R2-2 from a second reading
-of the plan and the specification. R3-1 to R3-7 were found while the
-second part of the central cells (lsdn_x1 and lsup_ccm_x1) was built. Those changes to the plan were
-then read by one fresh helper who saw only the requirements, the plan and the list of changes, and
-R4-1 to R4-7 are its findings. R5-1 to R5-9 were found while the generator was made to draw the CDL
-exactly with the build's own rule table, and while the first rule-table sweep ran, and R5-10 to
-R5-12 while the Liberty views were first characterised. R5-13 was found by reading the change
-again, and R6-1 and R6-2 while the routed block was first built. D27 to D33 come from the plan's
-fourth review, of the cells under the platform's power grid, and R7-1 to R7-5 were found while
-the rail crossings were built and read again. R8-1 to R8-14 were found by a probe of the block,
-block-timing and pin-access checks with wrong inputs and one-line changes to their code. R9-1 to
-R9-16 come from a reading of the project's own checks with one-line changes in a scratch copy, from
-bad inputs tried on the build, and from the first sweep judged in the kit's deck at the raised
-value. R10-1 was found by comparing the lsup_ccm_x1 datasheet with the Liberty views and with runs of
-its testbench on the current extracted cell. Each row gives the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it now. A row whose test does not exist yet
-names the part of the work that will bring it, and stands in ``signoff/pending``.
+of the plan and the specification. R3-1 to R3-7 were found while the second part of the central
+cells (lsdn_x1 and lsup_ccm_x1) was built. Those changes to the plan were then read by one fresh
+helper who saw only the requirements, the plan and the list of changes, and R4-1 to R4-7 are its
+findings. R5-1 to R5-9 were found while the generator was made to draw the CDL exactly with the
+build's own rule table, and while the first rule-table sweep ran, and R5-10 to R5-12 while the
+Liberty views were first characterised. R5-13 was found by reading the change again, and R6-1 and
+R6-2 while the routed block was first built. D27 to D33 come from the plan's fourth review, of the
+cells under the platform's power grid, and R7-1 to R7-5 were found while the rail crossings were
+built and read again. R8-1 to R8-14 were found by a probe of the block, block-timing and pin-access
+checks with wrong inputs and one-line changes to their code. R9-1 to R9-16 come from a reading of
+the project's own checks with one-line changes in a scratch copy, from bad inputs tried on the
+build, and from the first sweep judged in the kit's deck at the raised value. R10-1 was found by
+comparing the lsup_ccm_x1 datasheet with the Liberty views and with runs of its testbench on the
+current extracted cell. Each row gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it now. A row whose test does not exist yet names the part of
+the work that will bring it, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
